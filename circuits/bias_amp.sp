@@ -35,12 +35,12 @@ XM3 mirror mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=7
 XM4 out mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u ; about 0.2 V left at slow_cold
 
 * dominant pole, also the RF ground of the choke
-XCbig out gnd cap_cmim w=81.6u l=81.6u ; 10 pF
+XCbig out gnd cap_cmim w=115.4u l=115.4u ; 20 pF, holds the crossover with the eight-unit replica
 
 * lead network on the replica collector
 * Rx carries no DC, so the loop keeps no static error.
-XRx rep_c lead gnd rppd w=2u l=15.3u ; 2 kohm sets the crossover
-XCz lead gnd cap_cmim w=70.7u l=70.7u ; 7.5 pF, zero near 10 MHz
+XRx rep_c lead gnd rppd w=2u l=3.59u ; 500 ohm sets the crossover against the eight-unit replica
+XCz lead gnd cap_cmim w=141.4u l=141.4u ; 30 pF, zero near 10 MHz
 
 * low-gain switch and damping
 * The switch well is tied to the amplifier output, which is always the high side.
@@ -52,8 +52,8 @@ XMoffmode bias modeb gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 XMoffpd bias pdon gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * replica base feed
-* 24 x (switch + Rd + 36.9 ohm choke), so the replica sees Q1's base drop.
-XRbrep out rep_b gnd rppd w=2u l=32.2u
+* 24/8 x (switch + Rd + 36.9 ohm choke), so the replica sees Q1's base drop.
+XRbrep out rep_b gnd rppd w=2u l=3.79u
 
 * wire
 Cw1 modeb gnd 3f

@@ -30,13 +30,22 @@ XQ1_22 coll base emit gnd npn13G2 selft={selft}
 XQ1_23 coll base emit gnd npn13G2 selft={selft}
 XQ1_24 coll base emit gnd npn13G2 selft={selft}
 
-* replica, drawn in the centre of the array
-XQr rep_c rep_b rep_e gnd npn13G2 selft={selft}
+* replica, eight units in the centre of the array
+* Eight units at Q1's current density hold Ic1 to 24/8 times Irep within
+* 0.1 x sqrt(1/8 + 1/24) = 4.1% (one sigma) against the kit's unit-area spread.
+XQr_1 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_2 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_3 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_4 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_5 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_6 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_7 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_8 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 
-* Size the replica ballast at 6.2 ohm: 24 x (0.37 ohm Le coil + 0.1 ohm
-* emitter bus) = 11.3 ohm, less 5.1 ohm. The replica runs at Vce = 0.625*vcc,
+* Size the replica ballast at 0.77 ohm: 3 x (0.37 ohm Le coil + 0.1 ohm
+* emitter bus) = 1.41 ohm, less 0.64 ohm. The replica runs at Vce = 0.625*vcc,
 * about 1.4 K cooler than a Q1 unit, and without the trim Ic1 reads 5% high.
-XRe rep_e gnd gnd rppd w=40u l=0.68u       ; 6.2 ohm
+XRe rep_e gnd gnd rppd w=40u l=0.68u m=8  ; 8 x 6.2 ohm in parallel, one strip beside each unit
 
 * input resonance
 XCx base emit cap_cmim w=51.4u l=51.4u     ; 4.0 pF, gm*Le/(Cx+Cpi) near 50 ohm

@@ -14,6 +14,7 @@ NEAR = (879.3e6, 880.2e6)
 FAR = (857.5e6, 902.5e6)
 SETTLE = 0.3e-6
 UNITS = 24
+REPLICA_UNITS = 8
 
 
 def run_folder():
@@ -189,7 +190,7 @@ def power(folder):
     report("pd_ua", down * 1e6)
     report("ic1_ma", stage * 1e3)
     report("irep_ua", replica * 1e6)
-    report("ic_ratio", stage / (UNITS * replica))
+    report("ic_ratio", stage / (UNITS / REPLICA_UNITS * replica))
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "iip3": iip3,
