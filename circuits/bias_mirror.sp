@@ -33,10 +33,10 @@ Xdec pcas vcc cap_cmim w=40u l=40u ; 2.4 pF
 Xpc1 pgate pcas psrc1 vcc sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 2 uA/um
 Xp1 psrc1 pgate vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 1 uA/um, weak inversion for headroom, 0.6% (one sigma)
 
-* Irep source, 200 fingers against the diode's 4
+* Irep source, 220 fingers against the diode's 4
 * rep_c keeps 0.25 V across the output cascode at 1.08 V.
-Xpc2 rep_c pcas psrc2 vcc sg13_lv_pmos w=1000u l=0.5u ng=200 as=191.5p ad=190p ps=1087u pd=1076u ; 2 uA/um, narrow for less drain-gate charge
-Xp2 psrc2 pgate vcc vcc sg13_lv_pmos w=2000u l=0.5u ng=200 as=383p ad=380p ps=2097u pd=2076u ; 50 x Xp1, 2 mA
+Xpc2 rep_c pcas psrc2 vcc sg13_lv_pmos w=1100u l=0.5u ng=220 as=210.5p ad=209p ps=1194u pd=1184u ; 2 uA/um, narrow for less drain-gate charge
+Xp2 psrc2 pgate vcc vcc sg13_lv_pmos w=2200u l=0.5u ng=220 as=421p ad=418p ps=2304u pd=2284u ; 55 x Xp1, 2.2 mA
 
 * power-down switches
 * The reference current keeps its path through Xoffref, so the iref pin stays

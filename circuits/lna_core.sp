@@ -4,7 +4,7 @@
 * selft=0 is for .ac loop runs only: ngspice's VBIC gives the npn13G2 a
 * negative output conductance below its thermal pole when self-heating is on.
 
-* gain stage, 24 units at 250 uA for Ic1 = 6 mA
+* gain stage, 24 units at 275 uA for Ic1 = 6.6 mA
 XQ1_1 coll base emit gnd npn13G2 selft={selft}
 XQ1_2 coll base emit gnd npn13G2 selft={selft}
 XQ1_3 coll base emit gnd npn13G2 selft={selft}
