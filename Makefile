@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG = signoff/zamterm.toml
 
-.PHONY: deps test typ signoff pending
+.PHONY: deps test typ signoff pending layout extract
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,6 +18,16 @@ typ: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
+
+# Add the self-heating switch to Magic's extraction, so that the loop bench
+# can run the extracted core with selft=0.
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch added by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
+		build/extracted/lna_core.spice > build/layout/lna_core.spice
 
 pending:
 	@cat signoff/pending

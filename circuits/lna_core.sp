@@ -30,8 +30,15 @@ XQ1_22 coll base emit gnd npn13G2 selft={selft}
 XQ1_23 coll base emit gnd npn13G2 selft={selft}
 XQ1_24 coll base emit gnd npn13G2 selft={selft}
 
-* replica, drawn in the centre of the array
-XQr rep_c rep_b rep_e gnd npn13G2 selft={selft}
+* replica, 8 units in parallel in the centre of the array
+XQr_1 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_2 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_3 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_4 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_5 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_6 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_7 rep_c rep_b rep_e gnd npn13G2 selft={selft}
+XQr_8 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 
 * Size the replica ballast at 6.2 ohm: 24 x (0.37 ohm Le coil + 0.1 ohm
 * emitter bus) = 11.3 ohm, less 5.1 ohm. The replica runs at Vce = 0.625*vcc,
@@ -49,14 +56,5 @@ XCt2 coll vcc cap_cmim w=58u l=60u
 * output coupling, no DC path to out
 XCout1 out coll cap_cmim w=58u l=58u       ; 2 x 5.1 pF, 0.35 dB into the mixer
 XCout2 out coll cap_cmim w=58u l=58u
-
-* wire
-Cw_base base gnd 30f
-Cw_emit emit gnd 30f
-Cw_coll coll gnd 30f
-Cw_out out gnd 10f
-Cw_rep_b rep_b gnd 2f
-Cw_rep_c rep_c gnd 2f
-Cw_rep_e rep_e gnd 1f
 
 .ends lna_core

@@ -77,6 +77,12 @@ def sparam(folder):
     report("lg_s11_db", np.max(measure.s11_db(zin)))
 
 
+def core(folder):
+    freq, (gain,) = measure.read_wrdata(folder / "core.txt", 1,
+                                        complex_values=True)
+    report("gain_db", 20 * np.log10(abs(at_frequency(freq, gain, F_RF))))
+
+
 def noise(folder):
     freq, (input_noise, _) = measure.read_wrdata(folder / "noise.txt", 2)
     report("nf_db", measure.noise_figure_db(at_frequency(freq, input_noise,
@@ -192,7 +198,7 @@ def power(folder):
     report("ic_ratio", stage / (UNITS * replica))
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "iip3": iip3,
+BENCHES = {"sparam": sparam, "core": core, "noise": noise, "iip3": iip3,
            "resbias": resbias, "loop": loop, "startup": startup, "job": job,
            "power": power}
 

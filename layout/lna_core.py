@@ -1,0 +1,365 @@
+# lna_core layout
+import os
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+# Array and device sizes, in um, as in circuits/lna_core.sp
+Q1_UNITS = 24
+REPLICA_UNITS = 8
+CX = (51.4, 51.4)          # w, l of XCx
+CT = (58.0, 60.0)          # XCt1, XCt2
+COUT = (58.0, 58.0)        # XCout1, XCout2
+RQ = (10.0, 1.86)          # XRq
+RE = (40.0, 0.68)          # XRe, replica ballast
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/layout/lna_core.gds"
+PNG = ROOT / "doc/lna_core_layout.png"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KLAYOUT = Path(os.environ.get("KLAYOUT_PATH", PDK / "libs.tech/klayout"))
+
+# GDS layers
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+M1, M2, M3, M4, M5, TM1 = range(6)
+LABEL_TYPE = 25
+
+# Unit cell, in the coordinates of the kit's npn13G2
+PITCH_X = 7.5
+PITCH_Y = 8.0
+OUTLINE_Y = 0.225          # centre of the cell's outline above its origin
+COLL_TRACK = (1.3, 3.6)
+EMIT_TRACK = (-1.0, 1.0)
+BASE_TRACK = (-3.4, -1.3)
+
+GRID = 0.005
+
+
+def nm(value):
+    return int(round(value / GRID)) * int(GRID * 1000)
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        shapes = self.cell.shapes(self.layout.layer(*layer))
+        shapes.insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def metal(self, level, x1, y1, x2, y2):
+        self.box(METALS[level], x1, y1, x2, y2)
+
+    def vias(self, level, x1, y1, x2, y2):
+        """Fill a box with vias from level to level + 1, inside the metal margins."""
+        size, space, margin = (0.42, 0.5, 0.45) if level == M5 else (0.19, 0.29, 0.1)
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        pitch = size + space
+        columns = int((x2 - x1 - 2 * margin + space) / pitch + 1e-9)
+        rows = int((y2 - y1 - 2 * margin + space) / pitch + 1e-9)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for a via at level {level} in ({x1}, {y1}; {x2}, {y2})")
+        left = nm((x1 + x2 - columns * pitch + space) / 2) / 1000
+        bottom = nm((y1 + y2 - rows * pitch + space) / 2) / 1000
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(VIAS[level], x, y, x + size, y + size)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        """Metal on every level from low to high over one box, joined by vias."""
+        for level in range(low, high + 1):
+            self.metal(level, x1, y1, x2, y2)
+        for level in range(low, high):
+            self.vias(level, x1, y1, x2, y2)
+
+    def label(self, level, text, x, y):
+        layer = (METALS[level][0], LABEL_TYPE)
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, nm(x) , nm(y)))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+
+
+def load_pcells():
+    sys.path.append(str(KLAYOUT / "python"))
+    sys.path.append(str(KLAYOUT / "python/pycell4klayout-api/source/python"))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+
+def pcell(layout, name, **params):
+    values = {key: f"{value:g}u" for key, value in params.items()}
+    cell = layout.create_cell(name, "SG13_dev", values)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def kit_npn(layout):
+    kit = db.Layout()
+    kit.read(str(PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+    source = kit.cell("npn13G2")
+    target = layout.create_cell("npn13G2")
+    target.copy_tree(source)
+    return target
+
+
+def array_plan(q1_units, replica_units):
+    """Unit roles on a grid of 4 active rows with a dummy ring, replica in the middle two rows."""
+    if replica_units % 2:
+        raise ValueError("the replica must have an even number of units")
+    side = 1
+    while replica_units + 8 * side < q1_units:
+        side += 1
+    extra = replica_units + 8 * side - q1_units
+    if extra not in (0, 4):
+        raise ValueError(f"{q1_units} + {replica_units} units leave {extra} spare places; only the four corners can hold spares")
+    columns = replica_units // 2 + 2 * side
+    roles = [["dummy"] * (columns + 2) for _ in range(6)]
+    for row in range(1, 5):
+        for column in range(1, columns + 1):
+            roles[row][column] = "q1"
+    for row in (2, 3):
+        for column in range(1 + side, 1 + side + replica_units // 2):
+            roles[row][column] = "replica"
+    if extra:
+        for row in (1, 4):
+            for column in (1, columns):
+                roles[row][column] = "dummy"
+    return roles, side
+
+
+def draw_unit(drawing, x, y, role):
+    """Via stacks from the unit's pins up to the Metal3 row tracks, or a dummy shorted to ground."""
+    if role == "dummy":
+        drawing.metal(M2, x - 0.925, y - 0.3, x, y + 0.3)
+        drawing.box(VIAS[M1], x - 0.86, y - 0.095, x - 0.67, y + 0.095)
+        return
+    # collector, top bar
+    drawing.metal(M1, x - 0.975, y + 1.02, x + 0.975, y + 2.9)
+    drawing.stack(M1, M3, x - 0.975, y + 1.4, x + 0.975, y + 2.9)
+    # base, bottom bar
+    drawing.metal(M1, x - 0.925, y - 2.9, x + 0.925, y - 1.01)
+    drawing.stack(M1, M3, x - 0.925, y - 2.9, x + 0.925, y - 1.5)
+    # emitter, Metal2 of the cell
+    drawing.vias(M2, x - 0.745, y - 0.78, x + 0.745, y + 0.77)
+
+
+def build(layout):
+    top = layout.create_cell("lna_core")
+    drawing = Drawing(layout, top)
+    npn = kit_npn(layout)
+
+    # Place the array
+    roles, side = array_plan(Q1_UNITS, REPLICA_UNITS)
+    rows, columns = len(roles), len(roles[0])
+    centre_x = [(column - (columns - 1) / 2) * PITCH_X for column in range(columns)]
+    centre_y = [((rows - 1) / 2 - row) * PITCH_Y for row in range(rows)]
+    for row in range(rows):
+        for column in range(columns):
+            x, y = centre_x[column], centre_y[row] - OUTLINE_Y
+            drawing.place(npn, x, y)
+            draw_unit(drawing, x, y, roles[row][column])
+
+    half_width = centre_x[-1] + 3.35
+    half_height = centre_y[0] + 3.555
+
+    # Substrate ring in ptap1 bars
+    ring = half_width + 1.0, half_height + 1.0
+    bar = pcell(layout, "ptap1", w=2 * ring[0] + 2.0, l=1.0)
+    drawing.place(bar, -ring[0] - 1.0, ring[1])
+    drawing.place(bar, -ring[0] - 1.0, -ring[1] - 1.0)
+    post = pcell(layout, "ptap1", w=1.0, l=2 * ring[1] - 1.5)
+    drawing.place(post, -ring[0] - 1.0, -ring[1] + 0.75)
+    drawing.place(post, ring[0], -ring[1] + 0.75)
+    drawing.metal(M1, -ring[0] - 1.0, ring[1], ring[0] + 1.0, ring[1] + 1.0)
+    drawing.metal(M1, -ring[0] - 1.0, -ring[1] - 1.0, ring[0] + 1.0, -ring[1])
+    drawing.metal(M1, -ring[0] - 1.0, -ring[1], -ring[0], ring[1])
+    drawing.metal(M1, ring[0], -ring[1], ring[0] + 1.0, ring[1])
+    drawing.label(M1, "gnd", -ring[0] - 0.5, 0.0)
+
+    # Tie every dummy column to the ring
+    for row in range(rows):
+        for column in range(columns):
+            if roles[row][column] != "dummy":
+                continue
+            x, y = centre_x[column], centre_y[row]
+            low = -ring[1] - 0.5 if row == rows - 1 else y - PITCH_Y / 2 - 0.05
+            high = ring[1] + 0.5 if row == 0 else y + PITCH_Y / 2 + 0.05
+            drawing.metal(M1, x - 0.925, low, x - 0.6, high)
+
+    # Straps at both sides: emitter innermost, then base, then collector
+    strap_width, strap_space = 3.0, 0.6
+    inner = ring[0] + 1.5
+    straps = {}
+    for index, net in enumerate(("emit", "base", "coll")):
+        start = inner + index * (strap_width + strap_space)
+        straps[net] = (start, start + strap_width)
+
+    # Row tracks on Metal3, split round the replica
+    tracks = {"coll": COLL_TRACK, "emit": EMIT_TRACK, "base": BASE_TRACK}
+    replica_nets = {"coll": "rep_c", "emit": "rep_e", "base": "rep_b"}
+    active = [row for row in range(rows) if any(role != "dummy" for role in roles[row])]
+    split = [centre_x[side] + PITCH_X / 2, centre_x[columns - 1 - side] - PITCH_X / 2]
+    replica_rows = [row for row in range(rows) if "replica" in roles[row]]
+    track_boxes = {}
+    for row in active:
+        base_y = centre_y[row] - OUTLINE_Y
+        for net, (low, high) in tracks.items():
+            outer = straps[net][1]
+            y1, y2 = base_y + low, base_y + high
+            if row in replica_rows:
+                drawing.metal(M3, -outer, y1, split[0] - 0.3, y2)
+                drawing.metal(M3, split[1] + 0.3, y1, outer, y2)
+                drawing.metal(M3, split[0] + 0.3, y1, split[1] - 0.3, y2)
+                track_boxes.setdefault(replica_nets[net], []).append((y1, y2))
+            else:
+                drawing.metal(M3, -outer, y1, outer, y2)
+            track_boxes.setdefault(net, []).append((y1, y2))
+
+    # Joins on Metal5: collector above the ring, base and emitter below it
+    joins = {"coll": (ring[1] + 1.95, ring[1] + 4.95),
+             "base": (-ring[1] - 4.95, -ring[1] - 1.95),
+             "emit": (-ring[1] - 8.55, -ring[1] - 5.55)}
+    for net, (x1, x2) in straps.items():
+        low, high = joins[net]
+        spans = track_boxes[net]
+        lowest = min(low, min(y1 for y1, _ in spans))
+        highest = max(high, max(y2 for _, y2 in spans))
+        for sign in (-1, 1):
+            drawing.metal(M4, sign * x1, lowest, sign * x2, highest)
+            for y1, y2 in spans:
+                drawing.vias(M3, sign * x1, y1, sign * x2, y2)
+            drawing.vias(M4, sign * x1, low, sign * x2, high)
+        drawing.metal(M5, -x2, low, x2, high)
+
+    # Replica risers on Metal4, over the top of the array
+    riser_top = joins["coll"][1] + 8.0
+    risers = {"rep_c": (-4.0, -2.0), "rep_e": (-1.0, 1.0), "rep_b": (2.0, 4.0)}
+    for net, (x1, x2) in risers.items():
+        spans = track_boxes[net]
+        drawing.metal(M4, x1, min(y1 for y1, _ in spans), x2, riser_top)
+        for y1, y2 in spans:
+            drawing.vias(M3, x1, y1, x2, y2)
+    drawing.label(M4, "rep_c", -3.0, riser_top - 0.5)
+    drawing.label(M4, "rep_b", 3.0, riser_top - 0.5)
+
+    # Replica ballast above the collector join, ground bar at the bottom
+    ballast = pcell(layout, "rppd", w=RE[0], l=RE[1])
+    re_y = joins["coll"][1] + 1.5
+    drawing.place(ballast, -RE[0] / 2, re_y)
+    ground_half = min(RE[0] / 2, ring[0])
+    drawing.metal(M1, -ground_half, ring[1], ground_half, re_y - 0.13)
+    drawing.metal(M1, -RE[0] / 2 + 0.02, re_y + RE[1] + 0.13, RE[0] / 2 - 0.02, re_y + RE[1] + 3.0)
+    drawing.stack(M1, M4, -1.0, re_y + RE[1] + 0.6, 1.0, re_y + RE[1] + 3.0)
+
+    # Cx under the array, bottom plate on the emitter join
+    cx = pcell(layout, "cmim", w=CX[0], l=CX[1])
+    cx_top = joins["emit"][0] - 0.6
+    drawing.place(cx, -CX[0] / 2, cx_top - CX[1])
+    drawing.metal(M5, -CX[0] / 2 - 0.6, cx_top - 1.0, CX[0] / 2 + 0.6, joins["emit"][1])
+    drawing.metal(TM1, -3.0, cx_top - 6.0, 3.0, joins["base"][1] + 0.6)
+    drawing.vias(M5, -3.0, joins["base"][0], 3.0, joins["base"][1])
+    drawing.label(M5, "base", 0.0, sum(joins["base"]) / 2)
+    drawing.label(M5, "emit", 0.0, sum(joins["emit"]) / 2)
+
+    # Tank capacitors right of the array, collector on their top plates
+    ct_x = straps["coll"][1] + 6.0
+    ct1_top = joins["coll"][1]
+    ct2_top = ct1_top - CT[1] - 4.0
+    ct = pcell(layout, "cmim", w=CT[0], l=CT[1])
+    drawing.place(ct, ct_x, ct1_top - CT[1])
+    drawing.place(ct, ct_x, ct2_top - CT[1])
+    ct_bottom = ct2_top - CT[1]
+    drawing.metal(M5, ct_x - 0.6, ct_bottom - 0.6, ct_x + CT[0] + 0.6, ct1_top + 0.6)
+    drawing.metal(TM1, ct_x + 0.5, ct_bottom + 0.5, ct_x + CT[0] - 0.5, ct1_top - 0.5)
+    drawing.label(M5, "vcc", ct_x - 0.3, ct_bottom + CT[1])
+
+    # Collector from the join up to TopMetal1 and into Ct1
+    coll_low, coll_high = joins["coll"]
+    drawing.metal(M5, straps["coll"][1], coll_low, straps["coll"][1] + 4.0, coll_high)
+    drawing.vias(M5, straps["coll"][1] + 0.3, coll_low, straps["coll"][1] + 4.0, coll_high)
+    drawing.metal(TM1, straps["coll"][1], coll_low - 0.5, ct_x + 2.0, coll_high + 0.5)
+    drawing.label(TM1, "coll", straps["coll"][1] + 2.0, (coll_low + coll_high) / 2)
+
+    # Rq under Ct2: vcc at its top bar, collector at its bottom bar
+    rq = pcell(layout, "rppd", w=RQ[0], l=RQ[1])
+    rq_x = ct_x + 5.0
+    rq_y = ct_bottom - 0.6 - 2.8 - RQ[1] - 0.3
+    drawing.place(rq, rq_x, rq_y)
+    drawing.metal(M1, rq_x + 0.02, rq_y + RQ[1] + 0.13, rq_x + RQ[0] - 0.02, rq_y + RQ[1] + 3.0)
+    drawing.stack(M1, M5, rq_x, rq_y + RQ[1] + 0.6, rq_x + RQ[0], rq_y + RQ[1] + 3.0)
+    drawing.metal(M5, rq_x, rq_y + RQ[1] + 2.0, rq_x + RQ[0], ct_bottom)
+    drawing.metal(M1, rq_x + 0.02, rq_y - 3.0, rq_x + RQ[0] - 0.02, rq_y - 0.13)
+    drawing.stack(M1, TM1, rq_x, rq_y - 3.0, rq_x + RQ[0], rq_y - 0.6)
+    drawing.metal(TM1, rq_x, rq_y - 3.0, rq_x + RQ[0], ct_bottom + 2.0)
+
+    # Output capacitors, collector on their bottom plates through a TopVia1 column
+    cout_x = ct_x + CT[0] + 10.0
+    cout1_top = ct1_top
+    cout2_top = cout1_top - COUT[1] - 4.0
+    cout = pcell(layout, "cmim", w=COUT[0], l=COUT[1])
+    drawing.place(cout, cout_x, cout1_top - COUT[1])
+    drawing.place(cout, cout_x, cout2_top - COUT[1])
+    cout_bottom = cout2_top - COUT[1]
+    drawing.metal(M5, cout_x - 6.6, cout_bottom - 0.6, cout_x + COUT[0] + 0.6, cout1_top + 0.6)
+    drawing.metal(TM1, cout_x + 0.5, cout_bottom + 0.5, cout_x + COUT[0] - 0.5, cout1_top - 0.5)
+    drawing.vias(M5, cout_x - 6.0, cout_bottom + 1.0, cout_x - 2.3, cout1_top - 1.0)
+    drawing.metal(TM1, ct_x + CT[0] - 5.0, ct_bottom + 0.5, cout_x - 1.8, ct1_top - 0.5)
+    drawing.label(TM1, "out", cout_x + COUT[0] / 2, cout_bottom + COUT[1])
+
+    return top
+
+
+def write_png(path, gds, width=600):
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KLAYOUT / "tech/sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox()
+    height = max(1, int(width * box.height() / box.width()))
+    view.zoom_box(box)
+    pixels = view.get_pixels_with_options(width, height)
+    data = pixels.to_png_data()
+    # Mark the image as generated in a tEXt chunk after IHDR.
+    text = b"Software\0layout/lna_core.py (make layout), drawn from build/layout/lna_core.gds"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    end = 8 + 4 + 4 + 13 + 4
+    path.write_bytes(data[:end] + chunk + data[end:])
+
+
+def main():
+    load_pcells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    print(f"drawing lna_core: {Q1_UNITS} Q1 units, {REPLICA_UNITS} replica units")
+    top = build(layout)
+
+    # Write the top cell and what it places
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    top_index = top.cell_index()
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != top_index:
+            cell.prune_cell()
+    layout.write(str(GDS))
+    print(f"wrote {GDS.relative_to(ROOT)}")
+
+    write_png(PNG, GDS)
+    print(f"wrote {PNG.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
