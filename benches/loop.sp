@@ -7,6 +7,7 @@ zamterm loop
 * macro rebuilt with a Tian probe at the replica base
 * Self-heating is off in the core here, because ngspice's .ac gives the
 * npn13G2 the wrong sign of output conductance below its thermal pole.
+* Magic's extraction drops the parameter, so make extract adds it back.
 Xcore vcc 0 base emit coll out rep_b_core rep_c lna_core selft=0
 Xamp vcc 0 rep_c rep_b_amp bias ntail mode pd bias_amp
 Xbypass vcc 0 base out mode bypass

@@ -197,7 +197,7 @@ def build(layout):
             drawing.metal(M1, x - 0.925, low, x - 0.6, high)
 
     # Straps at both sides: emitter innermost, then base, then collector
-    strap_width, strap_space = 3.0, 0.6
+    strap_width, strap_space = 5.0, 1.0
     inner = ring[0] + 1.5
     straps = {}
     for index, net in enumerate(("emit", "base", "coll")):
@@ -225,21 +225,28 @@ def build(layout):
                 drawing.metal(M3, -outer, y1, outer, y2)
             track_boxes.setdefault(net, []).append((y1, y2))
 
-    # Joins on Metal5: collector above the ring, base and emitter below it
-    joins = {"coll": (ring[1] + 1.95, ring[1] + 4.95),
-             "base": (-ring[1] - 4.95, -ring[1] - 1.95),
-             "emit": (-ring[1] - 8.55, -ring[1] - 5.55)}
+    # Joins: collector on Metal5 above the ring; below it, one band with the
+    # emitter on Metal5 and the base on TopMetal1
+    band = (-ring[1] - 22.0, -ring[1] - 2.0)
+    joins = {"coll": (ring[1] + 1.95, ring[1] + 4.95), "base": band, "emit": band}
     for net, (x1, x2) in straps.items():
         low, high = joins[net]
         spans = track_boxes[net]
         lowest = min(low, min(y1 for y1, _ in spans))
         highest = max(high, max(y2 for _, y2 in spans))
         for sign in (-1, 1):
-            drawing.metal(M4, sign * x1, lowest, sign * x2, highest)
+            if net == "coll":
+                drawing.metal(M4, sign * x1, lowest, sign * x2, highest)
+                drawing.vias(M4, sign * x1, low, sign * x2, high)
+            else:
+                drawing.stack(M4, M5, sign * x1, lowest, sign * x2, highest)
+            if net == "base":
+                drawing.vias(M5, sign * x1, low, sign * x2, high)
             for y1, y2 in spans:
                 drawing.vias(M3, sign * x1, y1, sign * x2, y2)
-            drawing.vias(M4, sign * x1, low, sign * x2, high)
-        drawing.metal(M5, -x2, low, x2, high)
+    drawing.metal(M5, -straps["coll"][1], joins["coll"][0], straps["coll"][1], joins["coll"][1])
+    drawing.metal(M5, -straps["emit"][1], band[0], straps["emit"][1], band[1])
+    drawing.metal(TM1, -straps["base"][1], band[0], straps["base"][1], band[1])
 
     # Replica risers on Metal4, over the top of the array
     riser_top = joins["coll"][1] + 8.0
@@ -261,15 +268,14 @@ def build(layout):
     drawing.metal(M1, -RE[0] / 2 + 0.02, re_y + RE[1] + 0.13, RE[0] / 2 - 0.02, re_y + RE[1] + 3.0)
     drawing.stack(M1, M4, -1.0, re_y + RE[1] + 0.6, 1.0, re_y + RE[1] + 3.0)
 
-    # Cx under the array, bottom plate on the emitter join
+    # Cx under the band, its plates joined to the emitter and base
     cx = pcell(layout, "cmim", w=CX[0], l=CX[1])
-    cx_top = joins["emit"][0] - 0.6
+    cx_top = band[0] - 0.6
     drawing.place(cx, -CX[0] / 2, cx_top - CX[1])
-    drawing.metal(M5, -CX[0] / 2 - 0.6, cx_top - 1.0, CX[0] / 2 + 0.6, joins["emit"][1])
-    drawing.metal(TM1, -3.0, cx_top - 6.0, 3.0, joins["base"][1] + 0.6)
-    drawing.vias(M5, -3.0, joins["base"][0], 3.0, joins["base"][1])
-    drawing.label(M5, "base", 0.0, sum(joins["base"]) / 2)
-    drawing.label(M5, "emit", 0.0, sum(joins["emit"]) / 2)
+    drawing.metal(M5, -CX[0] / 2 - 0.6, cx_top - 1.0, CX[0] / 2 + 0.6, band[0] + 1.0)
+    drawing.metal(TM1, -CX[0] / 2 + 0.5, cx_top - 6.0, CX[0] / 2 - 0.5, band[0] + 1.0)
+    drawing.label(TM1, "base", 0.0, sum(band) / 2)
+    drawing.label(M5, "emit", 0.0, sum(band) / 2)
 
     # Tank capacitors right of the array, collector on their top plates
     ct_x = straps["coll"][1] + 6.0
