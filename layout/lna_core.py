@@ -83,7 +83,7 @@ class Drawing:
 
     def label(self, level, text, x, y):
         layer = (METALS[level][0], LABEL_TYPE)
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, nm(x) , nm(y)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, nm(x), nm(y)))
 
     def place(self, child, x, y):
         self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
