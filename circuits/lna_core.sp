@@ -59,13 +59,4 @@ XCt2 coll vcc cap_cmim w=58u l=60u
 XCout1 out coll cap_cmim w=58u l=58u       ; 2 x 5.1 pF, 0.35 dB into the mixer
 XCout2 out coll cap_cmim w=58u l=58u
 
-* wire
-Cw_base base gnd 30f
-Cw_emit emit gnd 30f
-Cw_coll coll gnd 30f
-Cw_out out gnd 10f
-Cw_rep_b rep_b gnd 2f
-Cw_rep_c rep_c gnd 2f
-Cw_rep_e rep_e gnd 1f
-
 .ends lna_core
