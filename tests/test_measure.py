@@ -321,6 +321,47 @@ def test_s11_rejects_nan():
         measure.s11_db([50.0, float("nan")])
 
 
+# Low-gain two-tone figures
+
+def write_two_tone_run(path, f1, f2, stop, gain, iip3_dbm):
+    """An output with tones of -20 dBm referred through gain and IM3 for iip3_dbm."""
+    tone_dbm = -20.0
+    im3_dbm = 3 * tone_dbm - 2 * iip3_dbm
+    tone = gain * measure.source_peak_from_dbm(tone_dbm) / 2
+    im3 = gain * measure.source_peak_from_dbm(im3_dbm) / 2
+    time = jittered_time(stop, 28e-12)
+    signal = (tone * np.cos(2 * np.pi * f1 * time + 0.3)
+              + tone * np.cos(2 * np.pi * f2 * time - 1.1)
+              + im3 * np.cos(2 * np.pi * (2 * f1 - f2) * time + 2.0)
+              + im3 * np.cos(2 * np.pi * (2 * f2 - f1) * time - 0.4))
+    np.savetxt(path, np.column_stack([time, signal]))
+
+
+@pytest.mark.parametrize("near_dbm,far_dbm", [(14.0, 11.0), (11.0, 14.0)])
+def test_low_gain_iip3_reports_the_lower_spacing(tmp_path, monkeypatch,
+                                                 capsys, near_dbm, far_dbm):
+    print(f"low-gain IIP3 of {near_dbm} and {far_dbm} dBm at 900 kHz and 45 MHz")
+    from zamterm import post
+    gain = 0.5
+    freqs = [878.4e6, 879.3e6, 880.2e6, 881.1e6,
+             812.5e6, 857.5e6, 902.5e6, 947.5e6]
+    np.savetxt(tmp_path / "lgiip3_gain.txt",
+               [[f, gain, 0.0] for f in freqs])
+    write_two_tone_run(tmp_path / "lgiip3_900k.txt", F1, F2, 2.53e-6, gain,
+                       near_dbm)
+    write_two_tone_run(tmp_path / "lgiip3_45m.txt", 857.5e6, 902.5e6,
+                       1.11e-6, gain, far_dbm)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lgiip3"]) == 0
+    figures = dict(line.split(" = ") for line in
+                   capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["lg_iip3_900k_dbm"]) == pytest.approx(near_dbm,
+                                                               abs=0.01)
+    assert float(figures["lg_iip3_45m_dbm"]) == pytest.approx(far_dbm,
+                                                              abs=0.01)
+    assert float(figures["lg_iip3_dbm"]) == pytest.approx(
+        min(near_dbm, far_dbm), abs=0.01)
+
 def test_post_fails_on_an_empty_run(tmp_path, monkeypatch):
     print("every bench's figures need their files")
     from zamterm import post

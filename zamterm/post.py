@@ -106,6 +106,17 @@ def iip3(folder):
                                    far["window_change_db"]))
 
 
+def lgiip3(folder):
+    (gains,) = gain_table(folder / "lgiip3_gain.txt")
+    near = two_tone(folder, "lgiip3_900k.txt", gains, NEAR)
+    far = two_tone(folder, "lgiip3_45m.txt", gains, FAR)
+    report("lg_iip3_900k_dbm", near["iip3_dbm"])
+    report("lg_iip3_45m_dbm", far["iip3_dbm"])
+    report("lg_iip3_dbm", min(near["iip3_dbm"], far["iip3_dbm"]))
+    report("window_change_db", max(near["window_change_db"],
+                                   far["window_change_db"]))
+
+
 def resbias(folder):
     looped_gains, resistor_gains = gain_table(folder / "resbias_gain.txt", 2)
     looped = two_tone(folder, "resbias_tran.txt", looped_gains, NEAR, 0, 2)
@@ -193,8 +204,8 @@ def power(folder):
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "iip3": iip3,
-           "resbias": resbias, "loop": loop, "startup": startup, "job": job,
-           "power": power}
+           "lgiip3": lgiip3, "resbias": resbias, "loop": loop,
+           "startup": startup, "job": job, "power": power}
 
 
 def main(argv=None):

@@ -1,0 +1,42 @@
+zamterm low-gain iip3
+.include $ROOT/benches/lib/parts.sp
+.include $ROOT/circuits/application.sp
+.include $ROOT/circuits/zamterm.sp
+.include $ROOT/benches/lib/testbed.sp
+.param cport=10p
+.options method=trap
+
+* two tones of -20 dBm available, one pair at a time, low gain
+.param ptone=-20
+.param vtone={sqrt(8*50*1e-3*10**(ptone/10))}
+.param near=1 far=0
+Vdd vcc 0 {vdd}
+Vt1 src n1 dc 0 ac 2 sin(0 {near*vtone} 879.3e6)
+Vt2 n1 n2 dc 0 sin(0 {near*vtone} 880.2e6)
+Vt3 n2 n3 dc 0 sin(0 {far*vtone} 857.5e6)
+Vt4 n3 0 dc 0 sin(0 {far*vtone} 902.5e6)
+Vmode mode_drive 0 0
+Vpd pd_drive 0 0
+
+.control
+* small-signal gain at every tone and product
+set appendwrite
+shell rm -f lgiip3_gain.txt
+foreach freq 878.4e6 879.3e6 880.2e6 881.1e6 812.5e6 857.5e6 902.5e6 947.5e6
+  ac lin 1 $freq $freq
+  wrdata lgiip3_gain.txt v(out)
+end
+unset appendwrite
+
+* 900 kHz spacing: 0.3 us to settle, then two windows of one beat
+tran 28.4e-12 2.53e-6 0 28.4e-12
+wrdata lgiip3_900k.txt v(out)
+
+* 45 MHz spacing: two windows of 400 ns
+alterparam near=0
+alterparam far=1
+reset
+tran 28.4e-12 1.11e-6 0 28.4e-12
+wrdata lgiip3_45m.txt v(out)
+.endc
+.end
