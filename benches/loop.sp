@@ -9,7 +9,7 @@ zamterm loop
 * npn13G2 the wrong sign of output conductance below its thermal pole.
 Xcore vcc 0 base emit coll out rep_b_core rep_c lna_core selft=0
 Xamp vcc 0 rep_c rep_b_amp bias ntail mode pd bias_amp
-Xbypass vcc 0 base out mode bypass
+Xbypass vcc 0 base emit coll mode bypass
 Xmirror vcc 0 iref pd rep_c ntail bias_mirror
 Vprobe rep_b_core rep_b_amp dc 0 ac 1
 Iprobe 0 rep_b_core dc 0 ac 0

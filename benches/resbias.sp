@@ -25,7 +25,7 @@ Vbias_r supply_r 0 dc 0.9
 Xle_r emit_r 0 coil l={le_coil}
 Xld_r vcc coll_r coil l={ld_coil}
 Xcore_r vcc 0 base_r emit_r coll_r out_r 0 vcc lna_core
-Xbypass_r vcc 0 base_r out_r vcc bypass
+Xbypass_r vcc 0 base_r emit_r coll_r vcc bypass
 Xmixer_r out_r vmix mixer_input
 
 .control

@@ -1,6 +1,6 @@
 * zamterm low-gain bypass
 
-.subckt bypass vcc gnd base out mode
+.subckt bypass vcc gnd base emit coll mode
 
 * mode inverter, lowgain high when mode = 0
 Xinvn lowgain mode gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, drives two gate resistors
@@ -8,32 +8,41 @@ Xinvp lowgain mode vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 
 * gate feeds
 * The switch gates are fed through 10 kohm, so they follow the RF at their
-* channels. Vgs stays constant in low gain, and the off switch hangs less
-* capacitance on base and out.
-Xrgs lowgain gseries gnd rppd w=0.5u l=19u ; 10 kohm, 2 ns against the switch gate
-Xrgp lowgain gshunt gnd rppd w=0.5u l=19u ; 10 kohm
+* channels. Vgs stays constant in low gain, and the off switches hang less
+* capacitance on base and emit.
+Xrgs lowgain gseries gnd rppd w=0.5u l=19u ; 10 kohm, 2 ns against the series switch gate
+Xrge lowgain gtune gnd rppd w=0.5u l=19u ; 10 kohm, 10 ns against the tuning switch gate
 
-* series switch, drain on base
+* series arm, drain on base
 Xsw base gseries swout gnd sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u ; about 5 ohm at Vgs = vcc
+Xra swout pad gnd rppd w=20u l=1.4u ; 18 ohm with contacts, balances low-gain loss against the match
 
-* L-pad
-Xra swout pad gnd rppd w=40u l=0.5u ; series arm, about 4 ohm with the switch
-Xrb pad shunt gnd rppd w=10u l=1.2u ; shunt arm, 35 ohm plus the switch, sets the base at about 40 ohm
-Xshsw shunt gshunt gnd gnd sg13_lv_nmos w=50u l=0.13u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u ; about 10 ohm; opens the shunt arm in high gain
-
-* Hold the pad at gnd in high gain, when both switches are off.
+* Hold the pad at gnd in high gain, when the series switch is off.
 Xrdc pad gnd gnd rppd w=0.5u l=38u ; 20 kohm
 
-* output coupling, blocks the mixer's 0.6 V bias
-Xcs out pad cap_cmim w=58u l=58u ; 5 pF, -j36 ohm at 880 MHz
+* output coupling
+* The arm ends on coll, so the tank (about 40 ohm with Q1 off) is its load and
+* out follows coll through Cout as in high gain.
+Xcs coll pad cap_cmim w=81.6u l=81.6u ; 10 pF, -j18 ohm at 880 MHz
+
+* emitter tuning
+* With Q1 off, Lg, Cx and Le are series resonant near 880 MHz and no load on
+* the base alone can match the port. In low gain 36 pF resonates Le at the
+* emitter, which then looks resistive and sets the real part of the match.
+Xce1 emit tune cap_cmim w=77u l=77u ; 4 x 9 pF, tuned above Le's resonance
+Xce2 emit tune cap_cmim w=77u l=77u
+Xce3 emit tune cap_cmim w=77u l=77u
+Xce4 emit tune cap_cmim w=77u l=77u
+Xswe tune gtune gnd gnd sg13_lv_nmos w=1000u l=0.13u ng=200 as=205p ad=190p ps=1182u pd=1076u ; about 0.5 ohm, its loss is part of the match
+Xrte tune gnd gnd rppd w=0.5u l=38u ; 20 kohm, holds tune at gnd in high gain
 
 * wire loads
 Cw1 lowgain gnd 2f $ wire
 Cw2 gseries gnd 2f $ wire
-Cw3 gshunt gnd 2f $ wire
+Cw3 gtune gnd 5f $ wire
 Cw4 swout gnd 10f $ wire
 Cw5 pad gnd 10f $ wire
-Cw6 shunt gnd 5f $ wire
+Cw6 tune gnd 20f $ wire
 Cw7 base gnd 10f $ wire
-Cw8 out gnd 10f $ wire
+Cw8 emit gnd 10f $ wire
 .ends bypass
