@@ -22,7 +22,7 @@ Xn2 nsrc2 ntail gnd gnd sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u
 
 * bias the PMOS cascodes from their own branch
 * A cascode gate shared with the diode would mirror the output's drain-gate
-* charge 50 times back into rep_c. The decoupling MIM
+* charge 55 times back into rep_c. The decoupling MIM
 * keeps the gate still against the same charge above a few MHz.
 Xn3 pcas ntail gnd gnd sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half of Xn1, 10 uA
 Xrb pbias pcas gnd rppd w=1u l=50u ; 13 kohm, PMOS source drop near 0.13 V
@@ -44,8 +44,8 @@ Xp2 psrc2 pgate vcc vcc sg13_lv_pmos w=2200u l=0.5u ng=220 as=421p ad=418p ps=23
 Xoffref iref pdon gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 13 mV at 26 uA
 Xofftail ntail pdon gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the tail gate
 Xoffp pgate pdb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the PMOS mirror off
-* Turn the Irep cascode off too, so the wide output pair leaks as a stack at
-* fast_hot.
+* Turn the Irep cascode off too. The wide output pair then leaks as a stack,
+* which keeps power-down current under 4 uA at fast_hot.
 Xoffcas pcas pdb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
