@@ -45,7 +45,14 @@ XQr_8 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 * Size the replica ballast at 0.77 ohm: 3 x (0.37 ohm Le coil + 0.1 ohm
 * emitter bus) = 1.41 ohm, less 0.64 ohm. The replica runs at Vce = 0.625*vcc,
 * about 1.4 K cooler than a Q1 unit, and without the trim Ic1 reads 5% high.
-XRe rep_e gnd gnd rppd w=40u l=0.68u m=8  ; 8 x 6.2 ohm in parallel, one strip beside each unit
+XRe_1 rep_e gnd gnd rppd w=40u l=0.68u  ; 6.2 ohm, eight in parallel
+XRe_2 rep_e gnd gnd rppd w=40u l=0.68u
+XRe_3 rep_e gnd gnd rppd w=40u l=0.68u
+XRe_4 rep_e gnd gnd rppd w=40u l=0.68u
+XRe_5 rep_e gnd gnd rppd w=40u l=0.68u
+XRe_6 rep_e gnd gnd rppd w=40u l=0.68u
+XRe_7 rep_e gnd gnd rppd w=40u l=0.68u
+XRe_8 rep_e gnd gnd rppd w=40u l=0.68u
 
 * input resonance
 XCx base emit cap_cmim w=51.4u l=51.4u     ; 4.0 pF, gm*Le/(Cx+Cpi) near 50 ohm
