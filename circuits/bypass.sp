@@ -17,8 +17,10 @@ Xrge lowgain gtune gnd rppd w=0.5u l=19u ; 10 kohm, 10 ns against the tuning swi
 Xsw base gseries swout gnd sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u ; about 5 ohm at Vgs = vcc
 Xra swout pad gnd rppd w=20u l=1.4u ; 18 ohm with contacts, balances low-gain loss against the match
 
-* Hold the pad at gnd in high gain, when the series switch is off.
-Xrdc pad gnd gnd rppd w=0.5u l=38u ; 20 kohm
+* Hold the pad at mode, so at vcc in high gain.
+* With the pad at gnd the off switch leaks below threshold on every negative
+* swing of coll, and that current into the base cost 0.4 dB of IIP3 at fast_hot.
+Xrdc pad mode gnd rppd w=0.5u l=38u ; 20 kohm
 
 * output coupling
 * The arm ends on coll, so the tank (about 40 ohm with Q1 off) is its load and
