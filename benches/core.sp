@@ -22,13 +22,13 @@ Vrep_c rep_c 0 dc {0.625*vdd}
 Vrep_b rep_b 0 dc 0.9
 
 .control
-* walk the base bias to Ic1 = 6 mA
+* walk the base bias to Ic1 = 6.6 mA
 let vb = 0.9
 repeat 8
   alter vbias dc = $&vb
   op
   let ic = i(l.xle.l1) - i(l.xlch.l1)
-  let vb = vb + 0.03*ln(6e-3/ic)
+  let vb = vb + 0.03*ln(6.6e-3/ic)
 end
 let ic1_ma = 1e3*ic
 echo "ic1_ma = $&ic1_ma"

@@ -15,7 +15,8 @@ CX = (51.4, 51.4)          # w, l of XCx
 CT = (58.0, 60.0)          # XCt1, XCt2
 COUT = (58.0, 58.0)        # XCout1, XCout2
 RQ = (10.0, 1.86)          # XRq
-RE = (40.0, 0.68)          # XRe, replica ballast
+RE = (40.0, 0.68)          # XRe_1 .. XRe_8, replica ballast
+RE_STRIPS = 8
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/lna_core.gds"
@@ -184,7 +185,6 @@ def build(layout):
     drawing.metal(M1, -ring[0] - 1.0, -ring[1] - 1.0, ring[0] + 1.0, -ring[1])
     drawing.metal(M1, -ring[0] - 1.0, -ring[1], -ring[0], ring[1])
     drawing.metal(M1, ring[0], -ring[1], ring[0] + 1.0, ring[1])
-    drawing.label(M1, "gnd", -ring[0] - 0.5, 0.0)
 
     # Tie every dummy column to the ring
     for row in range(rows):
@@ -248,25 +248,53 @@ def build(layout):
     drawing.metal(M5, -straps["emit"][1], band[0], straps["emit"][1], band[1])
     drawing.metal(TM1, -straps["base"][1], band[0], straps["base"][1], band[1])
 
-    # Replica risers on Metal4, over the top of the array
-    riser_top = joins["coll"][1] + 8.0
-    risers = {"rep_c": (-4.0, -2.0), "rep_e": (-1.0, 1.0), "rep_b": (2.0, 4.0)}
+    # Stack the ballast strips above the collector join. The pitch is the
+    # height of the rppd cell, so facing heads of two strips share one bar.
+    strip_pitch = 1.9
+    re_half = RE[0] / 2
+    re_y = joins["coll"][1] + 2.0
+    strip_y = [re_y + index * strip_pitch for index in range(RE_STRIPS)]
+    block_top = strip_y[-1] + RE[1] + 1.6
+    riser_top = block_top + 4.0
+
+    # Replica risers on Metal4, a wide emitter riser between narrow ones
+    risers = {"rep_c": (-14.0, -12.0), "rep_e": (-10.0, 10.0), "rep_b": (12.0, 14.0)}
     for net, (x1, x2) in risers.items():
         spans = track_boxes[net]
-        drawing.metal(M4, x1, min(y1 for y1, _ in spans), x2, riser_top)
+        end = block_top if net == "rep_e" else riser_top
+        drawing.metal(M4, x1, min(y1 for y1, _ in spans), x2, end)
         for y1, y2 in spans:
             drawing.vias(M3, x1, y1, x2, y2)
-    drawing.label(M4, "rep_c", -3.0, riser_top - 0.5)
-    drawing.label(M4, "rep_b", 3.0, riser_top - 0.5)
+    drawing.label(M4, "rep_c", -13.0, riser_top - 0.5)
+    drawing.label(M4, "rep_b", 13.0, riser_top - 0.5)
 
-    # Replica ballast above the collector join, ground bar at the bottom
+    # Place the strips and join facing heads, rep_e and ground in turn; the
+    # lowest head is ground and sits on the fill from the ring
     ballast = pcell(layout, "rppd", w=RE[0], l=RE[1])
-    re_y = joins["coll"][1] + 1.5
-    drawing.place(ballast, -RE[0] / 2, re_y)
-    ground_half = min(RE[0] / 2, ring[0])
-    drawing.metal(M1, -ground_half, ring[1], ground_half, re_y - 0.13)
-    drawing.metal(M1, -RE[0] / 2 + 0.02, re_y + RE[1] + 0.13, RE[0] / 2 - 0.02, re_y + RE[1] + 3.0)
-    drawing.stack(M1, M4, -1.0, re_y + RE[1] + 0.6, 1.0, re_y + RE[1] + 3.0)
+    for y in strip_y:
+        drawing.place(ballast, -re_half, y)
+    ground_strap = (re_half + 1.0, re_half + 9.0)
+    for index in range(1, RE_STRIPS + 1):
+        low = strip_y[index - 1] + RE[1] + 0.13
+        high = strip_y[index] - 0.13 if index < RE_STRIPS else block_top
+        if index % 2:
+            drawing.stack(M1, M2, -re_half + 0.02, low, re_half - 0.02, high)
+            drawing.vias(M2, -re_half + 0.5, low, re_half - 0.5, high)
+        else:
+            drawing.metal(M1, -ground_strap[1], low, ground_strap[1], high)
+            drawing.metal(M2, -ground_strap[1], low, ground_strap[1], high)
+            drawing.vias(M1, -re_half - 0.5, low, re_half + 0.5, high)
+
+    # Join the rep_e bars on a Metal3 plate under the riser, and the ground
+    # bars through side straps to the ring
+    drawing.metal(M3, -re_half + 0.5, re_y, re_half - 0.5, block_top)
+    drawing.vias(M3, risers["rep_e"][0], re_y, risers["rep_e"][1], block_top)
+    for sign in (-1, 1):
+        drawing.stack(M1, M3, sign * ground_strap[0], ring[1], sign * ground_strap[1], block_top)
+    drawing.metal(M1, -ground_strap[1], ring[1], ground_strap[1], re_y - 0.13)
+    # Label ground at the ballast foot. The ring is 1 um of Metal1, and the
+    # replica's 2.2 mA must not cross it to reach the pin.
+    drawing.label(M1, "gnd", 0.0, (ring[1] + re_y) / 2)
 
     # Cx under the band, its plates joined to the emitter and base
     cx = pcell(layout, "cmim", w=CX[0], l=CX[1])
