@@ -23,11 +23,14 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
 
 # Add the self-heating switch to Magic's extraction, so that the loop bench
-# can run the extracted core with selft=0.
+# can run the extracted core with selft=0. Name the replica units as in the
+# schematic, because Magic numbers them and the power bench probes each
+# XQr_k by name.
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
-	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch added by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
-		build/extracted/lna_core.spice > build/layout/lna_core.spice
+	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch and replica names added by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
+		build/extracted/lna_core.spice | \
+		awk '$$2 == "rep_c" && $$3 == "rep_b" && $$4 == "rep_e" && $$6 == "npn13g2" { $$1 = "XQr_" ++units } { print }' > build/layout/lna_core.spice
 
 pending:
 	@cat signoff/pending
