@@ -11,13 +11,16 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-typ: deps
-	@for bench in job sparam noise iip3 resbias stress loop startup power; do \
+typ: deps extract
+	@for bench in job sparam noise iip3 lgiip3 resbias stress loop startup power; do \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
 
-signoff: deps
-	signoff run $(CONFIG)
+signoff: deps extract
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py

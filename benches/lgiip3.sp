@@ -29,14 +29,16 @@ end
 unset appendwrite
 
 * 900 kHz spacing: 0.3 us to settle, then two windows of one beat
-tran 28.4e-12 2.53e-6 0 28.4e-12
+* Steps are half the iip3 bench's, because low-gain IM3 lies near -120 dBc,
+* below the floor that 28.4 ps steps leave.
+tran 14.2e-12 2.53e-6 0 14.2e-12
 wrdata lgiip3_900k.txt v(out)
 
 * 45 MHz spacing: two windows of 400 ns
 alterparam near=0
 alterparam far=1
 reset
-tran 28.4e-12 1.11e-6 0 28.4e-12
+tran 14.2e-12 1.11e-6 0 14.2e-12
 wrdata lgiip3_45m.txt v(out)
 .endc
 .end
