@@ -40,44 +40,165 @@ transient and RF benches keep self-heating on.
 Replica ballast and self-heating
 --------------------------------
 
-With the replica's emitter ballast at 24 times the emitter resistance of one
-unit (11.3 ohm), a block bench of the core with an ideal bias loop read Ic1
-4.7 to 5.6% above 24 times Irep at every corner.
+With the replica's emitter ballast at exactly the Le coil's and the emitter
+bus's resistance scaled by the unit ratio, a block bench of the core with an
+ideal bias loop read Ic1 4.7 to 5.6% above its set point at every corner.
 The replica runs at Vce = 0.625 vcc and so about 1.4 K cooler than a Q1 unit.
-The ballast is 6.2 ohm, which cancels the thermal difference. In the whole
-sign-off run of 2026-12-22 the ratio (row bias_tracking) lies between 0.999
-and 1.019 over the corners.
+The ballast is trimmed below the scaled value to cancel the thermal
+difference. With the eight-unit replica it is 0.77 ohm (eight rppd strips of
+6.2 ohm in parallel) against a scaled value of 1.41 ohm.
+
+One replica unit against 24
+---------------------------
+
+The first replica was one npn13G2 unit. Over the 20 typical mismatch samples
+of the power bench, Ic1 over 24 times the replica's current spanned 0.88 to
+1.21. The kit's mismatch model draws the emitter area of every npn13G2
+instance with a 10% sigma, independent of its Nx, so only more instances
+average it out. The ratio's sigma is about 10% times sqrt(1/Nr + 1/24) for Nr
+replica units at Q1's current density: 4.1% for eight units, 3.5% for twelve.
+Twelve or more units would put the typical power at 11 to 12.3 mW, too close
+to the 12.5 mW row, so the replica is eight units at 2.2 mA in the centre of
+the array. Over the 20 typical samples the ratio now spans 0.967 to 1.061
+(sigma 2.9%, signoff sim of the power bench at typ on the schematic), and
+0.952 to 1.076 (sigma 3.2%) in the whole sign-off run on the extracted core,
+whose other device order gives other draws. The
+Irep mirror copies the reference into a PMOS diode of 40 uA and is 55 times
+that diode at its output. Its NMOS copies are four times longer than before,
+which gives Irep a sigma of 0.85% over the same samples against 0.9% from the
+kit's MOS mismatch parameters.
+
+Loop gain with the eight-unit replica
+-------------------------------------
+
+Eight replica units raise the loop gain eightfold. Rx was cut to 500 ohm and
+Cz raised to 30 pF to hold the lead zero near 10 MHz, but with Cbig still at
+10 pF the loop crossed at 78 MHz at typ, with a worst phase margin of 53.1 deg
+(fast_cold, low gain) and a gain margin of 16.4 dB. Halving the amplifier's
+Gm was ruled out, because its offset (120 mV at slow_hot) would double and
+squeeze the Irep cascode at 1.08 V. Cbig is now 20 pF. The crossover lies
+between 15 MHz (slow_hot) and 60 MHz (fast_cold) in high gain, and the worst
+margin is 63 deg with both ports (loop bench at the five corners on the
+schematic).
+
+Power-down leakage of the Irep pair
+-----------------------------------
+
+The Irep output pair is 2200 um wide. With only its mirror gate pulled to vcc
+in power-down, it leaked 4.45 uA at fast_hot against the 5 uA row. The
+cascode gate is now pulled to vcc as well, so the pair leaks as a stack, and
+the power-down current at fast_hot is 3.8 uA (power bench on the schematic).
+
+Worst-corner IIP3
+-----------------
+
+The worst IIP3 at 900 kHz spacing was -3.22 dBm at fast_cold with the 8 pF
+port, and the bias loop was already within 0.14 dB of an ideal termination.
+The noise contributions at 880 MHz (noise bench with the device breakdown
+printed, typ) were Q1's base resistances 0.43 dB, Q1's collector shot noise
+0.24 dB, Rq 0.19 dB, Lg 0.16 dB, Q1's emitter resistance 0.10 dB, Rd
+0.08 dB and the low-gain switch 0.06 dB. These attempts were run on the
+schematic at the five corners with both ports:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - IIP3, fast_cold 8 pF
+     - Cost
+   * - Le 1.3 nH, Lg 4.7 nH, Cx 5.26 pF, Rq 75 ohm
+     - -1.73 dBm
+     - NF at typ 1.66 to 2.14 dB, because the larger Cx against Q1's own
+       input capacitance raises both its base-resistance and its collector
+       noise
+   * - Reference law T^0.5 in place of PTAT (bench copy only)
+     - -2.54 dBm
+     - slow_hot NF 2.72 dB, gain 14.2 dB, S11 -14 dB
+   * - Ic1 6.6 mA, Cx 4.4 pF, Lg 6.1 nH
+     - -2.62 dBm
+     - NF 2.84 dB at slow_hot
+   * - Ic1 6.6 mA, Cx and Lg unchanged (built)
+     - -2.70 dBm
+     - none; NF 2.64 dB at slow_hot, collector peak 1.547 V
+
+Every lever cost about 0.3 dB of NF for each dB of IIP3, mostly through Q1's
+base-resistance and collector noise, which grow with Cx. More current is
+limited by the power row, because the replica takes a third of Ic1. The
+built design raises Ic1 by 10% with the same input network. In the whole
+sign-off run of 2026-12-23, on the extracted core, the worst IIP3 is
+-2.31 dBm (fast_cold, 8 pF port) and IIP3 has a sigma of 0.10 dB over the 10
+typical mismatch samples, so the worst corner less three sigmas is
+-2.61 dBm. The stretch figure of +2 dBm at typical is not reached (+0.24 dBm
+with the 10 pF port).
 
 Collector peak against its budget
 ---------------------------------
 
 The design budget for v(coll) - v(emit) was 1.45 V at the fast corners. The
-core reaches 1.54 V there with two tones of -25 dBm (stress bench, sign-off
-run of 2026-12-22). Only capacitors and
-resistors lie between the collector and out, and out is loaded by the mixer,
-so the collector swing is at least the output swing. A gain of 14.5 dB or
-more at 1.32 V then gives a peak of about 1.51 V or more, and 1.45 V would
-need the gain below the specification's 13 dB. The specification's row of
-1.6 V is held. The base is driven from a low impedance, so the open-base
-avalanche limit of the review is pessimistic for this stage.
+core reaches about 1.55 V there with two tones of -25 dBm. Only capacitors
+and resistors lie between the collector and out, and out is loaded by the
+mixer, so the collector swing is at least the output swing. A gain of
+14.5 dB or more at 1.32 V then gives a peak of about 1.51 V or more, and
+1.45 V would need the gain below the specification's 13 dB. The
+specification's row of 1.6 V is held. The base is driven from a low
+impedance, so the open-base avalanche limit of the review is pessimistic for
+this stage.
 
-High-gain loading by the bypass pad
------------------------------------
+Low-gain input match and load
+-----------------------------
 
-The first bypass kept its pad's shunt arm connected in high gain. Through the
-5 pF series capacitor it loaded out and cost about 1.7 dB of gain in a block
-bench of the bypass with a stand-in core. The shunt
-arm now has its own NMOS switch, which is off in high gain, and the bypass
-costs 0.1 to 0.2 dB.
+In low gain Q1 is off, and Lg, Cx and Le form a series resonance near
+880 MHz, so the Cx and Le branch leaves the base at -j40 ohm. The first
+bypass (series switch, L-pad with a switched shunt arm, series MIM to out)
+gave S11 of -5.4 dB at typ and -4.7 dB at slow_hot, and a gain of -8.9 dB at
+typ and -9.7 dB at fast_cold. A hand model of that circuit put 29% of the
+power in the reflection, a third in the shunt arm and 12% in the collector
+tank, which loaded out through Cout, and under 1% in the mixer. No load at
+the base alone can match the port behind Lg, because it can only add
+susceptance to a base that is already too capacitive; the best resistor
+gives about -7 dB at nominal Cx and -6.2 dB at Cx +10%.
 
-Low-gain input match
---------------------
+Three changes were tried on the schematic at the five corners:
 
-In low gain Q1 is off, and Lg, Cx and Le form a series resonance near 880 MHz
-from the port to ground. The base is then strongly capacitive, and no
-resistive or capacitive bypass load brings S11 below about -5 dB. The
-low-gain rows (gain and S11) are open in ``signoff/pending`` until the input
-network changes in low gain.
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Result
+   * - Bypass ends on the collector through its series MIM, no shunt arm,
+       series arm 0 to 52 ohm
+     - gain -4.0 to -8.5 dB, S11 still -3.8 to -7.0 dB
+   * - The same, with a switched 36 pF MIM from the emitter to ground, on in
+       low gain, so Le resonates and the emitter looks resistive (built)
+     - gain -5.9 to -6.8 dB, S11 -7.9 to -10.2 dB, high-gain NF within
+       0.006 dB of before
+   * - Cx split, 2.4 pF of it switched in the bypass and on in high gain
+     - S11 -12 to -16 dB and gain near -4.5 dB, but NF 0.04 to 0.25 dB
+       higher with the switch in Cx's path
+
+The built design ends the bypass on the collector through an 18 ohm arm and
+a 10 pF MIM, so the tank terminates it, and tunes Le at the emitter in low
+gain. The emitter branch is tuned to Le, so a change of Le needs about 36 pF
+per nH there. The 8 pF and 10 pF ports give the same figures at 880 MHz.
+
+Bypass switch leakage at fast_hot
+---------------------------------
+
+The bypass pad was first held at ground in high gain. On the negative swings
+of the collector the off series switch conducted below threshold into the
+base, which cost 0.4 dB of high-gain IIP3 at fast_hot (the first bypass had
+the same leak). The pad's 20 kohm now returns to mode, so it sits at vcc in
+high gain, and IIP3 at fast_hot rose from -0.27 to +1.64 dBm.
+
+Low-gain two-tone resolution
+----------------------------
+
+In low gain, IM3 with two tones of -20 dBm lies near -119 dBc. With the iip3
+bench's 28.4 ps steps the two windows at fast_cold read +39.5 and +39.9 dBm,
+and the bench refused the run on its 0.3 dB window check. The lgiip3 bench
+uses 14.2 ps steps, which read +39.37 and +39.23 dBm at fast_cold.
 
 Transient gain in the job bench
 -------------------------------
@@ -91,9 +212,141 @@ is shorter (83 s against 127 s).
 Start-up overshoot
 ------------------
 
-At slow_cold Ic1 overshoots to about 1.65 times its final value for some
-50 ns, after power-up and again after power-down is released, before the
-loop settles within 5% in 0.43 us (startup bench, sign-off run of
-2026-12-22). The amplifier charges Cbig and the base node faster than the
-replica's collector answers. The overshoot is inside the start-up row and
-harms no device, but it is a candidate for the next pass on the loop.
+Ic1 overshoots after power-up and again after power-down is released, before
+the loop settles within 5%. With the eight-unit replica, 20 pF Cbig and
+30 pF Cz, the peak reaches 2.9 times the final value at slow_cold for about
+0.14 us, against 1.65 times with the first loop. The amplifier charges Cbig
+and the base node faster than the replica's collector answers through the
+wide Irep mirror. The start-up row holds, and the peak current of about
+0.8 mA a unit harms no device, but the overshoot is open for the next pass
+on the loop.
+
+Layout of the core
+------------------
+
+These faults were met while drawing lna_core and were fixed in
+``layout/lna_core.py``:
+
+- The cap_cmim PCell insets its TopMetal1 by 0.02 um on the 58 um parts and
+  by 0.5 um on the 51.4 um part, so the bridge to the Cout plates left a
+  1.6 um gap against the 1.64 um rule (TM1.b). The bridge now stops 1.8 um
+  short of the MIM.
+- A narrow TopMetal1 neck from the base band to Cx's top plate left 1.1 um
+  notches beside it (TM1.b). The neck now spans the plate's full width.
+- The ground bars' Via1 arrays overlapped the side straps' arrays on another
+  grid, 704 hits of V1.b. The bars' vias now stop 0.5 um short of the straps.
+- 3 um Metal5 joins gave about 1.3 ohm on both the base and the emitter bus.
+  20 um bands and stacked 5 um straps bring them to about 0.35 ohm.
+- The ground ring is 1 um of Metal1, about 7 ohm from the ballast to its
+  first label, so the ``gnd`` label sits on the ballast's ground fill and the
+  replica's 2.2 mA does not cross the ring.
+
+Magic's extraction of the core keeps no subcircuit parameter, so the loop
+bench's ``selft=0`` stopped ngspice, and it numbers the eight replica units,
+so the power bench's probes found no vector. ``make extract`` adds the
+``selft`` switch to the extracted subcircuit and names the units on rep_c,
+rep_b and rep_e as in the schematic; ``signoff/zamterm.toml`` names that
+netlist as the core's extraction. If either edit stops matching, ngspice
+fails instead of running on a wrong netlist.
+
+Bus resistance outside the extraction
+-------------------------------------
+
+The extraction is capacitance only. From the drawn geometry (squares times
+the sheet resistance of each metal, 9 ohm a Via1 to Via4 cut), the base bus
+adds about 0.33 ohm and the emitter bus about 0.37 ohm from the port labels
+to the 24 units in parallel, against 0.37 ohm in the Le coil. The noise and
+iip3 benches were run once on the schematic with 0.41 ohm and 0.43 ohm added
+(the first drawing's estimate) at typ, slow_hot and fast_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Without
+     - With the bus resistors
+   * - NF, typ / slow_hot
+     - 1.63 / 2.63 dB
+     - 1.73 / 2.76 dB
+   * - IIP3 900 kHz, fast_cold 8 pF / 10 pF
+     - -2.67 / -2.57 dBm
+     - -3.20 / -3.02 dBm
+   * - IIP3 900 kHz, typ 8 pF / 10 pF
+     - -0.47 / -0.25 dBm
+     - -0.74 / -0.48 dBm
+
+Part of the IIP3 loss is the emitter bus's DC drop, which the replica does
+not see, so Ic1 falls. The replica's own wiring from rep_e to ground adds
+about 0.28 ohm beside its 0.77 ohm ballast, where the drawn buses ask for
+about 1.45 ohm, so on silicon Ic1 would read about 3% under 24/8 times the
+replica's current. The ballast is held at the simulated value until a
+resistance extraction of the core can be trusted; Magic's gave 2.9 ohm from
+rep_e to ground with the strips shorted and 3.3 ohm across the 20 um emitter
+band, which the via arrays cannot explain.
+
+Crossings of the corner ranges
+------------------------------
+
+The short benches of every block (sparam and noise for lna_core and the
+bypass, loop for bias_amp, power and startup for bias_mirror), with stress
+and iip3 for the stage, were run once outside CI at the crossings that the
+specification's ranges allow. Slow and cold at 1.08 V is the sign-off corner
+slow_cold. The runs used ``signoff sim`` on a copy of the sign-off
+configuration with these corners and the extracted lna_core, on the circuits
+of the whole sign-off run of 2026-12-23. Every row held at every crossing, so
+none is kept as a corner of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - Gain / S11 (dB)
+     - NF (dB)
+     - IIP3 900 kHz, 8 / 10 pF (dBm)
+     - Collector peak (V)
+     - Loop PM (deg)
+     - Low-gain S11 (dB)
+   * - fast and hot at 1.08 V (ff, bcs, 125 C)
+     - 15.60 / -28.3
+     - 1.83
+     - 1.69 / 1.87
+     - 1.29
+     - 65.1
+     - -8.3
+   * - slow MOS, fast passives and HBT, 1.08 V, -40 C
+     - 15.71 / -27.9
+     - 1.12
+     - -2.62 / -2.48
+     - 1.29
+     - 64.1
+     - -8.2
+   * - slow MOS, fast passives and HBT, 1.08 V, 125 C
+     - 15.52 / -27.8
+     - 1.89
+     - 1.54 / 1.73
+     - 1.29
+     - 65.2
+     - -8.4
+   * - fast MOS, slow passives and HBT, 1.32 V, -40 C
+     - 14.89 / -15.7
+     - 1.69
+     - -1.39 / -1.10
+     - 1.50
+     - 63.3
+     - -8.0
+   * - fast MOS, slow passives and HBT, 1.32 V, 125 C
+     - 14.80 / -15.5
+     - 2.70
+     - 2.50 / 2.75
+     - 1.50
+     - 66.0
+     - -7.8
+
+Over the same crossings Ic1 tracked the replica within 0.998 to 1.023, the
+loop gain margin was at least 21.2 dB, start-up took at most 0.66 us and the
+power-down current was at most 3.8 uA. On the first whole circuit (one
+replica unit, the first bypass) the same short benches had held every row
+but low-gain S11, which read -4.7 dB with fast MOS and slow passives, the
+case that the low-gain rework fixed.

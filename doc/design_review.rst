@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete
-cases through it at the worst corner with real loads. Each finding below was
-fixed in the plan, and the last column names the bench or test that now shows
-the case. A finding whose part is not built yet is listed in
+cases through it at the worst corner with real loads, and the first whole
+circuit was reviewed again block by block from its runs (cases C1 to C4).
+Each finding below was fixed, and the last column names the bench or test
+that now shows the case. A finding whose part is not built yet is listed in
 ``signoff/pending`` and says so here.
 
 .. list-table::
@@ -94,7 +95,9 @@ the case. A finding whose part is not built yet is listed in
        so such a planted fault proves nothing.
      - medium
      - Planted faults must cross a limit.
-     - The planted faults are not built yet (pending).
+     - ``cz_left_out`` in ``signoff/zamterm.toml`` (loop phase margin) and
+       ``rq_half_length`` in ``signoff/lna_core.toml`` (core gain). The
+       fault that moves the model's IIP3 comes with the model (pending).
    * - R12
      - Fine steps throughout made the job bench the longest run, not the
        two-tone.
@@ -110,7 +113,47 @@ the case. A finding whose part is not built yet is listed in
        through the switch, the base, the choke and the bias pull-down, and
        turn the mixer off. A bench load with no DC bias hides this.
      - high
-     - A series cap_cmim between the bypass pad and ``out``. Every bench
-       returns the mixer's 1 kohm to 0.6 V.
+     - The bypass ends on ``coll`` through a series cap_cmim, and ``out``
+       follows the collector through Cout. Every bench returns the mixer's
+       1 kohm to 0.6 V.
      - Project rows ``mixer_bias_high`` and ``mixer_bias_low`` (DC at out in
        both modes) in ``sparam``.
+   * - C1
+     - One replica npn13G2 set a 24-unit stage. The kit draws every unit's
+       emitter area with a 10% sigma, so over 20 typical samples Ic1 spanned
+       0.88 to 1.21 times its set point, and IIP3 had a sigma of 0.40 dB.
+     - high
+     - An eight-unit replica at Q1's current density in the centre of the
+       drawn array, its ballast and Rb_rep scaled by 24/8, the Irep mirror
+       sized for matching, and the loop recompensated (Rx 500 ohm, Cz
+       30 pF, Cbig 20 pF).
+     - Project rows ``bias_tracking_mismatch`` (power, 20 typical samples,
+       0.9 to 1.1) and ``iip3_mismatch`` (iip3, 10 typical samples,
+       -4 dBm or more).
+   * - C2
+     - With Q1 off in low gain, Lg, Cx and Le are near series resonance and
+       the tank loads out, so S11 was -4.7 dB and the gain -9.7 dB at the
+       worst corners. Low-gain IIP3 had no bench.
+     - high
+     - The bypass ends on the collector through an 18 ohm arm and a 10 pF
+       MIM, and a switched 36 pF MIM tunes Le at the emitter in low gain.
+     - Project rows ``low_gain`` (job), ``low_gain_s11`` (sparam) and
+       ``lg_iip3`` (lgiip3, two tones of -20 dBm) at every corner.
+   * - C3
+     - The worst IIP3 was -3.22 dBm (fast_cold, 8 pF) and the worst NF
+       2.67 dB before any extraction, with the loop already near an ideal
+       termination.
+     - medium
+     - Ic1 raised to 6.6 mA with the input network unchanged. Larger Le,
+       larger Cx and a flatter bias law were run and cost more NF than they
+       gave in IIP3 (design notes, worst-corner IIP3).
+     - iip3 and noise at every corner; the README gives the worst IIP3
+       less three typical sigmas; the crossings table in the design notes.
+   * - C4
+     - The extraction is capacitance only, so the base and emitter buses of
+       the array add to rB and rE without showing in any run.
+     - medium
+     - The bus resistance was estimated from the drawn geometry (about
+       0.35 ohm on each bus) and the buses were widened to reach it.
+     - noise and iip3 run once with the bus resistors added to the schematic
+       (design notes, bus resistance outside the extraction).

@@ -362,6 +362,23 @@ def test_low_gain_iip3_reports_the_lower_spacing(tmp_path, monkeypatch,
     assert float(figures["lg_iip3_dbm"]) == pytest.approx(
         min(near_dbm, far_dbm), abs=0.01)
 
+
+@pytest.mark.parametrize("freq,expected", [(880e6, 20 * np.log10(5.0)),
+                                           (881e6, None)])
+def test_core_gain_at_880_mhz(tmp_path, monkeypatch, capsys, freq, expected):
+    print(f"core gain of 5 at {freq / 1e6:.0f} MHz")
+    from zamterm import post
+    np.savetxt(tmp_path / "core.txt", [[freq, 3.0, -4.0]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if expected is None:
+        assert post.main(["core"]) == 1
+        return
+    assert post.main(["core"]) == 0
+    figures = dict(line.split(" = ") for line in
+                   capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["gain_db"]) == pytest.approx(expected, abs=1e-4)
+
+
 def test_post_fails_on_an_empty_run(tmp_path, monkeypatch):
     print("every bench's figures need their files")
     from zamterm import post

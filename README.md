@@ -2,15 +2,16 @@
 
 zamterm is a cellular-band low-noise amplifier hard macro for 880 MHz in IHP
 SG13G2, supplied from 1.2 V (1.08 to 1.32 V, -40 to 125 C). Its gain stage is
-an inductively degenerated common-emitter array of 24 npn13G2 units. An
+an inductively degenerated common-emitter array of 24 npn13G2 units at
+6.6 mA, biased from an eight-unit replica in the centre of the array. An
 active bias loop holds the base at a low impedance from 100 kHz to about
 45 MHz, the range of the difference frequencies between a transmit leak and a
 jammer. This cancels the second-order interaction that otherwise adds to the
 stage's third-order distortion, and raises IIP3 under cross-modulation (V.
 Aparin and L. E. Larson, "Linearization of Monolithic LNAs Using
 Low-Frequency Low-Impedance Input Termination", sections 2 to 4). A bypass
-path gives a low-gain mode, and a cascoded mirror distributes an external
-reference current with power-down.
+from the base to the collector gives a low-gain mode, and a cascoded mirror
+distributes an external reference current with power-down.
 
 The published design ran from 2.7 to 3 V. zamterm runs from 1.2 V because
 the npn13G2 breaks down near 1.6 V, and the collector's peak must stay below
@@ -21,9 +22,10 @@ that at 1.32 V.
  port ---------UUU----+------+----------------+               +---UUU--- vcc
  (pi model)           |      |                |               |   Rq, Ct
                  Lch  U  [lna_core]        [bypass]           +--- Cout --- out --> mixer
-                      U   Q1: 24 units     switch, pad,       |                ^
- bias ----------------+   replica Qr       series MIM --------+----------------+
+                      U   Q1: 24 units     switch, 18 ohm,    |
+ bias ----------------+   replica: 8 units series MIM --------+
    |                      emit ---UUU--- Le --- gnd
+   |                        +--- 36 pF to gnd, switched on in low gain [bypass]
    Rd, low-gain switch
    |
  [bias_amp]  Cbig on the output; v+ = rep_c (Rx + Cz to gnd), v- = 0.625 vcc
@@ -35,45 +37,66 @@ The coils (U) are lumped models with Q 15 outside the drawn circuit.
 
 ## Results
 
-The figures below are from one whole `signoff run signoff/zamterm.toml` on
-2026-12-22 on the circuits and benches committed with this table
-(build/signoff/zamterm/spec/table.md and values.csv of that run),
-on the schematic with junction areas and estimated wire loads. Nothing is
-extracted yet. The typical column is the nominal typical run with a 10 pF
-port. The worst column covers the five corners, both port capacitances and,
-for S11 and power, 20 mismatch samples at typical. signoff judges a row that
-has samples on the typical samples alone, so the project adds an S11 row
-without samples that holds every corner.
+The figures below come from three runs on 2026-12-23, on the circuits,
+layout and benches committed with this table:
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Gain at 880 MHz | >= 13 dB | 15.55 dB | 14.71 dB | slow_hot | met, schematic |
-| NF at 880 MHz | <= 3.0 dB | 1.67 dB | 2.67 dB | slow_hot | met, schematic |
-| S11, 860 to 900 MHz | <= -9 dB | -21.4 dB | -18.9 dB | typ sample 6 | met, schematic |
-| IIP3, 900 kHz spacing | >= -4 dBm | -0.57 dBm | -3.22 dBm | fast_cold, 8 pF | met, schematic |
-| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.97 dB | 1.64 dB | fast_hot, 8 pF | met, schematic |
-| Advantage over 10 kohm bias | >= 4 dB | 5.32 dB | | typ only | met, schematic |
-| Power | <= 12.5 mW | 7.82 mW | 9.55 mW | typ sample 4 | met |
-| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.41 V | 1.54 V | fast_cold | met, schematic |
-| Loop phase margin | >= 45 deg | 60.5 deg | 58.3 deg | fast_cold, 8 pF | met, schematic |
-| Start-up | <= 5 us | 0.30 us | 0.43 us | slow_cold | met, schematic |
-| Function, transient gain | >= 13 dB | 15.49 dB | 14.57 dB | slow_hot | met, schematic |
-| Model agreement | <= 2 dB | | | | open, model not built |
-| IIP3 at typical (stretch) | >= +2 dBm | -0.57 dBm | -0.80 dBm | typ, 8 pF | missed, stretch |
-| IIP3 from the level sweep (stretch) | >= -4 dBm | | | | sweep not built |
+- A: the whole `signoff run signoff/zamterm.toml`, in which every bench
+  simulates the extracted lna_core and the other blocks as schematics with
+  junction areas and estimated wire loads (spec/table.md and values.csv of
+  that run).
+- B: `signoff sim signoff/zamterm.toml sparam noise loop power startup stress
+  --schematic`, the same benches with lna_core as its schematic.
+- C: `signoff run signoff/lna_core.toml`, the drawn core alone, which ends in
+  SIGNOFF PASS with no DRC error and an LVS match.
+
+signoff marks every row of run A as met on the schematic, because only
+lna_core is extracted. The typical column is the nominal typical run of A
+with a 10 pF port. The worst columns cover the five corners, both port
+capacitances and, for the rows with samples, the typical mismatch samples.
+signoff judges a row that has samples on the typical samples alone, so the
+project adds an S11 row without samples that holds every corner. Run B
+reruns only the short benches; a dash marks a row that it did not rerun.
+
+| Row | Limit | Typical (A) | Worst (A) | Where (A) | Worst, schematic (B) | Status |
+|---|---|---|---|---|---|---|
+| Gain at 880 MHz | >= 13 dB | 15.54 dB | 14.58 dB | slow_hot | 15.07 dB | met, extracted core |
+| NF at 880 MHz | <= 3.0 dB | 1.71 dB | 2.75 dB | slow_hot | 2.63 dB | met, extracted core |
+| S11, 860 to 900 MHz | <= -9 dB | -19.8 dB | -18.9 dB | typ sample 13 | -23.4 dB | met, extracted core |
+| IIP3, 900 kHz spacing | >= -4 dBm | +0.24 dBm | -2.31 dBm | fast_cold, 8 pF | - | met, extracted core |
+| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.88 dB | 0.94 dB | fast_cold, 8 pF | - | met, extracted core |
+| Advantage over 10 kohm bias | >= 4 dB | 5.04 dB | | typ only | - | met, extracted core |
+| Power | <= 12.5 mW | 10.93 mW | 11.46 mW | typ sample 12 | 11.27 mW | met |
+| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.40 V | 1.54 V | fast_cold, 10 pF | 1.54 V | met, extracted core |
+| Loop phase margin | >= 45 deg | 64.4 deg | 61.6 deg | fast_cold, 8 pF | 63.1 deg | met, extracted core |
+| Start-up | <= 5 us | 0.58 us | 0.71 us | slow_cold | 0.71 us | met, extracted core |
+| Function, transient gain | >= 13 dB | 15.46 dB | 14.43 dB | slow_hot | - | met, extracted core |
+| Model agreement | <= 2 dB | | | | | open, model not built |
+| IIP3 at typical (stretch) | >= +2 dBm | +0.24 dBm | -0.00 dBm | typ, 8 pF | - | missed, stretch |
+| IIP3 from the level sweep (stretch) | >= -4 dBm | | | | | sweep not built |
+
+The worst-corner IIP3 less three typical sigmas is -2.61 dBm: over the 10
+typical mismatch samples of run A, IIP3 at 900 kHz has a sigma of 0.10 dB.
 
 Rows that the project adds:
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| S11 at every corner | <= -9 dB | -21.4 dB | -15.5 dB | slow_hot | met, schematic |
-| Ic1 over 24 times the replica's current | 0.95 to 1.05 | 1.012 | 1.019 | fast_cold | met |
-| Loop gain margin | >= 10 dB | 20.0 dB | 19.2 dB | fast_cold, 8 pF | met |
-| Low-gain gain | -8 to -2 dB | -8.86 dB | -9.68 dB | fast_cold | missed |
-| Low-gain S11 | <= -6 dB | -5.44 dB | -4.70 dB | slow_hot | missed |
-| Mode switch time | <= 1 us | 0.11 us | 0.15 us | slow_cold | met |
-| Power-down current, reference on | <= 5 uA | 0.02 uA | 3.03 uA | fast_hot | met |
-| DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | met |
+| Row | Limit | Typical (A) | Worst (A) | Where (A) | Worst, schematic (B) | Status |
+|---|---|---|---|---|---|---|
+| S11 at every corner | <= -9 dB | -19.8 dB | -14.8 dB | slow_hot | -16.8 dB | met |
+| Ic1 over 24/8 times the replica's current | 0.95 to 1.05 | 1.012 | 1.020 | fast_cold | 1.020 | met |
+| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.952 to 1.076, sigma 3.2% | typ samples | 0.967 to 1.060 | met |
+| IIP3 over 10 typical mismatch samples, 10 pF | >= -4 dBm | | +0.05 to +0.37 dBm, sigma 0.10 dB | typ samples | - | met |
+| Loop gain margin | >= 10 dB | 22.6 dB | 20.9 dB | fast_hot, 8 pF | 21.8 dB | met |
+| Low-gain gain, transient | -8 to -2 dB | -6.02 dB | -7.02 dB | fast_hot | - | met |
+| Low-gain S11 | <= -6 dB | -9.7 dB | -7.5 dB | slow_hot | -8.0 dB | met |
+| Low-gain IIP3, two tones of -20 dBm | >= +10 dBm | +33.0 dBm | +26.7 dBm | slow_hot | - | met |
+| Mode switch time | <= 1 us | 0.12 us | 0.17 us | slow_cold | - | met |
+| Power-down current, reference on | <= 5 uA | 0.03 uA | 3.82 uA | fast_hot | 3.82 uA | met |
+| DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | 0.600 V | met |
+| Gain of the drawn core alone (run C) | >= 13 dB | | 14.19 dB | slow_hot | | met |
+
+The planted faults are caught: leaving out the lead network's Cz drops the
+loop phase margin below 45 degrees (run A), and Rq drawn at half its length
+drops the core's gain below 13 dB at every corner (run C).
 
 Every row that is not met, and every part that is not built, is listed with
 its reason in `signoff/pending`, which CI prints.
@@ -86,6 +109,11 @@ samples and holds each figure to its row. Only a run whose last line reads
 SIGNOFF PASS is signed off. While rows or parts stay in `signoff/pending`, a
 whole run ends in SIGNOFF OPEN.
 
+| Configuration | Kind | What it holds |
+|---|---|---|
+| `signoff/zamterm.toml` | models | the macro's rows and the project's rows, every bench, the extracted lna_core with the other blocks as schematics, the `cz_left_out` fault |
+| `signoff/lna_core.toml` | analog | DRC, LVS and extraction of the drawn lna_core, its gain in the `core` bench, the `rq_half_length` fault |
+
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|
 | typ | tt | 1.2 V | 27 C |
@@ -94,20 +122,28 @@ whole run ends in SIGNOFF OPEN.
 | fast_cold | ff, res/cap/hbt bcs | 1.32 V | -40 C |
 | fast_hot | ff, res/cap/hbt bcs | 1.32 V | 125 C |
 
+The crossings of these ranges (fast and hot at 1.08 V, and the MOS process
+against the resistors, capacitors and HBTs at both temperature ends) were run
+once outside CI. The design notes give the table.
+
 ## Getting started
 
-On a fresh machine with the PDK, ngspice and `signoff` installed, two
-commands set everything up and run it:
+On a fresh machine with the PDK, ngspice, KLayout's Python module in
+`$PYTHON_EXE` and `signoff` installed, two commands set everything up and run
+it:
 
 ```
-make typ     # installs the Python packages and runs every bench at typical
+make typ     # installs the Python packages, draws and extracts lna_core, runs every bench at typical
 make test    # installs the Python packages and runs the tests
 ```
 
-`make signoff` runs the whole sign-off, and `make pending` prints what is
-still open. CI runs `.ci/run`, which installs what it uses, runs `make test`,
-runs `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`.
+`make layout` draws lna_core into `build/layout/lna_core.gds` and regenerates
+`doc/lna_core_layout.png`. `make extract` extracts it and writes the netlist
+that the benches simulate. `make signoff` runs the whole sign-off of every
+configuration, and `make pending` prints what is still open. CI runs
+`.ci/run`, which installs what it uses, runs `make test`, builds and extracts
+the layout, runs `signoff run` on every configuration in `signoff/`, prints
+each bench's run times and prints `signoff/pending`.
 
 ## Macro pins
 
@@ -124,29 +160,54 @@ runs `signoff run` on every configuration in `signoff/` and prints
 | pd | in | 1 = power-down; CMOS level to vcc |
 
 The mixer input biases itself. `out` carries no DC from the macro in either
-mode, because both the coupling MIM and the bypass end in a series capacitor.
+mode, because it follows the collector through the coupling MIM, and the
+bypass ends on the collector through a series MIM.
 
 ## Application circuit
 
 | Coil | Value | Reason |
 |---|---|---|
 | Lg | 6.8 nH | with Le, tunes the 4.1 pF base node (Cx and Q1) to 880 MHz |
-| Le | 1 nH | sets Re(Zin) near 50 ohm at 6 mA and stays small for NF |
+| Le | 1 nH | sets Re(Zin) near 50 ohm and stays small for NF; the low-gain emitter MIM is tuned to it |
 | Ld | 3 nH | largest in range, so the tuning MIM Ct stays near 10 pF |
 | Lch | 100 nH | 553 ohm at 880 MHz against the 50 ohm port |
 
 Each coil is modelled as an ideal inductor in series with 2 pi 880 MHz L / 15
-(`circuits/application.sp`).
+(`circuits/application.sp`). The low-gain match depends on Le: if you change
+it, scale the bypass's emitter MIM by about 36 pF per nH.
 
 ## Blocks
 
 | File | Contents |
 |---|---|
-| `circuits/lna_core.sp` | Q1 (24 npn13G2), replica Qr with emitter ballast, Cx, tank Rq and Ct, Cout |
-| `circuits/bias_amp.sp` | NMOS-input amplifier with PMOS mirror load, Cbig, Rx + Cz, set-point divider, low-gain switch, Rd, Rb_rep, bias pull-downs |
-| `circuits/bypass.sp` | NMOS series switch, rppd L-pad with a switched shunt arm, series MIM to out |
-| `circuits/bias_mirror.sp` | cascoded NMOS and PMOS mirror for Irep (12.5 iref) and the tail bias, power-down |
+| `circuits/lna_core.sp` | Q1 (24 npn13G2), replica (8 npn13G2) with emitter ballast, Cx, tank Rq and Ct, Cout; drawn |
+| `circuits/bias_amp.sp` | NMOS-input amplifier with PMOS mirror load, Cbig (20 pF), Rx + Cz (500 ohm, 30 pF), set-point divider, low-gain switch, Rd, Rb_rep, bias pull-downs |
+| `circuits/bypass.sp` | NMOS series switch and 18 ohm arm from the base to a series MIM on the collector, switched 36 pF emitter MIM for the low-gain match |
+| `circuits/bias_mirror.sp` | cascoded NMOS and PMOS mirror for Irep (110 times iref) and the tail bias, power-down |
 | `circuits/zamterm.sp` | the macro's top level |
+
+## Layout
+
+`layout/lna_core.py` draws lna_core from the kit's cap_cmim and rppd PCells
+and its fixed npn13G2 cell. Q1's 24 units and the replica's eight sit in one
+array of four rows of eight, with the replica in the middle two by four and
+a ring of dummy units around it. Cx lies under the array, the tank MIMs and
+Cout to its right, the replica ballast above it. The base (TopMetal1) and
+emitter (Metal5) bands are centred under the array and fed by symmetric
+straps. Every port is labelled on metal in the top cell. The device sizes are
+constants at the top of the script and must equal `circuits/lna_core.sp`,
+which LVS checks.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The picture is generated by `make layout` from `layout/lna_core.py`.
+
+The extraction is capacitance only. The base and emitter buses add about
+0.33 and 0.37 ohm from the port labels to the 24 units, estimated from the
+drawn geometry. With those resistors added to the schematic, NF rises by
+about 0.1 dB and the worst IIP3 falls by about 0.5 dB (design notes, bus
+resistance outside the extraction). bypass, bias_amp and bias_mirror are not
+drawn yet and are simulated from their schematics with estimated wire loads.
 
 ## Testbenches
 
@@ -160,16 +221,20 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `sparam` | gain, S11, collector impedance, low-gain gain and S11, DC at out | .ac in both modes |
 | `noise` | NF | .noise at 880 MHz |
 | `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread | two tones of -35 dBm, trapezoidal steps of 28.4 ps, DFT over two whole beats |
+| `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 14.2 ps steps |
 | `resbias` | advantage over a 10 kohm bias | the same two-tone on the macro and on the core biased through 10 kohm and the choke |
 | `stress` | collector peak | two tones of -25 dBm at 857.5 and 902.5 MHz |
 | `loop` | phase margin over every crossing, crossover, gain margin | Tian's method at the replica base, both modes |
 | `startup` | settling of Ic1 | supply up, then power-down and release |
 | `job` | gain in both modes, switch time | the whole circuit in transient with a -30 dBm tone, mode high, low, high |
 | `power` | power, power-down current, Ic1 tracking | transient, no RF |
+| `core` | gain of lna_core alone | .ac on the drawn core with its coils, port and mixer, biased through the choke for Ic1 of 6.6 mA |
 
-The measurement code is in `zamterm/` and its tests in `tests/`.
+The measurement code is in `zamterm/` and its tests in `tests/`. The planted
+faults are patches in `tests/faults/`, applied by signoff to a copy of the
+project.
 
 ## Documents
 
-- `doc/design_review.rst`: the faults that the design review found and the bench that shows each.
-- `doc/design_notes.rst`: failures met while building, with their causes and fixes.
+- `doc/design_review.rst`: the faults that the design reviews found and the bench that shows each.
+- `doc/design_notes.rst`: failures met while building, with their causes and fixes, and the table of crossing runs.
