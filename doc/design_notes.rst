@@ -72,7 +72,7 @@ Loop gain with the eight-unit replica
 -------------------------------------
 
 Eight replica units raise the loop gain eightfold. Rx was cut to 500 ohm and
-Cz raised to 30 pF to hold the lead zero near 10 MHz, but with Cbig still at
+Cz raised to 30 pF to hold the Rx-Cz zero near 10 MHz, but with Cbig still at
 10 pF the loop crossed at 78 MHz at typ, with a worst phase margin of 53.1 deg
 (fast_cold, low gain) and a gain margin of 16.4 dB. Halving the amplifier's
 Gm was ruled out, because its offset (120 mV at slow_hot) would double and

@@ -154,6 +154,17 @@ def draw_unit(drawing, x, y, role):
     drawing.vias(M2, x - 0.745, y - 0.78, x + 0.745, y + 0.77)
 
 
+def draw_mim_pair(drawing, layout, size, x, top, left_margin):
+    """Two MIMs stacked 4 um apart, bottom plates on Metal5, top plates on TopMetal1."""
+    mim = pcell(layout, "cmim", w=size[0], l=size[1])
+    drawing.place(mim, x, top - size[1])
+    drawing.place(mim, x, top - 2 * size[1] - 4.0)
+    bottom = top - 2 * size[1] - 4.0
+    drawing.metal(M5, x - left_margin, bottom - 0.6, x + size[0] + 0.6, top + 0.6)
+    drawing.metal(TM1, x + 0.5, bottom + 0.5, x + size[0] - 0.5, top - 0.5)
+    return bottom
+
+
 def build(layout):
     top = layout.create_cell("lna_core")
     drawing = Drawing(layout, top)
@@ -308,13 +319,7 @@ def build(layout):
     # Tank capacitors right of the array, collector on their top plates
     ct_x = straps["coll"][1] + 6.0
     ct1_top = joins["coll"][1]
-    ct2_top = ct1_top - CT[1] - 4.0
-    ct = pcell(layout, "cmim", w=CT[0], l=CT[1])
-    drawing.place(ct, ct_x, ct1_top - CT[1])
-    drawing.place(ct, ct_x, ct2_top - CT[1])
-    ct_bottom = ct2_top - CT[1]
-    drawing.metal(M5, ct_x - 0.6, ct_bottom - 0.6, ct_x + CT[0] + 0.6, ct1_top + 0.6)
-    drawing.metal(TM1, ct_x + 0.5, ct_bottom + 0.5, ct_x + CT[0] - 0.5, ct1_top - 0.5)
+    ct_bottom = draw_mim_pair(drawing, layout, CT, ct_x, ct1_top, 0.6)
     drawing.label(M5, "vcc", ct_x - 0.3, ct_bottom + CT[1])
 
     # Collector from the join up to TopMetal1 and into Ct1
@@ -339,13 +344,7 @@ def build(layout):
     # Output capacitors, collector on their bottom plates through a TopVia1 column
     cout_x = ct_x + CT[0] + 10.0
     cout1_top = ct1_top
-    cout2_top = cout1_top - COUT[1] - 4.0
-    cout = pcell(layout, "cmim", w=COUT[0], l=COUT[1])
-    drawing.place(cout, cout_x, cout1_top - COUT[1])
-    drawing.place(cout, cout_x, cout2_top - COUT[1])
-    cout_bottom = cout2_top - COUT[1]
-    drawing.metal(M5, cout_x - 6.6, cout_bottom - 0.6, cout_x + COUT[0] + 0.6, cout1_top + 0.6)
-    drawing.metal(TM1, cout_x + 0.5, cout_bottom + 0.5, cout_x + COUT[0] - 0.5, cout1_top - 0.5)
+    cout_bottom = draw_mim_pair(drawing, layout, COUT, cout_x, cout1_top, 6.6)
     drawing.vias(M5, cout_x - 6.0, cout_bottom + 1.0, cout_x - 2.3, cout1_top - 1.0)
     drawing.metal(TM1, ct_x + CT[0] - 5.0, ct_bottom + 0.5, cout_x - 1.8, ct1_top - 0.5)
     drawing.label(TM1, "out", cout_x + COUT[0] / 2, cout_bottom + COUT[1])

@@ -102,26 +102,28 @@ def two_tone(folder, name, gains, pair, column=0, columns=1):
     return result
 
 
-def iip3(folder):
-    (gains,) = gain_table(folder / "iip3_gain.txt")
-    near = two_tone(folder, "iip3_900k.txt", gains, NEAR)
-    far = two_tone(folder, "iip3_45m.txt", gains, FAR)
-    report("iip3_900k_dbm", near["iip3_dbm"])
-    report("iip3_45m_dbm", far["iip3_dbm"])
-    report("spread_db", abs(near["iip3_dbm"] - far["iip3_dbm"]))
+def both_spacings(folder, prefix):
+    """Two-tone results at 900 kHz and 45 MHz from one bench's files."""
+    (gains,) = gain_table(folder / f"{prefix}_gain.txt")
+    near = two_tone(folder, f"{prefix}_900k.txt", gains, NEAR)
+    far = two_tone(folder, f"{prefix}_45m.txt", gains, FAR)
     report("window_change_db", max(near["window_change_db"],
                                    far["window_change_db"]))
+    return near["iip3_dbm"], far["iip3_dbm"]
+
+
+def iip3(folder):
+    near, far = both_spacings(folder, "iip3")
+    report("iip3_900k_dbm", near)
+    report("iip3_45m_dbm", far)
+    report("spread_db", abs(near - far))
 
 
 def lgiip3(folder):
-    (gains,) = gain_table(folder / "lgiip3_gain.txt")
-    near = two_tone(folder, "lgiip3_900k.txt", gains, NEAR)
-    far = two_tone(folder, "lgiip3_45m.txt", gains, FAR)
-    report("lg_iip3_900k_dbm", near["iip3_dbm"])
-    report("lg_iip3_45m_dbm", far["iip3_dbm"])
-    report("lg_iip3_dbm", min(near["iip3_dbm"], far["iip3_dbm"]))
-    report("window_change_db", max(near["window_change_db"],
-                                   far["window_change_db"]))
+    near, far = both_spacings(folder, "lgiip3")
+    report("lg_iip3_900k_dbm", near)
+    report("lg_iip3_45m_dbm", far)
+    report("lg_iip3_dbm", min(near, far))
 
 
 def resbias(folder):

@@ -94,7 +94,7 @@ Rows that the project adds:
 | DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | 0.600 V | met |
 | Gain of the drawn core alone (run C) | >= 13 dB | | 14.19 dB | slow_hot | | met |
 
-The planted faults are caught: leaving out the lead network's Cz drops the
+The planted faults are caught: leaving out Cz, which sets Rx's zero, drops the
 loop phase margin below 45 degrees (run A), and Rq drawn at half its length
 drops the core's gain below 13 dB at every corner (run C).
 
