@@ -45,6 +45,8 @@ XQr_8 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 * Size the replica ballast at 0.77 ohm: 3 x (0.37 ohm Le coil + 0.1 ohm
 * emitter bus) = 1.41 ohm, less 0.64 ohm. The replica runs at Vce = 0.625*vcc,
 * about 1.4 K cooler than a Q1 unit, and without the trim Ic1 reads 5% high.
+* The drawn emitter bus is nearer 0.37 ohm, which the capacitance-only
+* extraction does not carry, so this value matches the simulated drops only.
 XRe_1 rep_e gnd gnd rppd w=40u l=0.68u  ; 6.2 ohm, eight in parallel
 XRe_2 rep_e gnd gnd rppd w=40u l=0.68u
 XRe_3 rep_e gnd gnd rppd w=40u l=0.68u

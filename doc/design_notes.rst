@@ -81,6 +81,21 @@ between 15 MHz (slow_hot) and 60 MHz (fast_cold) in high gain, and the worst
 margin is 63 deg with both ports (loop bench at the five corners on the
 schematic).
 
+Irep cascode headroom at slow_hot
+---------------------------------
+
+The amplifier delivers the base current of Q1 and the replica from its
+output branch, so its pair runs unbalanced and the loop settles rep_c above
+the set point by the offset. In a transient operating-point run on the
+circuits of the whole sign-off run of 2026-12-23, rep_c was 0.718 V against
+0.673 V at slow_cold and 0.804 V against 0.672 V at slow_hot. At slow_hot
+this leaves 0.14 V across the Irep cascode and 0.14 V across the Irep
+source, about four thermal voltages at 125 C. Ic1 still tracks the replica
+there (bias_tracking 0.996), because the replica's current is whatever the
+mirror delivers, but a larger offset would take the cascode out of
+saturation. The replica's Vbc is +0.16 V at slow_cold and -0.05 V at
+slow_hot, so it stays out of saturation at both ends.
+
 Power-down leakage of the Irep pair
 -----------------------------------
 
