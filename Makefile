@@ -2,8 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG = signoff/zamterm.toml
+CORNERS = typ slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: deps test typ signoff pending layout extract
+.PHONY: deps test typ touchstone signoff pending layout extract
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,6 +16,17 @@ typ: deps extract
 	@for bench in job sparam noise iip3 lgiip3 resbias stress loop startup power; do \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
+
+# Extract only when the core has no netlist or its sources are newer, since
+# the two-port runs take seconds.
+touchstone: deps build/layout/lna_core.spice
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) touchstone --corner $$corner -j 1 --samples 0 --out build/signoff/touchstone-$$corner || exit 1; \
+		$(PYTHON) -m zamterm.touchstone build/signoff/touchstone-$$corner $$corner || exit 1; \
+	done
+
+build/layout/lna_core.spice: layout/lna_core.py circuits/lna_core.sp
+	$(MAKE) extract
 
 signoff: deps extract
 	for config in signoff/*.toml; do \

@@ -365,3 +365,44 @@ power-down current was at most 3.8 uA. On the first whole circuit (one
 replica unit, the first bypass) the same short benches had held every row
 but low-gain S11, which read -4.7 dB with fast MOS and slow passives, the
 case that the low-gain rework fixed.
+
+Two-port data against the sparam bench
+--------------------------------------
+
+The first .s2p at typical read S11 of -22.9 dB at 900 MHz, where the sparam
+bench reads -19.8 dB. The touchstone bench ends ``out`` in 50 ohm and the
+sparam bench in the mixer input, and S12 of -39 dB carries that load back to
+the input. Loaded with 1 kohm and 0.4 pF in parallel, and with the duplexer's
+pi model cascaded in front, the .s2p gives the sparam figures to their printed
+digits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From the .s2p
+     - sparam bench
+   * - S11, 860 to 900 MHz, typ
+     - -19.83 dB
+     - -19.83 dB
+   * - Gain into the mixer, typ
+     - 15.536 dB
+     - 15.536 dB
+   * - S11, slow_hot
+     - -14.83 dB
+     - -14.83 dB
+   * - Gain into the mixer, slow_hot
+     - 14.575 dB
+     - 14.575 dB
+   * - Low-gain S11, typ
+     - -9.74 dB
+     - -9.74 dB
+   * - Low-gain gain into the mixer, typ
+     - -6.038 dB
+     - -6.038 dB
+
+S21 into 50 ohm at 880 MHz is 10.80 dB at typical, against the voltage gain
+of 15.54 dB into the mixer load. The user guide on two-port data states both
+loads. The runs were ``make touchstone`` and ``signoff sim
+signoff/zamterm.toml sparam --corner typ -j 1 --samples 0``, the same at
+slow_hot.
