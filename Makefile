@@ -3,8 +3,10 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG = signoff/zamterm.toml
 CORNERS = typ slow_cold slow_hot fast_cold fast_hot
+comma = ,
+space = $(empty) $(empty)
 
-.PHONY: deps test typ touchstone signoff pending layout extract
+.PHONY: deps test typ touchstone model signoff pending layout extract
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +26,16 @@ touchstone: deps build/layout/lna_core.spice
 		signoff sim $(CONFIG) touchstone --corner $$corner -j 1 --samples 0 --out build/signoff/touchstone-$$corner || exit 1; \
 		$(PYTHON) -m zamterm.touchstone build/signoff/touchstone-$$corner $$corner || exit 1; \
 	done
+
+# Record the model's sweeps even when a corner fails, then report the failure.
+MODEL_RUNS = signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 5 --samples 0 --out build/signoff/model
+POINT_RUNS = signoff sim $(CONFIG) iip3 resbias --corner typ --at cport=10p -j 2 --samples 0 --out build/signoff/model-points
+model: deps build/layout/lna_core.spice
+	@$(MODEL_RUNS); model=$$?; \
+	$(POINT_RUNS); points=$$?; \
+	$(PYTHON) -m zamterm.modelsweep build/signoff/model build/signoff/model-points \
+		--run "'$(MODEL_RUNS)' and '$(POINT_RUNS)'"; sweeps=$$?; \
+	test $$model -eq 0 -a $$points -eq 0 -a $$sweeps -eq 0
 
 build/layout/lna_core.spice: layout/lna_core.py circuits/lna_core.sp
 	$(MAKE) extract

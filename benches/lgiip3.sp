@@ -4,7 +4,8 @@ zamterm low-gain iip3
 .include $ROOT/circuits/zamterm.sp
 .include $ROOT/benches/lib/testbed.sp
 .param cport=10p
-.options method=trap
+* KLU solves these long transients about a sixth faster than Sparse 1.3.
+.options method=trap klu
 
 * two tones of -20 dBm available, one pair at a time, low gain
 .param ptone=-20

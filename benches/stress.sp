@@ -4,7 +4,8 @@ zamterm stress
 .include $ROOT/circuits/zamterm.sp
 .include $ROOT/benches/lib/testbed.sp
 .param cport=10p
-.options method=trap
+* KLU solves these long transients about a sixth faster than Sparse 1.3.
+.options method=trap klu
 
 * two tones of -25 dBm available at the 45 MHz pair
 .param vtone={sqrt(8*50*1e-3*10**(-25/10))}
