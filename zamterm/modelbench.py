@@ -1,5 +1,6 @@
 """Model bench: the Volterra model against the transistors at one corner."""
 
+import argparse
 import json
 import os
 import subprocess
@@ -434,7 +435,11 @@ def stage_parameters(op, units, sweep):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model-only", action="store_true",
+                        help="leave out the transistor noise and two-tone runs")
+    args = parser.parse_args(argv)
     folder = post.run_folder()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist_path = os.environ.get("SIGNOFF_NETLIST")
@@ -486,8 +491,11 @@ def main():
         kelvin=float(os.environ["SIGNOFF_TEMP"]) + 273.15)
 
     # transistors
-    nf_sim = noise_run(folder, header, netlist_path)
-    sim_iip3, window_change = two_tone_run(folder, header, netlist_path)
+    if args.model_only:
+        nf_sim = sim_iip3 = window_change = None
+    else:
+        nf_sim = noise_run(folder, header, netlist_path)
+        sim_iip3, window_change = two_tone_run(folder, header, netlist_path)
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER"),
@@ -524,10 +532,12 @@ def main():
     report("z1_second_ohm", abs(second["z1"]))
     report("epsilon_ratio", abs(result["epsilon_lower"]) / stage.g3)
     report("nf_db", nf_model)
-    report("sim_nf_db", nf_sim)
-    report("window_change_db", window_change)
     report("table1_iip3_dbm", table["iip3_dbm"])
     report("iip3_dbm", result["iip3_dbm"])
+    if args.model_only:
+        return
+    report("sim_nf_db", nf_sim)
+    report("window_change_db", window_change)
     report("sim_iip3_dbm", sim_iip3)
     report("error_db", abs(result["iip3_dbm"] - sim_iip3))
 
