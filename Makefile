@@ -4,7 +4,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG = signoff/zamterm.toml
 CORNERS = typ slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: deps test typ touchstone signoff pending layout extract
+.PHONY: deps test typ touchstone datasheet signoff pending layout extract
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,16 @@ touchstone: deps build/layout/lna_core.spice
 
 build/layout/lna_core.spice: layout/lna_core.py circuits/lna_core.sp
 	$(MAKE) extract
+
+# Give every bench and corner its own run folder, because zamterm.curves
+# reads them by name.
+datasheet: deps build/layout/lna_core.spice
+	@for bench in curves loop startup; do \
+		for corner in $(CORNERS); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --samples 0 --out build/signoff/sheet-$$bench-$$corner || exit 1; \
+		done; \
+	done
+	$(PYTHON) -m zamterm.curves
 
 signoff: deps extract
 	for config in signoff/*.toml; do \

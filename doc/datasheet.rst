@@ -1,0 +1,302 @@
+=====================================
+zamterm, 880 MHz low-noise amplifier
+=====================================
+
+zamterm is a low-noise amplifier hard macro for the 880 MHz cellular band in
+IHP SG13G2, supplied from 1.2 V (1.08 to 1.32 V) over -40 to 125 C. Its gain
+stage is an inductively degenerated common-emitter array of 24 npn13G2 units,
+biased by an active loop around an eight-unit replica in the centre of the
+array. The loop holds the base at a low impedance from 100 kHz to about
+45 MHz, the range of difference frequencies between a transmit leak and a
+jammer, which cancels the second-order interaction that otherwise adds to
+the stage's third-order distortion and raises its IIP3 under
+cross-modulation (V. Aparin and L. E. Larson, "Linearization of Monolithic
+LNAs Using Low-Frequency Low-Impedance Input Termination", sections 2 to 4).
+A bypass gives a low-gain mode, and power-down turns every branch off. You
+add four coils, and the macro drives a mixer input directly.
+
+Block diagram
+=============
+
+::
+
+    duplexer     Lg           base                              coll      Ld
+    port ---------UUU----+------+----------------+               +---UUU--- vcc
+    (pi model)           |      |                |               |   Rq, Ct
+                    Lch  U  [lna_core]        [bypass]           +--- Cout --- out --> mixer
+                         U   Q1: 24 units     switch, 18 ohm,    |
+    bias ----------------+   replica: 8 units series MIM --------+
+      |                      emit ---UUU--- Le --- gnd
+      |                        +--- 36 pF to gnd, switched on in low gain [bypass]
+      Rd, low-gain switch
+      |
+    [bias_amp]  Cbig on the output; v+ = rep_c (Rx + Cz to gnd), v- = 0.625 vcc
+      out --> Rb_rep --> rep_b (replica base)
+    [bias_mirror] <-- iref (20 uA PTAT), pd ;  --> Irep into rep_c, ntail
+
+The coils (U) are outside the macro. Everything else in the diagram is inside
+it.
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vcc, gnd
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - base
+     - in
+     - Q1 base. Lg from the duplexer port and the choke Lch end here.
+   * - bias
+     - out
+     - bias loop output, through Rd, to the choke Lch
+   * - emit
+     - in/out
+     - Q1 emitter, to Le
+   * - coll
+     - in/out
+     - Q1 collector, to Ld
+   * - out
+     - out
+     - RF output after the on-chip coupling MIM, to the mixer input
+   * - iref
+     - in
+     - reference current, 20 uA at 27 C, PTAT, sourced into the pin
+   * - mode
+     - in
+     - 1 = high gain, 0 = low gain, CMOS level to vcc
+   * - pd
+     - in
+     - 1 = power-down, CMOS level to vcc
+
+``out`` carries no DC from the macro in either mode, so the mixer input
+biases itself.
+
+Application circuit
+===================
+
+Connect the four coils as in the block diagram. Each coil is characterized
+as an ideal inductor in series with a constant resistor of 2 pi 880 MHz L / 15
+(Q of 15 at 880 MHz), which is also its DC resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 64
+
+   * - Coil
+     - Value
+     - Series R
+     - Purpose
+   * - Lg
+     - 6.8 nH
+     - 2.51 ohm
+     - with Le, tunes the 4.1 pF base node (Cx and Q1) to 880 MHz
+   * - Le
+     - 1 nH
+     - 0.37 ohm
+     - sets the real part of the input impedance near 50 ohm and stays small
+       for NF; the low-gain emitter MIM is tuned to it
+   * - Ld
+     - 3 nH
+     - 1.11 ohm
+     - resonates the tank MIM Ct (10.4 pF) at 880 MHz
+   * - Lch
+     - 100 nH
+     - 36.9 ohm
+     - feeds the loop's output to the base, 553 ohm at 880 MHz against the
+       50 ohm port
+
+The low-gain match depends on Le. If you change Le, scale the bypass's
+emitter MIM by about 36 pF per nH.
+
+Every figure in this datasheet was simulated with the surroundings below.
+Match them, or rerun the benches with your own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Model
+   * - duplexer port
+     - 50 ohm source, shunt Ca, series Lb and Cb, and shunt C0 at the port,
+       with Ca = Cb = C0 = half the port capacitance of 8 or 10 pF, and Lb of
+       15.13 nH for 10 pF and 17.17 nH for 8 pF. The model has no DC path,
+       and at the difference frequencies it is the port capacitance alone.
+   * - mixer input
+     - 1 kohm in parallel with 0.4 pF, returned to the mixer's own 0.6 V bias
+   * - reference
+     - 20 uA x T / 300.15 K into iref, with 5 Mohm in parallel
+   * - mode and pd
+     - vcc-level sources through 1 kohm
+
+Operation
+=========
+
+High gain
+---------
+
+Hold mode at vcc and pd at gnd. The bias loop sets Q1's collector current
+(Ic1) to 24/8 times the current that the bias mirror forces into the
+replica's collector, 6.6 mA at 27 C from the 20 uA reference. The amplifier
+compares the replica's collector (rep_c) with a set point of 0.625 vcc and
+drives the replica's base and, through Rd and Lch, Q1's base, so Ic1 scales
+with the reference current (5.1 mA at slow_cold and 8.4 mA at slow_hot in the
+startup bench). Its 20 pF output capacitor is the
+loop's dominant pole, and the loop crosses unity between about 15 MHz
+(slow_hot) and 60 MHz (fast_cold). Below the crossover the base sees the
+loop's low output impedance behind the choke, and above it the duplexer
+port, which is what raises IIP3 at both the 900 kHz and the 45 MHz tone
+spacings.
+
+Low gain
+--------
+
+Pull mode to gnd. The loop's output is switched off from the choke and
+``bias`` is pulled to gnd, so Q1 is off. An NMOS switch connects the base
+through an 18 ohm arm and a 10 pF series MIM to the collector, where the tank
+terminates it, and ``out`` follows the collector through the coupling MIM as
+in high gain. A switched 36 pF MIM from the emitter to ground resonates Le,
+so the emitter looks resistive and sets the real part of the input match.
+The change of gain settles within the switch time given in the
+characteristics, in either direction.
+
+Power-down
+----------
+
+Drive pd to vcc. The bias mirror, the set-point divider and the amplifier's
+tail are switched off, and ``bias`` is pulled to gnd. The reference current
+keeps a path to gnd inside the macro, so iref stays near gnd and does not
+charge your reference's shunt. When pd falls, the loop restarts and Ic1
+settles within the start-up time given in the characteristics. Ic1
+overshoots before it settles (see the start-up curves).
+
+Supply of 1.2 V
+===============
+
+The published design ran from 3 V in a 0.5 um SiGe BiCMOS process (Aparin
+and Larson, section 5 and Table II). zamterm runs from 1.2 V because the
+npn13G2 breaks down near 1.6 V, and the peak of v(coll) - v(emit) must stay
+below that at 1.32 V with the largest test signal, two tones of -25 dBm
+(row ``collector_peak``). The lower supply shaped three parts of the design.
+
+The load is de-Q'd. Ld of 3 nH with Q 15 alone is about 250 ohm at
+resonance, or 200 ohm with the mixer's 1 kohm (from the coil model above),
+which would give about 14 dB more gain and five times the collector swing. An rppd of 55 ohm (Rq) across
+the tank brings the collector impedance at 880 MHz to about 40 ohm (the
+sparam bench's zcoll_ohm, 39.9 ohm at typical in the whole sign-off run of
+2026-12-23). Only capacitors and resistors lie between the collector and
+``out``, so the collector swings at least as far as ``out``, and the peak
+grows with the gain. At 1.32 V a gain of 14.5 dB already gives a peak of
+about 1.51 V, so the de-Q'd tank is what keeps the peak within its row at
+the fast corners (design notes, section Collector peak against its
+budget).
+
+Le is small. With the collector impedance held near 40 ohm, the gain is set
+by its ratio to the reactance of Le, 5.5 ohm at 880 MHz for 1 nH. The same
+1 nH sets the real part of the input impedance near 50 ohm at Q1's current
+and stays small for NF (README, section Application circuit).
+
+The bias sets the replica's collector. The published bias, a current mirror
+with a beta helper (Aparin and Larson, section 5), needs two Vbe of
+headroom, which 1.08 V at -40 C does not leave. zamterm closes an NMOS-input
+amplifier around the replica instead and holds rep_c at 0.625 vcc
+(0.675 V at 1.08 V, 0.75 V at 1.2 V), set by an rppd divider of 30 and
+50 kohm. That point keeps the replica out of saturation and the
+amplifier's tail in saturation at the cold, low-supply corner. The
+replica's Vbc is +0.16 V at slow_cold and -0.05 V at slow_hot (design
+notes, section Irep cascode headroom at slow_hot), and Ic1 tracks 24/8
+times the replica's current within the ``bias_tracking`` row at every
+corner.
+
+Electrical characteristics
+==========================
+
+This paragraph is a placeholder for the summary of the electrical
+characteristics, which is written from the sign-off run of the release.
+
+.. include:: characteristics.rst
+
+Typical curves
+==============
+
+The curves come from ``signoff sim`` runs of the curves, loop and startup
+benches at the five corners, with the extracted lna_core and the other
+blocks as schematics. The shaded band is 860 to 900 MHz. The data of each
+figure are in a CSV file of the same name beside it, whose first line names
+the runs.
+
+.. figure:: gain_s11.png
+
+   Gain into the mixer input, v(out) / (Vs / 2), and S11 against frequency
+   at the five corners in high gain and at typical in low gain (dashed),
+   drawn by ``make datasheet`` from the curves bench runs of 2026-12-23.
+
+.. figure:: noise_figure.png
+
+   Noise figure from .noise with the source at 290 K, as in the noise bench,
+   at the five corners in high gain, drawn by ``make datasheet`` from the
+   curves bench runs of 2026-12-23.
+
+.. figure:: loop_gain.png
+
+   Bias loop gain by Tian's method at the replica base in high gain, at
+   typical and at slow_cold (the lowest high-gain phase margin) with 10 pF
+   (solid) and 8 pF (dashed) ports, crossovers and phase margins marked,
+   drawn by ``make datasheet`` from the loop bench runs of 2026-12-23.
+
+.. figure:: startup.png
+
+   Ic1 (top), rep_c (solid) and the set point (dotted) after the supply rises
+   and after pd is released, at the five corners, drawn by
+   ``make datasheet`` from the startup bench runs of 2026-12-23.
+
+The loop's lowest phase margin over both modes lies in low gain, where Cbig
+alone is the dominant pole, and is the one that the characteristics give.
+
+Layout
+======
+
+.. figure:: lna_core_layout.png
+
+   lna_core as drawn by ``make layout``.
+
+lna_core is drawn from the kit's cap_cmim and rppd PCells and its fixed
+npn13G2 cell. Q1's 24 units and the replica's eight sit in one array of four
+rows of eight, with the replica in the middle two by four and a ring of
+dummy units around it. Cx lies under the array, the tank MIMs and Cout to its
+right, and the replica ballast above it. bias_amp, bypass and bias_mirror
+are not drawn yet.
+
+.. include:: touchstone.rst
+
+Volterra model
+==============
+
+This section is a placeholder for the Volterra model of distortion and
+noise, which is not built yet.
+
+Limitations
+===========
+
+- The extraction of lna_core is capacitance only. The base and emitter
+  buses add about 0.33 and 0.37 ohm from the pins to the 24 units,
+  estimated by hand from the drawn geometry. With such resistors added to
+  the schematic, NF rose by about 0.1 dB and the worst IIP3 fell by about
+  0.5 dB (design notes, section Bus resistance outside the extraction).
+- The coils are lumped models with a constant Q of 15 and no
+  self-resonance. A real coil's loss and parasitic capacitance move the
+  match, the gain and NF.
+- bias_amp, bypass and bias_mirror are not drawn yet. They are simulated as
+  schematics with junction areas and estimated wire loads.
+- ngspice's devices are noiseless in transient. NF comes from .noise alone,
+  and the two-tone and whole-circuit runs carry no noise.
+- Ic1 overshoots after power-up and after pd is released, at most to about
+  2.9 times its final value for about 0.14 us (slow_cold, power-up), before
+  the loop settles (design notes, section Start-up overshoot).

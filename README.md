@@ -140,6 +140,13 @@ make test    # installs the Python packages and runs the tests
 `make touchstone` writes the macro's S-parameters at every corner in both
 modes to `build/touchstone/`, in about a minute.
 
+`make datasheet` runs the curves, loop and startup benches at the five
+corners, in about three minutes, and draws the datasheet's four curves into
+`doc/` with a CSV file of the same data beside each. `python3 -m
+zamterm.datasheet build/signoff/zamterm --run "A: signoff run
+signoff/zamterm.toml, DATE"` then writes the characteristics table
+`doc/characteristics.rst` from a whole sign-off run.
+
 `make layout` draws lna_core into `build/layout/lna_core.gds` and regenerates
 `doc/lna_core_layout.png`. `make extract` extracts it and writes the netlist
 that the benches simulate. `make signoff` runs the whole sign-off of every
@@ -233,6 +240,7 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `power` | power, power-down current, Ic1 tracking | transient, no RF |
 | `core` | gain of lna_core alone | .ac on the drawn core with its coils, port and mixer, biased through the choke for Ic1 of 6.6 mA |
 | `touchstone` | S21 and S11 at 880 MHz in both modes | .ac from 100 MHz to 3 GHz, 50 ohm at rfin and at out in place of the port model and mixer, each port driven in turn; no row reads it |
+| `curves` | gain at 880 MHz in both modes | .ac from 600 MHz to 1.2 GHz in both modes and .noise from 700 MHz to 1.05 GHz in high gain, for the datasheet's curves; no row reads it |
 
 The measurement code is in `zamterm/` and its tests in `tests/`. The planted
 faults are patches in `tests/faults/`, applied by signoff to a copy of the
@@ -240,6 +248,7 @@ project.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the pins, the application circuit, operation, the characteristics table, typical curves and limitations.
 - `doc/design_review.rst`: the faults that the design reviews found and the bench that shows each.
 - `doc/touchstone.rst`: the two-port data for the datasheet, how to make it and what it holds.
 - `doc/design_notes.rst`: failures met while building, with their causes and fixes, and the table of crossing runs.
