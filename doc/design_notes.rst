@@ -406,3 +406,47 @@ of 15.54 dB into the mixer load. The user guide on two-port data states both
 loads. The runs were ``make touchstone`` and ``signoff sim
 signoff/zamterm.toml sparam --corner typ -j 1 --samples 0``, the same at
 slow_hot.
+
+Volterra model against the transistors
+--------------------------------------
+
+The first model took Table I of the Aparin and Larson paper as printed, with
+Cx and the wiring between base and emitter added to C_JE across the
+intrinsic junction, and Z1 and Z2 as the base and emitter terminations with
+the gain units left out. At typical it gave -2.55 dBm against +0.24 dBm from
+the transistors' two-tone, 2.79 dB apart, the model low at every corner.
+Before any change, the linear part was checked. The model's gain from the
+generator to ``out`` at 879.75 MHz (g1 A1 times the measured transfer from
+the collector to ``out``) read 16.69 dB, where the .ac run reads 15.54 dB. A
+1.15 dB error in A1 alone costs about 3.4 dB of IIP3, because IIP3 goes as
+1/|A1|^3, so the missing terms were in the linear network.
+
+Two were found. Cx is an external MIM from the base pin to the emitter pin,
+so its current does not cross rB (3.7 ohm) or rE (1.2 ohm), which Table I
+assumes of C_JE. And the array's base-collector capacitance (43 fF of
+junction and overlap, 21 fF of wiring) sees the collector swing of about 10
+times vpi across the 42 ohm load, which adds about 16% to the current in Cx.
+The model now solves the stage in the measured three-port at base, emit and
+coll by nodal analysis, with rB and rE as series elements, C_JE across the
+intrinsic junction and Cmu from the intrinsic base to the collector. Without
+Cmu and with a diagonal three-port it returns Table I to rounding (a test in
+``tests/test_volterra.py``). At typical, Cx moved outside rB and rE brought
+the figure to -0.45 dBm, and Cmu to +0.10 dBm. Equation 2 and the g1 to g3
+from the DC sweep were not changed, and no factor was fitted.
+
+The spacing sweep then read +0.22 dBm at 45 MHz, where the iip3 bench reads
+-0.64 dBm. At 45 MHz the tones lie at 857.5 and 902.5 MHz and the products
+at 812.5 and 947.5 MHz, outside the input match's flat part. The model now
+takes A1 at each tone, H at each product and k at each second-order
+frequency (``two_tone_iip3`` in ``model/volterra.py``), which gives
+-0.73 dBm at 45 MHz and leaves the 900 kHz figure within 0.02 dB.
+
+The model's NF reads 0.08 to 0.27 dB below .noise over the corners. It
+counts every passive loss outside the gain units as thermal noise at the
+ambient temperature, rB, rE and both shot noises, but not the bias
+amplifier's MOS noise behind the choke or the substrate resistors of the
+npn13G2 units. These were not run separately, and NF agreement is not a row.
+
+The runs were ``signoff sim`` of the model bench at the five corners while
+the model was built, on 2026-12-23. The figures of the committed model are
+in ``doc/model_corners.csv``.

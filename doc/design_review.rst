@@ -57,7 +57,10 @@ that now shows the case. A finding whose part is not built yet is listed in
      - The port is modelled element by element and is capacitive at
        1.76 GHz. The Volterra model takes the termination at 2w.
      - The port model is fixed in ``benches/lib/parts.sp`` and every bench
-       uses it. The model bench and its sweep are not built yet (pending).
+       uses it. The ``model`` bench measures the termination at 2w at every
+       corner and holds the model to the transistors (row
+       ``model_agreement``); ``make model`` sweeps the termination at 2w
+       (``doc/model_second.png``).
    * - R6
      - At -25 dBm two tones swing 88% of Ic with Le = 1 nH, so an IIP3 taken
        there is not a small-signal figure.
@@ -95,9 +98,9 @@ that now shows the case. A finding whose part is not built yet is listed in
        so such a planted fault proves nothing.
      - medium
      - Planted faults must cross a limit.
-     - ``cz_left_out`` in ``signoff/zamterm.toml`` (loop phase margin) and
-       ``rq_half_length`` in ``signoff/lna_core.toml`` (core gain). The
-       fault that moves the model's IIP3 comes with the model (pending).
+     - ``cz_left_out`` (loop phase margin) and ``irep_half_units`` (the
+       model's IIP3, row ``model_iip3``) in ``signoff/zamterm.toml``, and
+       ``rq_half_length`` in ``signoff/lna_core.toml`` (core gain).
    * - R12
      - Fine steps throughout made the job bench the longest run, not the
        two-tone.
