@@ -2,8 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG = signoff/zamterm.toml
+SWEEP = signoff sim $(CONFIG) sweep --corner typ -j 1 --samples 0 --out build/signoff/sweep
 
-.PHONY: deps test typ signoff pending layout extract
+.PHONY: deps test typ sweep signoff pending layout extract
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,6 +16,13 @@ typ: deps extract
 	@for bench in job sparam noise iip3 lgiip3 resbias stress loop startup power; do \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
+
+# Record the sweep even when its slope check fails, then fail the target.
+sweep: deps extract
+	@status=0; \
+	$(SWEEP) || status=1; \
+	$(PYTHON) -m zamterm.sweep_record build/signoff/sweep --command "$(SWEEP)" || status=1; \
+	exit $$status
 
 signoff: deps extract
 	for config in signoff/*.toml; do \

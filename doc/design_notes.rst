@@ -300,6 +300,31 @@ resistance extraction of the core can be trusted; Magic's gave 2.9 ohm from
 rep_e to ground with the strips shorted and 3.3 ohm across the 20 um emitter
 band, which the via arrays cannot explain.
 
+Two-tone floor of the level sweep
+---------------------------------
+
+The sweep bench steps the iip3 bench's 900 kHz pair from -45 to -25 dBm. At
+-45 dBm the IM3 lies near -90 dBc, 20 dB under the iip3 bench's and only
+17 dB over the floor that the port-model test reads. On the port model into
+50 ohm with 28.4 ps steps, the first beat window after the 0.3 us settling
+time read -101 dBc at -45 dBm (-107 dBc at -35 dBm), because the port's own
+settling is still in it, while the second window read -139 dBc. Every sweep
+figure comes from the second window, as in the iip3 bench, and
+``tests/test_sweep.py`` holds that window's floor below -119 dBc at -45 dBm,
+25 dB under the IM3 of an IIP3 of +2 dBm.
+
+The sweep deck selects KLU to shorten its 12.7 us of transient. A copy of
+the deck cut to two levels of 0.4 us, run by ``signoff sim`` at typ once with
+KLU and once with Sparse 1.3, gave the same output within 0.3 nV and the same
+.ac gains within 3 nV. KLU took 58 s against 63 s.
+
+In the run of ``make sweep`` (typical, extracted lna_core) the IIP3 of each
+level rises from +0.15 dBm at -45 dBm to +0.56 dBm at -25 dBm, and the IM3
+slope from -30 to -25 dBm is 2.88 to 2.89 dB/dB on the two sides, against
+2.96 to 2.99 dB/dB between the lower levels. The fitted IIP3 is +0.34 dBm,
+and the -35 dBm level reads +0.24 dBm, the iip3 bench's figure. The run took
+940 s on one core.
+
 Crossings of the corner ranges
 ------------------------------
 

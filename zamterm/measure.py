@@ -145,6 +145,51 @@ def converged_iip3(time, signal, f1, f2, gains, windows_end, period,
     return last
 
 
+def intercept_fit(power_dbm, fund_dbm, im3_dbm):
+    """Third-order intercept from a level sweep, all powers in dBm.
+
+    fund_dbm and im3_dbm are referred to the input.  The intercept is taken
+    between a 1:1 line and a 3:1 line, each a least-squares fit with its slope
+    held, and is given as the input power there.  slope is the free fit of
+    the IM3 points and neighbour_slopes the slope between each pair of levels.
+    """
+    power = np.asarray(power_dbm, dtype=float)
+    fund = np.asarray(fund_dbm, dtype=float)
+    im3 = np.asarray(im3_dbm, dtype=float)
+    if not power.shape == fund.shape == im3.shape or power.ndim != 1:
+        raise MeasureError("levels, fundamentals and IM3 must be equal lists")
+    if power.size < 3:
+        raise MeasureError("a sweep needs three levels or more")
+    if not (np.all(np.isfinite(power)) and np.all(np.isfinite(fund))
+            and np.all(np.isfinite(im3))):
+        raise MeasureError("a sweep holds non-finite powers")
+    if np.any(np.diff(power) <= 0):
+        raise MeasureError("sweep levels must rise")
+
+    fund_offset = np.mean(fund - power)
+    im3_offset = np.mean(im3 - 3 * power)
+    slope = np.polyfit(power, im3, 1)[0]
+    return {"iip3_dbm": (fund_offset - im3_offset) / 2,
+            "fund_offset_db": fund_offset, "im3_offset_db": im3_offset,
+            "slope": slope, "power_dbm": power,
+            "neighbour_slopes": np.diff(im3) / np.diff(power)}
+
+
+def slope_faults(fit, nominal=3.0, tolerance=0.2):
+    """What is wrong with a sweep's IM3 slopes, as sentences; empty if none."""
+    faults = []
+    if abs(fit["slope"] - nominal) > tolerance:
+        faults.append(f"fitted IM3 slope {fit['slope']:.3f} dB/dB lies "
+                      f"outside {nominal:g} +/- {tolerance:g}")
+    power = fit["power_dbm"]
+    for k, slope in enumerate(fit["neighbour_slopes"]):
+        if abs(slope - nominal) > tolerance:
+            faults.append(f"IM3 slope {slope:.3f} dB/dB from {power[k]:g} to "
+                          f"{power[k + 1]:g} dBm lies outside "
+                          f"{nominal:g} +/- {tolerance:g}")
+    return faults
+
+
 def relative_floor_dbc(time, signal, f1, f2, start, period):
     """Largest IM3 bin against the smaller fundamental, in dBc."""
     freqs = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]

@@ -15,6 +15,9 @@ FAR = (857.5e6, 902.5e6)
 SETTLE = 0.3e-6
 UNITS = 24
 REPLICA_UNITS = 8
+MIXER_OHM = 1e3
+SWEEP_DBM = (-45, -40, -35, -30, -25)
+WINDOW_TOLERANCE_DB = 0.3
 
 
 def run_folder():
@@ -90,14 +93,19 @@ def noise(folder):
                                                          F_RF)))
 
 
-def two_tone(folder, name, gains, pair, column=0, columns=1):
-    time, signals = measure.read_wrdata(folder / name, columns)
+def beat_windows(pair):
+    """End of the second window after the settling time, and one window."""
     f1, f2 = pair
     # the window must hold whole cycles of every tone
     period = 1 / np.gcd(int(round(f1)), int(round(f2)))
-    windows_end = SETTLE + 2 * period
-    result = measure.converged_iip3(time, signals[column], f1, f2,
-                                    nearest_keys(gains, products(f1, f2)),
+    return SETTLE + 2 * period, period
+
+
+def two_tone(folder, name, gains, pair, column=0, columns=1):
+    time, signals = measure.read_wrdata(folder / name, columns)
+    windows_end, period = beat_windows(pair)
+    result = measure.converged_iip3(time, signals[column], *pair,
+                                    nearest_keys(gains, products(*pair)),
                                     windows_end, period)
     return result
 
@@ -133,6 +141,97 @@ def resbias(folder):
     report("iip3_loop_dbm", looped["iip3_dbm"])
     report("iip3_resistor_dbm", resistor["iip3_dbm"])
     report("advantage_db", looped["iip3_dbm"] - resistor["iip3_dbm"])
+
+
+def sweep_level(folder, level, gains):
+    """Tones and products of one level, from the last window of its run."""
+    time, (out,) = measure.read_wrdata(folder / f"sweep_{level}dbm.txt", 1)
+    windows_end, period = beat_windows(NEAR)
+    last, before = (measure.two_tone_iip3(time, out, *NEAR, gains,
+                                          windows_end - k * period, period)
+                    for k in (1, 2))
+    fund_1, fund_2 = last["fund_dbm"]
+    im3_low, im3_high = last["im3_dbm"]
+
+    # The referred tones must sit at the stepped level, so a level that was
+    # never applied cannot pass as a flat slope.
+    if max(abs(fund_1 - level), abs(fund_2 - level)) > 1.0:
+        raise MeasureError(f"the tones of the {level} dBm run read "
+                           f"{fund_1:.2f} and {fund_2:.2f} dBm at the input")
+
+    # output power into the mixer input, mean of both tones
+    out_db = [fund + 10 * np.log10(abs(gains[f]) ** 2 * 50 / MIXER_OHM)
+              for fund, f in zip((fund_1, fund_2), NEAR)]
+    return {"power_dbm": float(level), "fund_in_dbm": (fund_1, fund_2),
+            "fund_out_dbm": float(np.mean(out_db)),
+            "im3_low_dbm": im3_low, "im3_high_dbm": im3_high,
+            "iip3_low_dbm": last["iip3_low_dbm"],
+            "iip3_high_dbm": last["iip3_high_dbm"],
+            "iip3_dbm": last["iip3_dbm"],
+            "window_change_db": max(
+                abs(last[side] - before[side])
+                for side in ("iip3_low_dbm", "iip3_high_dbm"))}
+
+
+def sweep_results(folder):
+    """Every level, and the intercept fit of each IM3 side over the levels.
+
+    Each side is fitted against its own weighting of the two tones, as in
+    measure.iip3_sides, and the figure is the lower intercept.
+    """
+    (table,) = gain_table(folder / "sweep_gain.txt")
+    gains = nearest_keys(table, products(*NEAR))
+    levels = [sweep_level(folder, level, gains) for level in SWEEP_DBM]
+    power = [row["power_dbm"] for row in levels]
+    fund = np.array([row["fund_in_dbm"] for row in levels])
+    fits = {
+        "low": measure.intercept_fit(power, (2 * fund[:, 0] + fund[:, 1]) / 3,
+                                     [row["im3_low_dbm"] for row in levels]),
+        "high": measure.intercept_fit(power, (fund[:, 0] + 2 * fund[:, 1]) / 3,
+                                      [row["im3_high_dbm"] for row in levels]),
+    }
+    neighbours = np.concatenate([fit["neighbour_slopes"]
+                                 for fit in fits.values()])
+    return {"levels": levels, "fits": fits,
+            "iip3_dbm": min(fit["iip3_dbm"] for fit in fits.values()),
+            "slope": max((fit["slope"] for fit in fits.values()),
+                         key=lambda slope: abs(slope - 3)),
+            "slope_min": float(np.min(neighbours)),
+            "slope_max": float(np.max(neighbours)),
+            "window_change_db": max(row["window_change_db"]
+                                    for row in levels)}
+
+
+def sweep_faults(results):
+    """Why a sweep is refused: unsettled windows, or IM3 off its 3:1 line."""
+    faults = [f"IIP3 at {row['power_dbm']:g} dBm moved "
+              f"{row['window_change_db']:.2f} dB between the last two windows"
+              for row in results["levels"]
+              if row["window_change_db"] > WINDOW_TOLERANCE_DB]
+    for side, fit in results["fits"].items():
+        faults += [f"{side} side: {fault}"
+                   for fault in measure.slope_faults(fit)]
+    return faults
+
+
+def sweep(folder):
+    results = sweep_results(folder)
+    for row in results["levels"]:
+        tag = f"m{-row['power_dbm']:g}"
+        report(f"fund_out_{tag}_dbm", row["fund_out_dbm"])
+        report(f"im3_low_{tag}_dbm", row["im3_low_dbm"])
+        report(f"im3_high_{tag}_dbm", row["im3_high_dbm"])
+        report(f"iip3_{tag}_dbm", row["iip3_dbm"])
+    for side, fit in results["fits"].items():
+        report(f"iip3_{side}_dbm", fit["iip3_dbm"])
+        report(f"slope_{side}", fit["slope"])
+    for name in ("iip3_dbm", "slope", "slope_min", "slope_max",
+                 "window_change_db"):
+        report(name, results[name])
+
+    faults = sweep_faults(results)
+    if faults:
+        raise MeasureError("; ".join(faults))
 
 
 def loop(folder):
@@ -214,7 +313,7 @@ def power(folder):
 
 BENCHES = {"sparam": sparam, "core": core, "noise": noise, "iip3": iip3,
            "lgiip3": lgiip3, "resbias": resbias, "loop": loop,
-           "startup": startup, "job": job, "power": power}
+           "startup": startup, "job": job, "power": power, "sweep": sweep}
 
 
 def main(argv=None):

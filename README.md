@@ -72,7 +72,11 @@ reruns only the short benches; a dash marks a row that it did not rerun.
 | Function, transient gain | >= 13 dB | 15.46 dB | 14.43 dB | slow_hot | - | met, extracted core |
 | Model agreement | <= 2 dB | | | | | open, model not built |
 | IIP3 at typical (stretch) | >= +2 dBm | +0.24 dBm | -0.00 dBm | typ, 8 pF | - | missed, stretch |
-| IIP3 from the level sweep (stretch) | >= -4 dBm | | | | | sweep not built |
+| IIP3 from the level sweep (stretch) | >= -4 dBm | +0.34 dBm | | typ only | - | met, extracted core, `make sweep` |
+
+The level sweep's figure comes from `make sweep`, which records its levels
+in `doc/sweep.csv` and `doc/sweep.png`, not from run A. Its IM3 follows the
+3:1 line within 2.88 to 2.99 dB/dB between neighbouring levels.
 
 The worst-corner IIP3 less three typical sigmas is -2.61 dBm: over the 10
 typical mismatch samples of run A, IIP3 at 900 kHz has a sigma of 0.10 dB.
@@ -144,6 +148,14 @@ configuration, and `make pending` prints what is still open. CI runs
 `.ci/run`, which installs what it uses, runs `make test`, builds and extracts
 the layout, runs `signoff run` on every configuration in `signoff/`, prints
 each bench's run times and prints `signoff/pending`.
+
+`make sweep` runs the sweep bench at typical on the extracted core (about
+16 minutes on one core) and writes `doc/sweep.csv` and `doc/sweep.png` from
+that run. It refuses the sweep, after writing both records, when IM3 leaves
+its 3:1 slope by more than 0.2 dB/dB, over all five levels or between any
+two neighbours, or when a level's last two windows differ by more than
+0.3 dB. The whole sign-off run also runs the sweep, at typical only, for the
+stretch row.
 
 ## Macro pins
 
@@ -222,6 +234,7 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `noise` | NF | .noise at 880 MHz |
 | `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread | two tones of -35 dBm, trapezoidal steps of 28.4 ps, DFT over two whole beats |
 | `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 14.2 ps steps |
+| `sweep` | IIP3 from a fitted level sweep, IM3 slopes | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
 | `resbias` | advantage over a 10 kohm bias | the same two-tone on the macro and on the core biased through 10 kohm and the choke |
 | `stress` | collector peak | two tones of -25 dBm at 857.5 and 902.5 MHz |
 | `loop` | phase margin over every crossing, crossover, gain margin | Tian's method at the replica base, both modes |
