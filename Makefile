@@ -5,8 +5,9 @@ CONFIG = signoff/zamterm.toml
 CORNERS = typ slow_cold slow_hot fast_cold fast_hot
 comma = ,
 space = $(empty) $(empty)
+SWEEP = signoff sim $(CONFIG) sweep --corner typ -j 1 --samples 0 --out build/signoff/sweep
 
-.PHONY: deps test typ touchstone model datasheet signoff pending layout extract
+.PHONY: deps test typ sweep touchstone model datasheet signoff pending layout extract
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,6 +50,13 @@ datasheet: deps build/layout/lna_core.spice
 		done; \
 	done
 	$(PYTHON) -m zamterm.curves
+
+# Record the sweep even when its slope check fails, then fail the target.
+sweep: deps build/layout/lna_core.spice
+	@status=0; \
+	$(SWEEP) || status=1; \
+	$(PYTHON) -m zamterm.sweep_record build/signoff/sweep --command "$(SWEEP)" || status=1; \
+	exit $$status
 
 signoff: deps extract
 	for config in signoff/*.toml; do \
