@@ -70,12 +70,15 @@ layout:
 # Add the self-heating switch to Magic's extraction, so that the loop bench
 # can run the extracted core with selft=0. Name the replica units as in the
 # schematic, because Magic numbers them and the power bench probes each
-# XQr_k by name.
+# XQr_k by name. Drop the 28 dummy units, whose four terminals all sit on
+# gnd: they carry no current and load no net, so every result is unchanged
+# to the last digit, and they cost a third of each transient's run time.
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
-	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch and replica names added by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
+	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch and replica names added and the grounded dummy units left out by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
 		build/extracted/lna_core.spice | \
-		awk '$$2 == "rep_c" && $$3 == "rep_b" && $$4 == "rep_e" && $$6 == "npn13g2" { $$1 = "XQr_" ++units } { print }' > build/layout/lna_core.spice
+		awk '$$2 == "gnd" && $$3 == "gnd" && $$4 == "gnd" && $$5 == "gnd" && $$6 == "npn13g2" { next } \
+			$$2 == "rep_c" && $$3 == "rep_b" && $$4 == "rep_e" && $$6 == "npn13g2" { $$1 = "XQr_" ++units } { print }' > build/layout/lna_core.spice
 
 pending:
 	@cat signoff/pending

@@ -218,8 +218,18 @@ corner.
 Electrical characteristics
 ==========================
 
-This paragraph is a placeholder for the summary of the electrical
-characteristics, which is written from the sign-off run of the release.
+Every row of the specification is met at every corner, with the extracted
+lna_core and the other blocks as schematics, in the whole sign-off run of
+2026-12-23, which ends in SIGNOFF PASS. The binding figures are gain of
+14.58 dB (slow_hot), NF of 2.75 dB (slow_hot), S11 of -18.9 dB over the
+typical mismatch samples and -14.8 dB worst corner, IIP3 at 900 kHz of
+-2.31 dBm (fast_cold, 8 pF), a spread of 0.94 dB against 45 MHz, an
+advantage of 5.04 dB over a 10 kohm bias, and 10.93 mW at typical. Over
+10 typical mismatch samples IIP3 at 900 kHz has a sigma of 0.10 dB, so the
+worst corner less three sigmas is -2.61 dBm. The stretch row of +2 dBm at
+typical is missed at +0.24 dBm (10 pF) and -0.00 dBm (8 pF); the level
+sweep's stretch row is met at +0.34 dBm. The table below gives every row at
+every corner.
 
 .. include:: characteristics.rst
 
@@ -257,6 +267,13 @@ the runs.
    and after pd is released, at the five corners, drawn by
    ``make datasheet`` from the startup bench runs of 2026-12-23.
 
+.. figure:: sweep.png
+
+   Fundamental and IM3 against the available tone power at 900 kHz
+   spacing, typical, extracted lna_core, both referred to the input, with
+   the fitted 1:1 and 3:1 lines meeting at +0.34 dBm, drawn by
+   ``make sweep`` from its run of 2026-12-23.
+
 The loop's lowest phase margin over both modes lies in low gain, where Cbig
 alone is the dominant pole, and is the one that the characteristics give.
 
@@ -279,8 +296,145 @@ are not drawn yet.
 Volterra model
 ==============
 
-This section is a placeholder for the Volterra model of distortion and
-noise, which is not built yet.
+``model/volterra.py`` predicts the stage's IIP3 and NF from its device
+parameters and terminations. It follows the Aparin and Larson paper,
+sections 2 and 3: equation 1 for the intercept, equation 2 for the
+third-order coefficient epsilon with the second-order interaction through
+k at the spacing and at 2w, and Table I for A1, H and k. Here w Le is close
+to 1/g1, so k(2w) is computed in full, not as 1/g1 (equation 3), and every
+impedance is complex.
+
+The ``model`` bench gives the model its parameters at each corner from
+block simulations of the circuit as built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Parameter
+     - Source
+   * - g1, g2, g3
+     - DC sweep of lna_core's collector current against the intrinsic
+       base-emitter voltage, at the bias that the loop sets and at the
+       units' own temperature, fitted by a polynomial
+   * - rB, rE, beta, tau_F, C_JE, Cmu
+     - the npn13G2 operating point that ngspice reports for each unit,
+       summed over the 24 units
+   * - terminations
+     - .ac runs of the whole macro with the 24 gain units left out,
+       driven by 1 A into base, emit and coll in turn and by the
+       generator, from 100 kHz to 45 MHz and on 1 MHz grids around w and 2w
+
+The measured terminations form a three-port at base, emit and coll. The
+model solves the stage in that three-port by nodal analysis, with Cx
+outside rB and rE and the base-collector capacitance Cmu from the intrinsic
+base to the collector. With Cmu left out and a diagonal three-port this is
+Table I exactly. Table I as printed, with Cx across the intrinsic junction
+and no Cmu, reads 1.9 to 3.8 dB low at every corner (``table1_iip3_dbm``),
+because the current in Cx does not cross rB and rE, and Cmu sees the
+collector swing. Each tone and product is evaluated at its own frequency,
+which matters at 45 MHz spacing.
+
+The whole sign-off run of 2026-12-23 (run A of the README) gives, from the
+model bench with the 10 pF port:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ic1
+     - Model IIP3
+     - Transistors
+     - Error
+     - Table I as printed
+     - Model NF
+     - .noise NF
+   * - typ
+     - 6.65 mA
+     - +0.12 dBm
+     - +0.24 dBm
+     - 0.13 dB
+     - -2.55 dBm
+     - 1.56 dB
+     - 1.71 dB
+   * - slow_cold
+     - 5.12 mA
+     - -1.49 dBm
+     - -1.34 dBm
+     - 0.15 dB
+     - -5.10 dBm
+     - 1.44 dB
+     - 1.72 dB
+   * - slow_hot
+     - 8.40 mA
+     - +2.61 dBm
+     - +1.68 dBm
+     - 0.93 dB
+     - -0.21 dBm
+     - 2.51 dB
+     - 2.75 dB
+   * - fast_cold
+     - 5.24 mA
+     - -2.73 dBm
+     - -2.19 dBm
+     - 0.54 dB
+     - -4.77 dBm
+     - 1.01 dB
+     - 1.09 dB
+   * - fast_hot
+     - 8.99 mA
+     - +2.07 dBm
+     - +2.50 dBm
+     - 0.43 dB
+     - +0.43 dBm
+     - 1.75 dB
+     - 1.83 dB
+
+The model meets its 2 dB agreement at every corner, and its own IIP3 meets
+-4 dBm at every corner (rows ``model_agreement`` and ``model_iip3``). At
+typical the stage's parameters are g1 = 0.226 A/V, g2 = 3.55 A/V^2,
+g3 = 31.6 A/V^3, rB = 3.7 ohm, rE = 1.2 ohm, beta = 733, tau_F = 0.22 ps,
+C_JE = 70 fF and Cmu = 43 fF, with Cx and the wiring (4.12 pF) in the
+three-port. The DC sweep of the kit's npn13G2 model gives g3 at about half
+of the Ic/(6 Vt^3) of an ideal exponential.
+
+``make model`` sweeps the typical stage and writes each curve with its
+data in ``doc/model_*.csv``. The figures below come from its run of
+2026-12-23, whose model bench at the five corners gave the same figures as
+run A, with the transistor points of its own iip3 and resbias runs at
+typical.
+
+.. figure:: model_termination.png
+
+   IIP3 against a resistive base termination at 900 kHz. The bias loop holds
+   the base at 172 ohm, where the model reads +0.12 dBm and the transistors
+   +0.24 dBm. With 10 kohm and the choke in place of the loop, in parallel
+   with the 10 pF port (8.7 kohm), the model reads -4.34 dBm and the
+   transistors -4.79 dBm. Below about 20 ohm the termination no longer
+   matters, because rB and rE then set the limit (equation 7 of the paper).
+
+.. figure:: model_spacing.png
+
+   IIP3 against tone spacing, with the tones centred on 879.75 MHz. The
+   model reads -0.73 dBm at 45 MHz, where the iip3 bench reads -0.64 dBm.
+
+.. figure:: model_second.png
+
+   IIP3 at 900 kHz spacing against the base reactance at 2w (1 ohm in
+   series). Lg makes the circuit's termination inductive at 1.76 GHz,
+   3.2 + j54 ohm. A termination near +j15 ohm would cost about 1.5 dB, which
+   is why the port model is fixed element by element at 2w.
+
+You can call the model with your own terminations. For example, a 1 nH
+coil of your own at the emitter changes the emitter branch of the
+three-port, and ``model.volterra.two_tone_iip3`` returns the new IIP3 from
+the same device parameters.
+
+The model leaves out the nonlinearity of the base-collector junction and of
+the base current beyond its tracking of the collector current, avalanche,
+and the self-heating that the spacing can modulate. Its NF counts the
+passive losses outside the gain units as thermal noise, rB, rE and the shot
+noise of base and collector, but not the bias amplifier's MOS noise.
 
 Limitations
 ===========

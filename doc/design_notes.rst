@@ -466,12 +466,76 @@ takes A1 at each tone, H at each product and k at each second-order
 frequency (``two_tone_iip3`` in ``model/volterra.py``), which gives
 -0.73 dBm at 45 MHz and leaves the 900 kHz figure within 0.02 dB.
 
-The model's NF reads 0.08 to 0.27 dB below .noise over the corners. It
+The model's NF reads 0.08 to 0.28 dB below .noise over the corners. It
 counts every passive loss outside the gain units as thermal noise at the
 ambient temperature, rB, rE and both shot noises, but not the bias
 amplifier's MOS noise behind the choke or the substrate resistors of the
 npn13G2 units. These were not run separately, and NF agreement is not a row.
 
 The runs were ``signoff sim`` of the model bench at the five corners while
-the model was built, on 2026-12-23. The figures of the committed model are
-in ``doc/model_corners.csv``.
+the model was built, on 2026-12-23. With the committed model, the whole
+sign-off run of 2026-12-23 reads the following (the model bench, 10 pF
+port):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model IIP3
+     - Table I as printed
+     - Transistors
+     - Error
+     - Model NF
+     - .noise NF
+   * - typ
+     - +0.12 dBm
+     - -2.55 dBm
+     - +0.24 dBm
+     - 0.13 dB
+     - 1.56 dB
+     - 1.71 dB
+   * - slow_cold
+     - -1.49 dBm
+     - -5.10 dBm
+     - -1.34 dBm
+     - 0.15 dB
+     - 1.44 dB
+     - 1.72 dB
+   * - slow_hot
+     - +2.61 dBm
+     - -0.21 dBm
+     - +1.68 dBm
+     - 0.93 dB
+     - 2.51 dB
+     - 2.75 dB
+   * - fast_cold
+     - -2.73 dBm
+     - -4.77 dBm
+     - -2.19 dBm
+     - 0.54 dB
+     - 1.01 dB
+     - 1.09 dB
+   * - fast_hot
+     - +2.07 dBm
+     - +0.43 dBm
+     - +2.50 dBm
+     - 0.43 dB
+     - 1.75 dB
+     - 1.83 dB
+
+The largest error, 0.93 dB at slow_hot, is below the 1 dB at which a
+missing term is sought, so no further term was added.
+
+Dummy units in the extracted core
+---------------------------------
+
+The whole sign-off run of 2026-12-23 took 34.5 minutes on 8 cores, over the
+30 minutes that CI aims at. Magic's netlist of lna_core holds the 28 dummy
+units of the ring, each with its collector, base, emitter and substrate on
+gnd. They carry no current and load no net, yet they were 28 of the 60
+npn13G2 instances that every time step evaluates. ``make extract`` now
+leaves them out of the netlist that the benches simulate. The iip3 deck at
+typical, cut to 0.4 us and 0.1 us of transient, wrote every point of
+``v(out)`` and every .ac gain identical to the last digit with and without
+them, and ran in 35 s instead of 53 s. LVS and the core's own sign-off use
+signoff's extraction, which keeps them.

@@ -270,33 +270,6 @@ def stage_nodes(stage, omega, y_outside, source_currents, c_mu=None,
     return a1_value, k_value, h_value
 
 
-def embedded_iip3(stage, tone, spacing, second, generator_ohm=R0_OHM):
-    """IIP3 in dBm of each side, with the stage in its measured three-ports.
-
-    tone, spacing and second are (omega, y_outside, source_currents). The
-    intercept is the power available from the 50 ohm generator: equation 1
-    with A1 and H referred to its EMF, so Re(Z1) becomes R0.
-    """
-    a1_tone, _, h_tone = stage_nodes(stage, *tone)
-    _, k_spacing, _ = stage_nodes(stage, *spacing)
-    _, k_second, _ = stage_nodes(stage, *second)
-    eps_upper = epsilon(stage, k_spacing, k_second)
-    eps_lower = epsilon(stage, np.conj(k_spacing), k_second)
-    upper = watts_to_dbm(iip3_watts(generator_ohm, h_tone, a1_tone, eps_upper))
-    lower = watts_to_dbm(iip3_watts(generator_ohm, h_tone, a1_tone, eps_lower))
-    return {
-        "iip3_dbm": min(upper, lower),
-        "iip3_lower_dbm": lower,
-        "iip3_upper_dbm": upper,
-        "a1": a1_tone,
-        "h": h_tone,
-        "k_spacing": k_spacing,
-        "k_second": k_second,
-        "epsilon_lower": eps_lower,
-        "epsilon_upper": eps_upper,
-    }
-
-
 def embedded_noise_figure_db(stage, omega, y_outside, source_currents,
                              collector_current, kelvin,
                              generator_ohm=R0_OHM):

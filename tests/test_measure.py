@@ -396,3 +396,14 @@ def test_runtimes_fail_without_runs(tmp_path):
     assert runtimes.main([str(tmp_path)]) == 1
     (tmp_path / "job" / "typ" / "run.log.cmd").write_text("ngspice\n")
     assert runtimes.main([str(tmp_path)]) == 0
+
+
+def test_runtimes_time_command_benches(tmp_path, capsys):
+    print("a command bench's run is timed from command.log.cmd")
+    from zamterm import runtimes
+    run = tmp_path / "model" / "typ"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 -m zamterm.modelbench\n")
+    (run / "model.json").write_text("{}\n")
+    assert runtimes.main([str(tmp_path)]) == 0
+    assert "model" in capsys.readouterr().out

@@ -285,3 +285,20 @@ def test_measured_network_refuses_coarse_points():
         network.at(450e6)
     with pytest.raises(MeasureError):
         network.at(2e9)
+
+
+def test_sweep_replaces_the_base_branch_in_its_band_only():
+    print("make model's termination sweep touches only its band")
+    from zamterm import modelsweep
+    y = np.array([[0.02, -0.01, 0.0], [-0.01, 0.5, 0.0], [0.0, 0.0, 0.03]],
+                 dtype=complex)
+
+    class Flat:
+        def at(self, freq):
+            return 2 * math.pi * freq, y, np.zeros(3)
+
+    at = modelsweep.with_base_termination(Flat(), 100.0, 0.0, 100e6)
+    replaced = at(0.9e6)[1]
+    assert replaced[0].sum() == pytest.approx(1 / 100.0)
+    assert replaced[0, 1] == y[0, 1] and replaced[1, 1] == y[1, 1]
+    assert np.array_equal(at(880e6)[1], y)

@@ -62,6 +62,19 @@ def resbias_termination(freq, cport=10e-12):
     return bias * port_c / (bias + port_c)
 
 
+def finish(fig, axis, path, description, xlabel, ylabel, heading):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(heading)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Description": description})
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+    log(f"wrote {path}")
+
+
 def write_csv(path, title, header, rows):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {title}\n")
@@ -71,15 +84,6 @@ def write_csv(path, title, header, rows):
             writer.writerow([f"{v:.6g}" if isinstance(v, float) else v
                              for v in row])
     log(f"wrote {path}")
-
-
-def figure_text(values_path, row, where):
-    """A transistor figure from a signoff values.csv."""
-    with open(values_path) as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] == row and entry["where"] == where:
-                return float(entry["value"])
-    raise MeasureError(f"{values_path}: no {row} at {where}")
 
 
 def main(argv=None):
@@ -128,7 +132,6 @@ def main(argv=None):
         print("make model: no typical model run", file=sys.stderr)
         return 1
     record, stage, outside = runs["typ"]
-    values = args.point_runs / "spec" / "values.csv"
     low_band = (0.0, 100e6)
     second_band = (1.6e9, 1.9e9)
 
@@ -141,14 +144,13 @@ def main(argv=None):
     resbias_z = resbias_termination(F_SPACING)
     points = [["transistors, bias loop", abs(loop_z),
                record["sim_iip3_dbm"], iip3(stage, outside.at)]]
-    try:
-        advantage = figure_text(values, "loop_advantage", "typ")
+    resistor = bench_figures(args.point_runs, "resbias",
+                             ["iip3_resistor_dbm"], failures)
+    if resistor is not None:
         points.append(["transistors, 10 kohm bias", abs(resbias_z),
-                       record["sim_iip3_dbm"] - advantage,
+                       resistor[0],
                        iip3(stage, with_base_termination(outside, resbias_z,
                                                          *low_band))])
-    except (MeasureError, OSError) as error:
-        failures.append(f"resbias point: {error}")
     write_csv(args.doc / "model_termination.csv", title,
               ["base_termination_ohm", "model_iip3_dbm"], rows
               + [["# point: " + p[0], p[1], p[2], p[3]] for p in points])
@@ -160,21 +162,17 @@ def main(argv=None):
         axis.plot(x, sim, "o", label=label)
         axis.plot(x, model, "x", color="k",
                   label="model at that termination" if index == 0 else None)
-    axis.set_xlabel("base termination at 900 kHz (ohm)")
-    axis.set_ylabel("IIP3 at 900 kHz spacing (dBm)")
-    axis.set_title("IIP3 against the base termination, typ, 10 pF port")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(args.doc / "model_termination.png",
-                metadata={"Description": title})
-    plt.close(fig)
+    finish(fig, axis, args.doc / "model_termination.png", title,
+           "base termination at 900 kHz (ohm)",
+           "IIP3 at 900 kHz spacing (dBm)",
+           "IIP3 against the base termination, typ, 10 pF port")
 
     # spacing
     rows = [[spacing, iip3(stage, outside.at, spacing)]
             for spacing in SPACINGS]
     points = [["transistors, model bench", F_SPACING, record["sim_iip3_dbm"]]]
-    far = points_far(args.point_runs, failures)
+    far = bench_figures(args.point_runs, "iip3",
+                        ["iip3_900k_dbm", "iip3_45m_dbm"], failures)
     if far is not None:
         points.append(["transistors, iip3 bench", F_SPACING, far[0]])
         points.append(["transistors, iip3 bench", 45e6, far[1]])
@@ -187,15 +185,10 @@ def main(argv=None):
                   label="model")
     for label, x, sim in points:
         axis.plot(x, sim, "o", label=label)
-    axis.set_xlabel("tone spacing (Hz)")
-    axis.set_ylabel("IIP3 (dBm)")
-    axis.set_title("IIP3 against tone spacing, typ, 10 pF port")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(args.doc / "model_spacing.png",
-                metadata={"Description": title})
-    plt.close(fig)
+    finish(fig, axis, args.doc / "model_spacing.png", title,
+           "tone spacing (Hz)",
+           "IIP3 (dBm)",
+           "IIP3 against tone spacing, typ, 10 pF port")
 
     # termination at 2w
     rows = [[reactance, iip3(stage, with_base_termination(
@@ -214,39 +207,34 @@ def main(argv=None):
               label=f"model, circuit ({actual.real:.1f}{actual.imag:+.1f}j ohm)")
     axis.plot(actual.imag, record["sim_iip3_dbm"], "o",
               label="transistors, circuit")
-    axis.set_xlabel("base reactance at 2w (ohm)")
-    axis.set_ylabel("IIP3 at 900 kHz spacing (dBm)")
-    axis.set_title("IIP3 against the base termination at 2w, typ")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(args.doc / "model_second.png",
-                metadata={"Description": title})
-    plt.close(fig)
+    finish(fig, axis, args.doc / "model_second.png", title,
+           "base reactance at 2w (ohm)",
+           "IIP3 at 900 kHz spacing (dBm)",
+           "IIP3 against the base termination at 2w, typ")
 
     for failure in failures:
         print(f"make model: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
-def points_far(point_runs, failures):
-    """IIP3 at 900 kHz and 45 MHz from the iip3 bench at typ, 10 pF."""
-    folder = point_runs / "spec" / "iip3" / "typ_cport_10p"
+def bench_figures(point_runs, bench, names, failures):
+    """Figures that a bench's post printed at typ with the 10 pF port."""
+    folder = point_runs / "spec" / bench / "typ_cport_10p"
     if not folder.is_dir():
-        folder = point_runs / "spec" / "iip3" / "typ"
+        folder = point_runs / "spec" / bench / "typ"
     try:
         text = (folder / "post.log").read_text()
     except OSError as error:
-        failures.append(f"iip3 points: {error}")
+        failures.append(f"{bench} points: {error}")
         return None
     found = {}
     for line in text.splitlines():
         name, _, value = line.partition("=")
         found[name.strip()] = value.strip()
     try:
-        return float(found["iip3_900k_dbm"]), float(found["iip3_45m_dbm"])
+        return [float(found[name]) for name in names]
     except (KeyError, ValueError):
-        failures.append(f"iip3 points: unreadable {folder / 'post.log'}")
+        failures.append(f"{bench} points: unreadable {folder / 'post.log'}")
         return None
 
 

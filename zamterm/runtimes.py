@@ -5,10 +5,16 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Seconds from a run's command file to the last file that it wrote."""
-    start = folder / "run.log.cmd"
-    if not start.exists():
+    """Seconds from a run's command file to the last file that it wrote.
+
+    A deck's run starts with run.log.cmd, a command bench's with
+    command.log.cmd.
+    """
+    starts = [folder / name for name in ("run.log.cmd", "command.log.cmd")
+              if (folder / name).exists()]
+    if not starts:
         return None
+    start = starts[0]
     stamps = [path.stat().st_mtime for path in folder.iterdir()]
     return max(stamps) - start.stat().st_mtime
 

@@ -37,17 +37,20 @@ The coils (U) are lumped models with Q 15 outside the drawn circuit.
 
 ## Results
 
-The figures below come from three runs on 2026-12-23, on the circuits,
-layout and benches committed with this table:
+The figures below come from four runs on 2026-12-23, on the circuits,
+layout, benches and model committed with this table:
 
 - A: the whole `signoff run signoff/zamterm.toml`, in which every bench
   simulates the extracted lna_core and the other blocks as schematics with
   junction areas and estimated wire loads (spec/table.md and values.csv of
-  that run).
+  that run). It ends in SIGNOFF PASS.
 - B: `signoff sim signoff/zamterm.toml sparam noise loop power startup stress
   --schematic`, the same benches with lna_core as its schematic.
 - C: `signoff run signoff/lna_core.toml`, the drawn core alone, which ends in
   SIGNOFF PASS with no DRC error and an LVS match.
+- M: `make model`, the model bench at the five corners and the iip3 and
+  resbias benches at typical with a 10 pF port, which writes
+  `doc/model_*.csv` and the model's plots.
 
 signoff marks every row of run A as met on the schematic, because only
 lna_core is extracted. The typical column is the nominal typical run of A
@@ -55,31 +58,32 @@ with a 10 pF port. The worst columns cover the five corners, both port
 capacitances and, for the rows with samples, the typical mismatch samples.
 signoff judges a row that has samples on the typical samples alone, so the
 project adds an S11 row without samples that holds every corner. Run B
-reruns only the short benches; a dash marks a row that it did not rerun.
+reruns only the short benches; a dash marks a row that it did not rerun. The
+model column gives the Volterra model's figure at typical and, after the
+slash, its worst corner, from the model bench of run A (10 pF port) or, for
+the spread and the advantage, from run M at typical.
 
-| Row | Limit | Typical (A) | Worst (A) | Where (A) | Worst, schematic (B) | Status |
-|---|---|---|---|---|---|---|
-| Gain at 880 MHz | >= 13 dB | 15.54 dB | 14.58 dB | slow_hot | 15.07 dB | met, extracted core |
-| NF at 880 MHz | <= 3.0 dB | 1.71 dB | 2.75 dB | slow_hot | 2.63 dB | met, extracted core |
-| S11, 860 to 900 MHz | <= -9 dB | -19.8 dB | -18.9 dB | typ sample 13 | -23.4 dB | met, extracted core |
-| IIP3, 900 kHz spacing | >= -4 dBm | +0.24 dBm | -2.31 dBm | fast_cold, 8 pF | - | met, extracted core |
-| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.88 dB | 0.94 dB | fast_cold, 8 pF | - | met, extracted core |
-| Advantage over 10 kohm bias | >= 4 dB | 5.04 dB | | typ only | - | met, extracted core |
-| Power | <= 12.5 mW | 10.93 mW | 11.46 mW | typ sample 12 | 11.27 mW | met |
-| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.40 V | 1.54 V | fast_cold, 10 pF | 1.54 V | met, extracted core |
-| Loop phase margin | >= 45 deg | 64.4 deg | 61.6 deg | fast_cold, 8 pF | 63.1 deg | met, extracted core |
-| Start-up | <= 5 us | 0.58 us | 0.71 us | slow_cold | 0.71 us | met, extracted core |
-| Function, transient gain | >= 13 dB | 15.46 dB | 14.43 dB | slow_hot | - | met, extracted core |
-| Model agreement | <= 2 dB | | | | | open, model not built |
-| IIP3 at typical (stretch) | >= +2 dBm | +0.24 dBm | -0.00 dBm | typ, 8 pF | - | missed, stretch |
-| IIP3 from the level sweep (stretch) | >= -4 dBm | +0.34 dBm | | typ only | - | met, extracted core, `make sweep` |
+| Row | Limit | Typical (A) | Worst (A) | Where (A) | Worst, schematic (B) | Model | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 880 MHz | >= 13 dB | 15.54 dB | 14.58 dB | slow_hot | 15.07 dB | | met, extracted core |
+| NF at 880 MHz | <= 3.0 dB | 1.71 dB | 2.75 dB | slow_hot | 2.63 dB | 1.56 / 2.51 dB (A) | met, extracted core |
+| S11, 860 to 900 MHz | <= -9 dB | -19.8 dB | -18.9 dB | typ sample 13 | -23.4 dB | | met, extracted core |
+| IIP3, 900 kHz spacing | >= -4 dBm | +0.24 dBm | -2.31 dBm | fast_cold, 8 pF | - | +0.12 / -2.73 dBm (A) | met, extracted core |
+| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.88 dB | 0.94 dB | fast_cold, 8 pF | - | 0.85 dB (M) | met, extracted core |
+| Advantage over 10 kohm bias | >= 4 dB | 5.04 dB | | typ only | - | 4.46 dB (M) | met, extracted core |
+| Power | <= 12.5 mW | 10.93 mW | 11.46 mW | typ sample 12 | 11.27 mW | | met |
+| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.40 V | 1.54 V | fast_cold, 10 pF | 1.54 V | | met, extracted core |
+| Loop phase margin | >= 45 deg | 64.4 deg | 61.6 deg | fast_cold, 8 pF | 63.1 deg | | met, extracted core |
+| Start-up | <= 5 us | 0.58 us | 0.71 us | slow_cold | 0.71 us | | met, extracted core |
+| Function, transient gain | >= 13 dB | 15.46 dB | 14.43 dB | slow_hot | - | | met, extracted core |
+| Model agreement, 900 kHz, 10 pF | <= 2 dB | 0.13 dB | 0.93 dB | slow_hot | - | | met, extracted core |
+| IIP3 at typical (stretch) | >= +2 dBm | +0.24 dBm | -0.00 dBm | typ, 8 pF | - | +0.12 dBm (A) | missed, stretch |
+| IIP3 from the level sweep (stretch) | >= -4 dBm | +0.34 dBm | | typ only | - | | met, extracted core |
 
-The level sweep's figure comes from `make sweep`, which records its levels
-in `doc/sweep.csv` and `doc/sweep.png`, not from run A. Its IM3 follows the
-3:1 line within 2.88 to 2.99 dB/dB between neighbouring levels.
-
-The worst-corner IIP3 less three typical sigmas is -2.61 dBm: over the 10
-typical mismatch samples of run A, IIP3 at 900 kHz has a sigma of 0.10 dB.
+The level sweep of run A fits IM3 over -45 to -25 dBm a tone, and its IM3
+follows the 3:1 line within 2.88 to 2.99 dB/dB between neighbouring levels.
+`make sweep` ran the same bench on its own earlier that day and recorded the
+same figures, level by level, in `doc/sweep.csv` and `doc/sweep.png`.
 
 Rows that the project adds:
 
@@ -97,10 +101,14 @@ Rows that the project adds:
 | Power-down current, reference on | <= 5 uA | 0.03 uA | 3.82 uA | fast_hot | 3.82 uA | met |
 | DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | 0.600 V | met |
 | Gain of the drawn core alone (run C) | >= 13 dB | | 14.19 dB | slow_hot | | met |
+| Model IIP3, 900 kHz, 10 pF, every corner | >= -4 dBm | +0.12 dBm | -2.73 dBm | fast_cold | | met, model |
 
 The planted faults are caught: leaving out Cz, which sets Rx's zero, drops the
-loop phase margin below 45 degrees (run A), and Rq drawn at half its length
-drops the core's gain below 13 dB at every corner (run C).
+loop phase margin below 45 degrees (run A); drawing the Irep source with half
+its fingers halves Ic1 and drops the model's IIP3 to -4.65 dBm at slow_cold
+and -7.32 dBm at fast_cold, below the model's -4 dBm row (run A); and Rq
+drawn at half its length drops the core's gain below 13 dB at every corner
+(run C).
 
 Every row that is not met, and every part that is not built, is listed with
 its reason in `signoff/pending`, which CI prints.
@@ -115,7 +123,7 @@ whole run ends in SIGNOFF OPEN.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| `signoff/zamterm.toml` | models | the macro's rows and the project's rows, every bench, the extracted lna_core with the other blocks as schematics, the `cz_left_out` fault |
+| `signoff/zamterm.toml` | models | the macro's rows and the project's rows, every bench, the model, the extracted lna_core with the other blocks as schematics, the `cz_left_out` and `irep_half_units` faults |
 | `signoff/lna_core.toml` | analog | DRC, LVS and extraction of the drawn lna_core, its gain in the `core` bench, the `rq_half_length` fault |
 
 | Corner | Process | Supply | Temperature |
@@ -158,6 +166,14 @@ configuration, and `make pending` prints what is still open. CI runs
 `.ci/run`, which installs what it uses, runs `make test`, builds and extracts
 the layout, runs `signoff run` on every configuration in `signoff/`, prints
 each bench's run times and prints `signoff/pending`.
+
+`make model` runs the model bench at the five corners and the iip3 and
+resbias benches at typical, in about ten minutes, and writes the model's
+sweeps of the base termination at the spacing (0 to 10 kohm), of the tone
+spacing (100 kHz to 45 MHz) and of the base termination at 2w, with the
+transistor points, to `doc/model_*.csv` and `doc/model_*.png`, and the
+model against the transistors at every corner to `doc/model_corners.csv`.
+It writes what it has even when a run fails, then fails.
 
 `make sweep` runs the sweep bench at typical on the extracted core (about
 16 minutes on one core) and writes `doc/sweep.csv` and `doc/sweep.png` from
@@ -252,6 +268,8 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `job` | gain in both modes, switch time | the whole circuit in transient with a -30 dBm tone, mode high, low, high |
 | `power` | power, power-down current, Ic1 tracking | transient, no RF |
 | `core` | gain of lna_core alone | .ac on the drawn core with its coils, port and mixer, biased through the choke for Ic1 of 6.6 mA |
+| `model` | the model's IIP3 and NF, the transistors' IIP3 and NF, their difference, the model's parameters | command bench (`zamterm/modelbench.py`): the operating point, a DC sweep of lna_core for g1 to g3, .ac runs of the macro with the gain units left out for the terminations, .noise, and its own two-tone at 900 kHz |
+| `volterra` | the model's IIP3 and NF | the model bench without the transistors' .noise and two-tone, for the model's fault |
 | `touchstone` | S21 and S11 at 880 MHz in both modes | .ac from 100 MHz to 3 GHz, 50 ohm at rfin and at out in place of the port model and mixer, each port driven in turn; no row reads it |
 | `curves` | gain at 880 MHz in both modes | .ac from 600 MHz to 1.2 GHz in both modes and .noise from 700 MHz to 1.05 GHz in high gain, for the datasheet's curves; no row reads it |
 
@@ -261,6 +279,7 @@ project.
 
 ## Documents
 
+- `model/volterra.py`: the Volterra model of the stage's IIP3 and NF, after the Aparin and Larson paper, sections 2 and 3; the datasheet's section on the model says how its parameters are taken.
 - `doc/datasheet.rst`: the datasheet, with the pins, the application circuit, operation, the characteristics table, typical curves and limitations.
 - `doc/design_review.rst`: the faults that the design reviews found and the bench that shows each.
 - `doc/touchstone.rst`: the two-port data for the datasheet, how to make it and what it holds.
