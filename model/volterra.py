@@ -177,59 +177,20 @@ def stage_iip3(stage, terms, generator_ohm=R0_OHM):
     }
 
 
-# Noise at the tone
-
-def noise_figure_db(stage, z1, z2, source_ohm, loss_ohm,
-                    emitter_loss_ohm, load_conductance, collector_current,
-                    f_tone, kelvin):
-    """Stage NF from the hybrid-pi noise sources of the circuit of Table I.
-
-    Each source is carried to the collector current. source_ohm is the 50
-    ohm generator's share of Re(Z1) at T0; loss_ohm the rest of the input
-    network's real part, rB aside; emitter_loss_ohm the coil's part of
-    Re(Z2), rE aside; load_conductance the collector network's noisy
-    conductance.
-    """
-    omega = 2 * np.pi * f_tone
-    kt4 = 4 * BOLTZMANN * kelvin
-    a1_tone = a1(stage, omega, z1, z2)
-    g1 = stage.g1
-    base_current = collector_current / stage.beta
-
-    to_collector = {
-        "source": (abs(g1 * a1_tone) ** 2
-                   * 4 * BOLTZMANN * T0_KELVIN * source_ohm),
-        "input_loss": abs(g1 * a1_tone) ** 2 * kt4 * max(loss_ohm, 0.0),
-        "r_base": abs(g1 * a1_tone) ** 2 * kt4 * stage.r_base,
-        "r_emitter": abs(g1 * a1_tone) ** 2 * kt4 * (stage.r_emitter
-                                                     + emitter_loss_ohm),
-        "base_shot": (abs(g1 * a1_tone * (z1 + z2)) ** 2
-                      * 2 * ELECTRON * base_current),
-        "collector_shot": (abs(1 - g1 * a1_tone * z2) ** 2
-                           * 2 * ELECTRON * collector_current),
-        "load": kt4 * load_conductance,
-    }
-    total = sum(to_collector.values())
-    nf = 10 * np.log10(total / to_collector["source"])
-    shares = {name: value / total for name, value in to_collector.items()}
-    return nf, shares
-
-
 # Stage with its base-collector capacitance
 
-def stage_nodes(stage, omega, y_outside, source_currents, c_mu=None,
-                return_matrix=False):
-    """A1, k and H of the stage embedded in a three-port, by nodal analysis.
+BASE, EMIT, COLL, BASE_IN, EMIT_IN = range(5)
+
+
+def nodal_matrix(stage, omega, y_outside):
+    """Admittance matrix of the stage in a three-port, with the intrinsic
+    base and emitter as nodes 3 and 4.
 
     y_outside is the admittance matrix of everything outside the device at
-    (base, emitter, collector), and source_currents the generator's Norton
-    currents into those nodes per volt of its EMF. With c_mu = 0 and a
-    diagonal y_outside this returns Table I, with H and A1 referred to the
-    generator. Cmu couples the collector swing back into the intrinsic base,
-    which Table I leaves out.
+    (base, emitter, collector). Cmu couples the collector swing back into
+    the intrinsic base, which Table I leaves out.
     """
-    c_mu = stage.c_mu if c_mu is None else c_mu
-    base, emit, coll, base_in, emit_in = range(5)
+    base, emit, coll, base_in, emit_in = BASE, EMIT, COLL, BASE_IN, EMIT_IN
     y = np.zeros((5, 5), dtype=complex)
     y[:3, :3] = np.asarray(y_outside, dtype=complex)
 
@@ -248,13 +209,24 @@ def stage_nodes(stage, omega, y_outside, source_currents, c_mu=None,
     branch(base, base_in, 1 / max(stage.r_base, 1e-6))
     branch(emit, emit_in, 1 / max(stage.r_emitter, 1e-6))
     branch(base_in, emit_in, 1j * omega * stage.c_je)
-    branch(base_in, coll, 1j * omega * c_mu)
+    branch(base_in, coll, 1j * omega * stage.c_mu)
     tracking = 1 / stage.beta + 1j * omega * stage.tau_f
     transconductance(coll, emit_in, stage.g1)
     transconductance(base_in, emit_in, tracking * stage.g1)
 
-    if return_matrix:
-        return y
+    return y
+
+
+def stage_nodes(stage, omega, y_outside, source_currents):
+    """A1, k and H of the stage in a three-port, by nodal analysis.
+
+    source_currents are the generator's Norton currents into the three
+    nodes per volt of its EMF. With no Cmu and a diagonal y_outside this
+    returns Table I, with H and A1 referred to the generator.
+    """
+    y = nodal_matrix(stage, omega, y_outside)
+    tracking = 1 / stage.beta + 1j * omega * stage.tau_f
+    coll, base_in, emit_in = COLL, BASE_IN, EMIT_IN
     drive = np.zeros(5, dtype=complex)
     drive[:3] = source_currents
     nonlinear = np.zeros(5, dtype=complex)
@@ -266,23 +238,21 @@ def stage_nodes(stage, omega, y_outside, source_currents, c_mu=None,
     by_current = np.linalg.solve(y, nonlinear)
     a1_value = by_source[base_in] - by_source[emit_in]
     k_value = -(by_current[base_in] - by_current[emit_in])
-    h_value = by_current[coll] / by_source[coll] if by_source[coll] else 0
-    return a1_value, k_value, h_value
+    if by_source[coll] == 0:
+        raise ModelError("the generator does not reach the collector")
+    return a1_value, k_value, by_current[coll] / by_source[coll]
 
 
-def embedded_noise_figure_db(stage, omega, y_outside, source_currents,
-                             collector_current, kelvin,
-                             generator_ohm=R0_OHM):
+def noise_figure_db(stage, omega, y_outside, source_currents,
+                    collector_current, kelvin, generator_ohm=R0_OHM):
     """NF of the stage in its measured three-port, at the collector.
 
     The outside network is passive at kelvin, so its noise currents have
     the correlation 4kT Re(Y); the generator's share is taken out of it and
     counted at T0 instead, as the NF definition asks.
     """
-    y = stage_nodes(stage, omega, y_outside, source_currents,
-                    return_matrix=True)
-    z = np.linalg.inv(y)
-    base, emit, coll, base_in, emit_in = range(5)
+    z = np.linalg.inv(nodal_matrix(stage, omega, y_outside))
+    base, emit, coll, base_in, emit_in = BASE, EMIT, COLL, BASE_IN, EMIT_IN
     source_currents = np.asarray(source_currents, dtype=complex)
     kt4 = 4 * BOLTZMANN * kelvin
 

@@ -128,13 +128,14 @@ def test_noise_of_collector_shot_alone():
     print("only collector shot noise: NF = 1 + 2qIc / (g1^2 4kT0 Rs)")
     stage = ideal_stage(beta=1e30, tau_f=0.0, c_je=0.0, r_base=0.0,
                         r_emitter=0.0)
+    source = 50.0
+    y = np.diag([1 / source, 1e6, 1j / 42.0])
     nf, shares = volterra.noise_figure_db(
-        stage, 50.0, 0.0, source_ohm=50.0, loss_ohm=0.0,
-        emitter_loss_ohm=0.0, load_conductance=0.0, collector_current=IC,
-        f_tone=F_TONE, kelvin=290.0)
+        stage, 2 * math.pi * F_TONE, y, np.array([1 / source, 0, 0]),
+        collector_current=IC, kelvin=290.0)
     factor = 1 + (2 * volterra.ELECTRON * IC / stage.g1 ** 2
-                  / (4 * volterra.BOLTZMANN * 290.0 * 50.0))
-    assert nf == pytest.approx(10 * math.log10(factor), rel=1e-9)
+                  / (4 * volterra.BOLTZMANN * 290.0 * source))
+    assert nf == pytest.approx(10 * math.log10(factor), rel=1e-4)
     assert sum(shares.values()) == pytest.approx(1.0)
 
 

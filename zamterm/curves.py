@@ -100,6 +100,23 @@ def save_table(path, origin, header, columns, note=None):
     print(f"wrote {path}")
 
 
+class Table:
+    """Columns of one CSV file that share one frequency grid."""
+
+    def __init__(self, name, scale=1.0):
+        self.header, self.columns, self.grid = [name], [], None
+        self.scale = scale
+
+    def add(self, freq, where, names, columns):
+        if self.grid is None:
+            self.grid = freq
+            self.columns.append(freq / self.scale)
+        elif not np.allclose(freq, self.grid):
+            raise MeasureError(f"{where}: other frequencies")
+        self.header += names
+        self.columns += columns
+
+
 def new_figure(rows, columns=1, **options):
     figure = Figure(figsize=SIZE_INCHES)
     FigureCanvasAgg(figure)
@@ -121,29 +138,20 @@ def gain_and_match(runs, output):
     gain_axis, match_axis = axes[:, 0]
 
     # draw the high-gain sweeps
-    header = ["frequency_mhz"]
-    columns = []
-    reference = None
+    table = Table("frequency_mhz", 1e6)
     for corner in CORNERS:
         freq, gain, s11 = read_sweep(runs, corner, "high")
-        if reference is None:
-            reference = freq
-            columns.append(freq / 1e6)
-        elif not np.allclose(freq, reference):
-            raise MeasureError(f"curves at {corner}: other frequencies")
+        table.add(freq, f"curves at {corner}",
+                  [f"gain_db_{corner}", f"s11_db_{corner}"], [gain, s11])
         gain_axis.plot(freq / 1e6, gain, color=COLORS[corner])
         match_axis.plot(freq / 1e6, s11, color=COLORS[corner], label=corner)
-        header += [f"gain_db_{corner}", f"s11_db_{corner}"]
-        columns += [gain, s11]
 
     # add low gain at typical
     freq, gain, s11 = read_sweep(runs, "typ", "low")
-    if not np.allclose(freq, reference):
-        raise MeasureError("curves at typ: low gain has other frequencies")
+    table.add(freq, "curves at typ in low gain",
+              ["low_gain_db_typ", "low_s11_db_typ"], [gain, s11])
     gain_axis.plot(freq / 1e6, gain, "k--")
     match_axis.plot(freq / 1e6, s11, "k--", label="typ, low gain")
-    header += ["low_gain_db_typ", "low_s11_db_typ"]
-    columns += [gain, s11]
 
     for axis in (gain_axis, match_axis):
         axis.axvspan(*(f / 1e6 for f in RF_BAND_HZ), color="0.9", zorder=0)
@@ -151,13 +159,13 @@ def gain_and_match(runs, output):
     gain_axis.set_ylabel("gain (dB)")
     match_axis.set_ylabel("S11 (dB)")
     match_axis.set_xlabel("frequency (MHz)")
-    match_axis.set_xlim(reference[0] / 1e6, reference[-1] / 1e6)
+    match_axis.set_xlim(table.grid[0] / 1e6, table.grid[-1] / 1e6)
     match_axis.legend(fontsize=7, ncol=2, loc="lower right")
     figure.tight_layout()
 
     save_figure(figure, output / "gain_s11.png",
                 "zamterm gain and S11 against frequency", origin)
-    save_table(output / "gain_s11.csv", origin, header, columns)
+    save_table(output / "gain_s11.csv", origin, table.header, table.columns)
 
 
 # Noise figure
@@ -167,25 +175,17 @@ def noise_figure(runs, output):
     figure, axes = new_figure(1)
     axis = axes[0, 0]
 
-    header = ["frequency_mhz"]
-    columns = []
-    reference = None
+    table = Table("frequency_mhz", 1e6)
     for corner in CORNERS:
         freq, (input_noise, _) = measure.read_wrdata(
             runs.file(corner, "curves_noise.txt"), 2)
-        if reference is None:
-            reference = freq
-            columns.append(freq / 1e6)
-        elif not np.allclose(freq, reference):
-            raise MeasureError(f"noise at {corner}: other frequencies")
         nf = measure.noise_figure_db(input_noise)
+        table.add(freq, f"noise at {corner}", [f"nf_db_{corner}"], [nf])
         axis.plot(freq / 1e6, nf, color=COLORS[corner], label=corner)
-        header.append(f"nf_db_{corner}")
-        columns.append(nf)
 
     axis.axvspan(*(f / 1e6 for f in RF_BAND_HZ), color="0.9", zorder=0)
     axis.grid(True, color="0.85", linewidth=0.5)
-    axis.set_xlim(reference[0] / 1e6, reference[-1] / 1e6)
+    axis.set_xlim(table.grid[0] / 1e6, table.grid[-1] / 1e6)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.legend(fontsize=7, loc="upper center", ncol=5)
@@ -193,7 +193,8 @@ def noise_figure(runs, output):
 
     save_figure(figure, output / "noise_figure.png",
                 "zamterm noise figure against frequency", origin)
-    save_table(output / "noise_figure.csv", origin, header, columns)
+    save_table(output / "noise_figure.csv", origin, table.header,
+               table.columns)
 
 
 # Bias loop
@@ -231,19 +232,15 @@ def bias_loop(root, output):
 
     figure, axes = new_figure(2, sharex=True)
     magnitude_axis, phase_axis = axes[:, 0]
-    header = ["frequency_hz"]
-    columns = []
-    reference = None
+    table = Table("frequency_hz")
     for corner in shown:
         for port, style in zip(PORTS, ("-", "--")):
             freq, gain, margins = results[corner, port]
-            if reference is None:
-                reference = freq
-                columns.append(freq)
-            elif not np.allclose(freq, reference):
-                raise MeasureError(f"loop at {corner}: other frequencies")
             magnitude = 20 * np.log10(np.abs(gain))
             phase = np.degrees(np.unwrap(np.angle(gain)))
+            table.add(freq, f"loop at {corner}",
+                      [f"magnitude_db_{corner}_{port}",
+                       f"phase_deg_{corner}_{port}"], [magnitude, phase])
             crossover = margins["fc_hz"]
             label = (f"{corner}, {port}F: {crossover / 1e6:.1f} MHz, "
                      f"PM {margins['pm_deg']:.1f} deg")
@@ -259,9 +256,6 @@ def bias_loop(root, output):
                             markersize=4)
             phase_axis.vlines(crossover, -180.0, at_crossover, color=COLORS[corner],
                               linestyle=style, linewidth=0.8)
-            header += [f"magnitude_db_{corner}_{port}",
-                       f"phase_deg_{corner}_{port}"]
-            columns += [magnitude, phase]
 
     magnitude_axis.axhline(0.0, color="0.4", linewidth=0.8)
     phase_axis.axhline(-180.0, color="0.4", linewidth=0.8)
@@ -270,14 +264,14 @@ def bias_loop(root, output):
     magnitude_axis.set_ylabel("loop gain (dB)")
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
-    phase_axis.set_xlim(reference[0], reference[-1])
+    phase_axis.set_xlim(table.grid[0], table.grid[-1])
     magnitude_axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
 
     title = f"zamterm bias loop gain, high gain, typ and {worst}"
     origin = dict(origin, runs=origin["runs"] + "; ports 8p and 10p")
     save_figure(figure, output / "loop_gain.png", title, origin)
-    save_table(output / "loop_gain.csv", origin, header, columns)
+    save_table(output / "loop_gain.csv", origin, table.header, table.columns)
     return worst
 
 

@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -229,9 +230,8 @@ def network(folder, header, netlist_path):
             lines.append(f"ac lin 1 {freq:.6f} {freq:.6f}")
             lines.append(f"wrdata model_net_{name}.txt v(base) v(emit) "
                          "v(coll)")
-        for start, stop in BANDS:
-            points = int(round((stop - start) / BAND_STEP)) + 1
-            lines.append(f"ac lin {points} {start:.6g} {stop:.6g}")
+        for grid in band_grids():
+            lines.append(f"ac lin {len(grid)} {grid[0]:.6g} {grid[-1]:.6g}")
             lines.append(f"wrdata model_net_{name}.txt v(base) v(emit) "
                          "v(coll)")
     lines += ["unset appendwrite", ".endc", ".end"]
@@ -263,33 +263,32 @@ class MeasuredNetwork:
                            for drive in ("base", "emit", "coll")], axis=2)
         self.open = np.asarray(data["source"])[:, order][:, keep].T
         expected = sum(len(b) for b in band_grids()) + len(SPACINGS_RUN)
-        if len(self.freq) < expected - 2:
+        if len(self.freq) != expected:
             raise MeasureError("the network runs lack frequencies")
 
     def _interpolate(self, values, freq):
-        if freq < self.freq[0] * (1 - 1e-9) or freq > self.freq[-1] * (1 + 1e-9):
-            raise MeasureError(f"{freq:.6g} Hz lies outside the network runs")
-        index = np.searchsorted(self.freq, freq)
-        if index < len(self.freq) and abs(self.freq[index] - freq) <= 1e-9 * freq:
-            return values[index]
-        low, high = index - 1, index
-        if freq - self.freq[low] > 1.01 * BAND_STEP:
-            raise MeasureError(f"{freq:.6g} Hz is not on a fine grid")
+        nearest = int(np.argmin(np.abs(self.freq - freq)))
+        if abs(self.freq[nearest] - freq) <= 1e-9 * freq:
+            return values[nearest]
+        if not any(start < freq < stop for start, stop in BANDS):
+            raise MeasureError(f"{freq:.6g} Hz is neither run nor inside a "
+                               "fine grid")
+        high = int(np.searchsorted(self.freq, freq))
+        low = high - 1
         share = (freq - self.freq[low]) / (self.freq[high] - self.freq[low])
         return values[low] * (1 - share) + values[high] * share
 
     def at(self, freq):
         """(omega, admittance matrix, generator Norton currents) at freq."""
-        z3 = self._interpolate(self.z, freq)
-        y3 = np.linalg.inv(z3)
+        y3 = np.linalg.inv(self._interpolate(self.z, freq))
         return 2 * np.pi * freq, y3, y3 @ self._interpolate(self.open, freq)
 
     def table1(self, freq):
         """Table I's Z1, Z2, base-emitter shunt and transfer at freq."""
-        omega, y3, currents = self.at(freq)
-        z3 = np.linalg.inv(y3)
+        omega = 2 * np.pi * freq
+        z3 = self._interpolate(self.z, freq)
         y = np.linalg.inv(z3[:2, :2])
-        short = y @ (z3[:2, :] @ currents)
+        short = y @ self._interpolate(self.open, freq)[:2]
         z1 = 1 / (y[0, 0] + y[0, 1])
         return {
             "freq": freq,
@@ -380,16 +379,26 @@ def two_tone_run(folder, header, netlist):
 
 # Parameters
 
+def ambient_kelvin():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_TEMP is not a temperature") from error
+
+
+def units_kelvin(op, units):
+    """The gain units' own temperature: ambient plus their self-heating."""
+    return ambient_kelvin() + float(np.mean([op[f"{unit}_rise"]
+                                              for unit in units]))
+
+
 def stage_parameters(op, units, sweep):
     count = len(units)
     sums = {name: sum(op[f"{unit}_{name}"] for unit in units)
             for name in ("ic", "ib", "gm", "gpi", "cbe", "cbc", "cbcx",
                          "cbep")}
-    rise = float(np.mean([op[f"{unit}_rise"] for unit in units]))
-    ambient = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
-    if not np.isfinite(ambient):
-        raise MeasureError("SIGNOFF_TEMP is not set")
-    kelvin = ambient + rise
+    kelvin = units_kelvin(op, units)
+    rise = kelvin - ambient_kelvin()
     tnom = op["model_tnom"] + 273.15
 
     # series resistances of one unit at its own temperature
@@ -451,9 +460,8 @@ def main(argv=None):
 
     # device parameters at the circuit's own bias
     op = operating_point(folder, header, netlist_path, units)
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15 + float(
-        np.mean([op[f"{unit}_rise"] for unit in units]))
-    sweep = dc_sweep(folder, header, netlist_path, units, op, kelvin)
+    sweep = dc_sweep(folder, header, netlist_path, units, op,
+                     units_kelvin(op, units))
     device = stage_parameters(op, units, sweep)
 
     # terminations with the gain units left out
@@ -463,12 +471,15 @@ def main(argv=None):
     tone, spacing, second = (outside.table1(F_TONE), outside.table1(F_SPACING),
                              outside.table1(F_SECOND))
 
-    # Table I as published: Cx in C_JE, no Cmu, every term at the centre
-    table_stage = volterra.Stage(
+    # the stage in the measured three-port, with Cmu
+    stage = volterra.Stage(
         g1=device["g1"], g2=device["g2"], g3=device["g3"],
         r_base=device["r_base"], r_emitter=device["r_emitter"],
         beta=device["beta"], tau_f=device["tau_f"],
-        c_je=device["c_junction"] + tone["c_shunt"])
+        c_je=device["c_junction"], c_mu=device["c_mu"])
+
+    # Table I as published: Cx in C_JE, no Cmu, every term at the centre
+    table_stage = replace(stage, c_je=stage.c_je + tone["c_shunt"], c_mu=0.0)
     table = volterra.stage_iip3(table_stage, volterra.Terminations(
         f_tone=F_TONE, f_spacing=F_SPACING,
         z1_tone=tone["z1"] + table_stage.r_base,
@@ -479,16 +490,11 @@ def main(argv=None):
         z2_second=second["z2"] + table_stage.r_emitter,
         transfer=tone["transfer"]))
 
-    # the same stage in the measured three-port, with Cmu, at the bench's tones
-    stage = volterra.Stage(
-        g1=device["g1"], g2=device["g2"], g3=device["g3"],
-        r_base=device["r_base"], r_emitter=device["r_emitter"],
-        beta=device["beta"], tau_f=device["tau_f"],
-        c_je=device["c_junction"], c_mu=device["c_mu"])
+    # the three-port model at the bench's own tones
     result = volterra.two_tone_iip3(stage, outside.at, *post.NEAR)
-    nf_model, shares = volterra.embedded_noise_figure_db(
+    nf_model, shares = volterra.noise_figure_db(
         stage, *outside.at(post.F_RF), collector_current=device["ic"],
-        kelvin=float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        kelvin=ambient_kelvin())
 
     # transistors
     if args.model_only:
@@ -501,9 +507,7 @@ def main(argv=None):
         "corner": os.environ.get("SIGNOFF_CORNER"),
         "f_tone": F_TONE,
         "f_spacing": F_SPACING,
-        "stage": {field: getattr(stage, field) for field in
-                  ("g1", "g2", "g3", "r_base", "r_emitter", "beta", "tau_f",
-                   "c_je", "c_mu")},
+        "stage": asdict(stage),
         "device": device,
         "network": outside.record(),
         "table1_terms": [tone, spacing, second],
