@@ -16,7 +16,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 typ: deps extract
-	@for bench in job sparam noise iip3 lgiip3 resbias stress loop startup power; do \
+	@for bench in job sparam noise iip3 lgiip3 resbias stress loop startup power model volterra; do \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
 
@@ -71,8 +71,9 @@ layout:
 # can run the extracted core with selft=0. Name the replica units as in the
 # schematic, because Magic numbers them and the power bench probes each
 # XQr_k by name. Drop the 28 dummy units, whose four terminals all sit on
-# gnd: they carry no current and load no net, so every result is unchanged
-# to the last digit, and they cost a third of each transient's run time.
+# gnd: they carry no current and load no net, and they cost a third of each
+# transient's run time. Nominal runs are unchanged, but the mismatch samples
+# draw other values, because the dummies no longer take draws.
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch and replica names added and the grounded dummy units left out by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \

@@ -219,14 +219,15 @@ Electrical characteristics
 ==========================
 
 Every row of the specification is met at every corner, with the extracted
-lna_core and the other blocks as schematics, in the whole sign-off run of
-2026-12-23, which ends in SIGNOFF PASS. The binding figures are gain of
-14.58 dB (slow_hot), NF of 2.75 dB (slow_hot), S11 of -18.9 dB over the
+lna_core and the other blocks as schematics, in the whole sign-off run that
+``.ci/run`` made on a clean clone of commit 26223e1 on 2026-12-23 (run A of
+the README), which ends in SIGNOFF PASS. The binding figures are gain of
+14.58 dB (slow_hot), NF of 2.75 dB (slow_hot), S11 of -18.7 dB over the
 typical mismatch samples and -14.8 dB worst corner, IIP3 at 900 kHz of
 -2.31 dBm (fast_cold, 8 pF), a spread of 0.94 dB against 45 MHz, an
 advantage of 5.04 dB over a 10 kohm bias, and 10.93 mW at typical. Over
-10 typical mismatch samples IIP3 at 900 kHz has a sigma of 0.10 dB, so the
-worst corner less three sigmas is -2.61 dBm. The stretch row of +2 dBm at
+10 typical mismatch samples IIP3 at 900 kHz has a sigma of 0.11 dB, so the
+worst corner less three sigmas is -2.63 dBm. The stretch row of +2 dBm at
 typical is missed at +0.24 dBm (10 pF) and -0.00 dBm (8 pF); the level
 sweep's stretch row is met at +0.34 dBm. The table below gives every row at
 every corner.
@@ -335,8 +336,7 @@ because the current in Cx does not cross rB and rE, and Cmu sees the
 collector swing. Each tone and product is evaluated at its own frequency,
 which matters at 45 MHz spacing.
 
-The whole sign-off run of 2026-12-23 (run A of the README) gives, from the
-model bench with the 10 pF port:
+Run A of the README gives, from the model bench with the 10 pF port:
 
 .. list-table::
    :header-rows: 1

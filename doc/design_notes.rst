@@ -61,8 +61,9 @@ Twelve or more units would put the typical power at 11 to 12.3 mW, too close
 to the 12.5 mW row, so the replica is eight units at 2.2 mA in the centre of
 the array. Over the 20 typical samples the ratio now spans 0.967 to 1.061
 (sigma 2.9%, signoff sim of the power bench at typ on the schematic), and
-0.952 to 1.076 (sigma 3.2%) in the whole sign-off run on the extracted core,
-whose other device order gives other draws. The
+0.951 to 1.076 (sigma 3.2%) in the whole sign-off run that ``.ci/run`` made
+on a clean clone of commit 26223e1, on the extracted core, whose other
+device order gives other draws. The
 Irep mirror copies the reference into a PMOS diode of 40 uA and is 55 times
 that diode at its output. Its NMOS copies are four times longer than before,
 which gives Irep a sigma of 0.85% over the same samples against 0.9% from the
@@ -141,10 +142,10 @@ Every lever cost about 0.3 dB of NF for each dB of IIP3, mostly through Q1's
 base-resistance and collector noise, which grow with Cx. More current is
 limited by the power row, because the replica takes a third of Ic1. The
 built design raises Ic1 by 10% with the same input network. In the whole
-sign-off run of 2026-12-23, on the extracted core, the worst IIP3 is
--2.31 dBm (fast_cold, 8 pF port) and IIP3 has a sigma of 0.10 dB over the 10
-typical mismatch samples, so the worst corner less three sigmas is
--2.61 dBm. The stretch figure of +2 dBm at typical is not reached (+0.24 dBm
+sign-off run that ``.ci/run`` made on a clean clone of commit 26223e1, on the
+extracted core, the worst IIP3 is -2.31 dBm (fast_cold, 8 pF port) and IIP3
+has a sigma of 0.11 dB over the 10 typical mismatch samples, so the worst
+corner less three sigmas is -2.63 dBm. The stretch figure of +2 dBm at typical is not reached (+0.24 dBm
 with the 10 pF port).
 
 Collector peak against its budget
@@ -444,7 +445,7 @@ Before any change, the linear part was checked. The model's gain from the
 generator to ``out`` at 879.75 MHz (g1 A1 times the measured transfer from
 the collector to ``out``) read 16.69 dB, where the .ac run reads 15.54 dB. A
 1.15 dB error in A1 alone costs about 3.4 dB of IIP3, because IIP3 goes as
-1/|A1|^3, so the missing terms were in the linear network.
+1/``|A1|^3``, so the missing terms were in the linear network.
 
 Two were found. Cx is an external MIM from the base pin to the emitter pin,
 so its current does not cross rB (3.7 ohm) or rE (1.2 ohm), which Table I
@@ -474,8 +475,8 @@ npn13G2 units. These were not run separately, and NF agreement is not a row.
 
 The runs were ``signoff sim`` of the model bench at the five corners while
 the model was built, on 2026-12-23. With the committed model, the whole
-sign-off run of 2026-12-23 reads the following (the model bench, 10 pF
-port):
+sign-off run that ``.ci/run`` made on a clean clone of commit 26223e1 reads
+the following (the model bench, 10 pF port):
 
 .. list-table::
    :header-rows: 1
@@ -539,3 +540,12 @@ typical, cut to 0.4 us and 0.1 us of transient, wrote every point of
 ``v(out)`` and every .ac gain identical to the last digit with and without
 them, and ran in 35 s instead of 53 s. LVS and the core's own sign-off use
 signoff's extraction, which keeps them.
+
+The whole run on a clean clone then took 23.3 minutes. Its nominal figures
+equal those of the run with the dummies, except start-up and power-down
+current, which moved in the fourth and sixth digit. The mismatch samples
+did change. Each dummy took its own mismatch draws, so without them the
+fixed seeds give every later device other values, a new set of 20 and 10
+samples. Over them the worst S11 moved from -18.9 to -18.7 dB, the worst
+power from 11.46 to 11.43 mW, the IIP3 sigma from 0.10 to 0.11 dB and the
+lowest sample IIP3 from +0.05 to +0.01 dBm. Every row still holds.

@@ -40,10 +40,11 @@ The coils (U) are lumped models with Q 15 outside the drawn circuit.
 The figures below come from four runs on 2026-12-23, on the circuits,
 layout, benches and model committed with this table:
 
-- A: the whole `signoff run signoff/zamterm.toml`, in which every bench
-  simulates the extracted lna_core and the other blocks as schematics with
-  junction areas and estimated wire loads (spec/table.md and values.csv of
-  that run). It ends in SIGNOFF PASS.
+- A: the whole `signoff run signoff/zamterm.toml` that `.ci/run` made on a
+  clean clone of commit 26223e1, in which every bench simulates the
+  extracted lna_core and the other blocks as schematics with junction areas
+  and estimated wire loads (spec/table.md and values.csv of that run). It
+  ends in SIGNOFF PASS.
 - B: `signoff sim signoff/zamterm.toml sparam noise loop power startup stress
   --schematic`, the same benches with lna_core as its schematic.
 - C: `signoff run signoff/lna_core.toml`, the drawn core alone, which ends in
@@ -67,11 +68,11 @@ the spread and the advantage, from run M at typical.
 |---|---|---|---|---|---|---|---|
 | Gain at 880 MHz | >= 13 dB | 15.54 dB | 14.58 dB | slow_hot | 15.07 dB | | met, extracted core |
 | NF at 880 MHz | <= 3.0 dB | 1.71 dB | 2.75 dB | slow_hot | 2.63 dB | 1.56 / 2.51 dB (A) | met, extracted core |
-| S11, 860 to 900 MHz | <= -9 dB | -19.8 dB | -18.9 dB | typ sample 13 | -23.4 dB | | met, extracted core |
+| S11, 860 to 900 MHz | <= -9 dB | -19.8 dB | -18.7 dB | typ sample 13 | -23.4 dB | | met, extracted core |
 | IIP3, 900 kHz spacing | >= -4 dBm | +0.24 dBm | -2.31 dBm | fast_cold, 8 pF | - | +0.12 / -2.73 dBm (A) | met, extracted core |
 | IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.88 dB | 0.94 dB | fast_cold, 8 pF | - | 0.85 dB (M) | met, extracted core |
 | Advantage over 10 kohm bias | >= 4 dB | 5.04 dB | | typ only | - | 4.46 dB (M) | met, extracted core |
-| Power | <= 12.5 mW | 10.93 mW | 11.46 mW | typ sample 12 | 11.27 mW | | met |
+| Power | <= 12.5 mW | 10.93 mW | 11.43 mW | typ sample 19 | 11.27 mW | | met |
 | Collector peak, two tones of -25 dBm | <= 1.6 V | 1.40 V | 1.54 V | fast_cold, 10 pF | 1.54 V | | met, extracted core |
 | Loop phase margin | >= 45 deg | 64.4 deg | 61.6 deg | fast_cold, 8 pF | 63.1 deg | | met, extracted core |
 | Start-up | <= 5 us | 0.58 us | 0.71 us | slow_cold | 0.71 us | | met, extracted core |
@@ -85,14 +86,17 @@ follows the 3:1 line within 2.88 to 2.99 dB/dB between neighbouring levels.
 `make sweep` ran the same bench on its own earlier that day and recorded the
 same figures, level by level, in `doc/sweep.csv` and `doc/sweep.png`.
 
+The worst-corner IIP3 less three typical sigmas is -2.63 dBm: over the 10
+typical mismatch samples of run A, IIP3 at 900 kHz has a sigma of 0.11 dB.
+
 Rows that the project adds:
 
 | Row | Limit | Typical (A) | Worst (A) | Where (A) | Worst, schematic (B) | Status |
 |---|---|---|---|---|---|---|
 | S11 at every corner | <= -9 dB | -19.8 dB | -14.8 dB | slow_hot | -16.8 dB | met |
 | Ic1 over 24/8 times the replica's current | 0.95 to 1.05 | 1.012 | 1.020 | fast_cold | 1.020 | met |
-| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.952 to 1.076, sigma 3.2% | typ samples | 0.967 to 1.060 | met |
-| IIP3 over 10 typical mismatch samples, 10 pF | >= -4 dBm | | +0.05 to +0.37 dBm, sigma 0.10 dB | typ samples | - | met |
+| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.951 to 1.076, sigma 3.2% | typ samples | 0.967 to 1.060 | met |
+| IIP3 over 10 typical mismatch samples, 10 pF | >= -4 dBm | | +0.01 to +0.39 dBm, sigma 0.11 dB | typ samples | - | met |
 | Loop gain margin | >= 10 dB | 22.6 dB | 20.9 dB | fast_hot, 8 pF | 21.8 dB | met |
 | Low-gain gain, transient | -8 to -2 dB | -6.02 dB | -7.02 dB | fast_hot | - | met |
 | Low-gain S11 | <= -6 dB | -9.7 dB | -7.5 dB | slow_hot | -8.0 dB | met |
@@ -145,7 +149,7 @@ On a fresh machine with the PDK, ngspice, KLayout's Python module in
 it:
 
 ```
-make typ     # installs the Python packages, draws and extracts lna_core, runs every bench at typical
+make typ     # installs the Python packages, draws and extracts lna_core, runs every bench that a row reads at typical, but the sweep (make sweep)
 make test    # installs the Python packages and runs the tests
 ```
 
