@@ -8,9 +8,10 @@ zamterm core alone
 Xcore vcc 0 base emit coll out rep_b rep_c lna_core
 Vs src 0 dc 0 ac 2
 Xport src port duplexer cport={cport}
-Xlg port base coil l={lg_coil}
-Xlch bias base coil l={lch_coil}
-Xle emit 0 coil l={le_coil}
+Xlg port base_pad coil l={lg_coil}
+Xlch bias base_pad coil l={lch_coil}
+Xle emit_pad 0 coil l={le_coil}
+Xbuses base_pad base emit_pad emit core_buses
 Xld vcc coll coil l={ld_coil}
 Xmixer out vmix mixer_input
 Vmix vmix 0 0.6

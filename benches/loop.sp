@@ -18,9 +18,10 @@ Iprobe 0 rep_b_core dc 0 ac 0
 * port, coils, mixer and reference
 Vs src 0 dc 0
 Xport src port duplexer cport={cport}
-Xlg port base coil l={lg_coil}
-Xlch bias base coil l={lch_coil}
-Xle emit 0 coil l={le_coil}
+Xlg port base_pad coil l={lg_coil}
+Xlch bias base_pad coil l={lch_coil}
+Xle emit_pad 0 coil l={le_coil}
+Xbuses base_pad base emit_pad emit core_buses
 Xld vcc coll coil l={ld_coil}
 Xmixer out vmix mixer_input
 Vmix vmix 0 0.6

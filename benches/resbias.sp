@@ -19,11 +19,12 @@ Vpd pd_drive 0 0
 Vr1 src_r r1 dc 0 ac 2 sin(0 {vtone} 879.3e6)
 Vr2 r1 0 dc 0 sin(0 {vtone} 880.2e6)
 Xport_r src_r port_r duplexer cport={cport}
-Xlg_r port_r base_r coil l={lg_coil}
-Xlch_r bias_r base_r coil l={lch_coil}
+Xlg_r port_r base_pad_r coil l={lg_coil}
+Xlch_r bias_r base_pad_r coil l={lch_coil}
 Rbias_r supply_r bias_r 10k
 Vbias_r supply_r 0 dc 0.9
-Xle_r emit_r 0 coil l={le_coil}
+Xle_r emit_pad_r 0 coil l={le_coil}
+Xbuses_r base_pad_r base_r emit_pad_r emit_r core_buses
 Xld_r vcc coll_r coil l={ld_coil}
 Xcore_r vcc 0 base_r emit_r coll_r out_r 0 vcc lna_core
 Xbypass_r vcc 0 base_r emit_r coll_r vcc bypass
@@ -33,7 +34,7 @@ Xmixer_r out_r vmix mixer_input
 * set the resistor bias for the looped base voltage and base current
 op
 let rchoke = @r.xapp.xlch.r1[resistance]
-let vset = v(base) + i(l.xapp.xlch.l1)*(10e3 + rchoke)
+let vset = v(xapp.base_pad) + i(l.xapp.xlch.l1)*(10e3 + rchoke)
 alter vbias_r dc = $&vset
 op
 let ic_loop = i(l.xapp.xle.l1) - i(l.xapp.xlch.l1)

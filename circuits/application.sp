@@ -15,9 +15,11 @@ R1 mid b {2*3.14159265358979*880e6*l/15}
 .ends coil
 
 .subckt zamterm_app vcc gnd rfin out iref mode pd base bias emit coll
-Xlg rfin base coil l={lg_coil}
-Xlch bias base coil l={lch_coil}
-Xle emit gnd coil l={le_coil}
+Xlg rfin base_pad coil l={lg_coil}
+Xlch bias base_pad coil l={lch_coil}
+Xle emit_pad gnd coil l={le_coil}
 Xld vcc coll coil l={ld_coil}
+* on-chip buses that the extraction leaves out, a bench estimate
+Xbuses base_pad base emit_pad emit core_buses
 Xmacro vcc gnd base bias emit coll out iref mode pd zamterm
 .ends zamterm_app

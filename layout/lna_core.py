@@ -15,7 +15,7 @@ CX = (51.4, 51.4)          # w, l of XCx
 CT = (58.0, 60.0)          # XCt1, XCt2
 COUT = (58.0, 58.0)        # XCout1, XCout2
 RQ = (10.0, 1.86)          # XRq
-RE = (40.0, 0.68)          # XRe_1 .. XRe_8, replica ballast
+RE = (40.0, 1.68)          # XRe_1 .. XRe_8, replica ballast
 RE_STRIPS = 8
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -260,8 +260,9 @@ def build(layout):
     drawing.metal(TM1, -straps["base"][1], band[0], straps["base"][1], band[1])
 
     # Stack the ballast strips above the collector join. The pitch is the
-    # height of the rppd cell, so facing heads of two strips share one bar.
-    strip_pitch = 1.9
+    # height of the rppd cell (its length and 1.22 um of heads), so facing
+    # heads of two strips share one bar.
+    strip_pitch = RE[1] + 1.22
     re_half = RE[0] / 2
     re_y = joins["coll"][1] + 2.0
     strip_y = [re_y + index * strip_pitch for index in range(RE_STRIPS)]

@@ -28,3 +28,16 @@ Cin in 0 0.4p
 Bref 0 iref I = 20u*(temper+273.15)/300.15
 Rshunt iref 0 5Meg
 .ends reference
+
+* drawn buses of lna_core, outside its extraction
+* The extraction carries capacitance only, so the bus resistance of the
+* drawn array is added here, between the pins and the coils, the nearest
+* place to the buses that the extracted subcircuit allows. Both values are
+* estimates from lna_core's drawn geometry, from the port labels to the 24
+* units in parallel: squares of the Metal3 row tracks and of the Metal4 and
+* Metal5 straps and bands (TopMetal1 for the base band) times each metal's
+* sheet resistance, with 9 ohm a Via1 to Via4 cut over each via array.
+.subckt core_buses base_pad base emit_pad emit
+Rbase base_pad base 0.33
+Remit emit_pad emit 0.37
+.ends core_buses
