@@ -407,3 +407,79 @@ def test_runtimes_time_command_benches(tmp_path, capsys):
     (run / "model.json").write_text("{}\n")
     assert runtimes.main([str(tmp_path)]) == 0
     assert "model" in capsys.readouterr().out
+
+
+# Floor beside IM3
+
+def beside_low(time, amplitude):
+    """A tone half a bin below the lower IM3 product, on no bin of one beat."""
+    return amplitude * np.cos(2 * np.pi * (2 * F1 - F2 - 0.45e6) * time + 0.7)
+
+
+def test_floor_reads_a_half_bin_tone():
+    print("floor from a tone half a bin beside IM3")
+    time = jittered_time(2.6e-6, 28e-12)
+    signal = two_tone(time, 0.1, 0.05, 1e-5, 1e-5) + beside_low(time, 5e-8)
+    floor = measure.floor_dbc(time, signal, F1, F2, 0.3e-6, BEAT)
+    # against the smaller tone, 0.05
+    assert floor == pytest.approx(20 * np.log10(5e-8 / 0.05), abs=0.2)
+    low, high = measure.im3_dbc(time, signal, F1, F2, 0.3e-6 + BEAT, BEAT)
+    assert low == pytest.approx(-74.0, abs=0.05)
+    assert high == pytest.approx(-74.0, abs=0.05)
+
+
+def test_floor_sees_a_drifting_tone():
+    print("floor from a tone whose amplitude drifts by 1e-4 a beat")
+    time = jittered_time(2.6e-6, 28e-12)
+    drift = 1 + 1e-4 * (time - 0.3e-6) / BEAT
+    signal = two_tone(time, 0.1 * drift, 0.1, 0.0, 0.0)
+    floor = measure.floor_dbc(time, signal, F1, F2, 0.3e-6, BEAT)
+    # a ramp of 2e-4 over two beats leaks 2e-4/(2 pi) into the half bin next
+    # to the tone, twice what the ramp of one beat leaks into the IM3 bin
+    assert floor == pytest.approx(20 * np.log10(2e-4 / (2 * np.pi)), abs=0.2)
+    low, _ = measure.im3_dbc(time, signal, F1, F2, 0.3e-6 + BEAT, BEAT)
+    assert low == pytest.approx(20 * np.log10(1e-4 / (2 * np.pi)), abs=0.2)
+
+
+@pytest.mark.parametrize("a_low, a_high, side", [(2e-5, 1e-6, 0),
+                                                 (1e-6, 2e-5, 1)])
+def test_floor_margin_takes_the_side_of_the_figure(a_low, a_high, side):
+    time = jittered_time(2.6e-6, 28e-12)
+    signal = two_tone(time, 0.1, 0.1, a_low, a_high) + beside_low(time, 1e-8)
+    gains = {f: 1.0 for f in (F1, F2, 2 * F1 - F2, 2 * F2 - F1)}
+    result = measure.converged_iip3(time, signal, F1, F2, gains,
+                                    0.3e-6 + 2 * BEAT, BEAT)
+    assert result["im3_dbc"] == pytest.approx(
+        result["im3_sides_dbc"][side], abs=1e-9)
+    assert result["im3_dbc"] == pytest.approx(20 * np.log10(2e-5 / 0.1),
+                                              abs=0.05)
+    assert result["floor_margin_db"] == pytest.approx(
+        result["im3_dbc"] - result["floor_dbc"], abs=1e-9)
+
+
+def test_im3_near_the_floor_fails():
+    print("IM3 only 16 dB above the leakage of a drifting tone")
+    time = jittered_time(2.6e-6, 28e-12)
+    drift = 1 + 1e-4 * (time - 0.3e-6) / BEAT
+    signal = two_tone(time, 0.1 * drift, 0.1, 2e-5, 2e-5)
+    gains = {f: 1.0 for f in (F1, F2, 2 * F1 - F2, 2 * F2 - F1)}
+    with pytest.raises(MeasureError, match="floor"):
+        measure.converged_iip3(time, signal, F1, F2, gains,
+                               0.3e-6 + 2 * BEAT, BEAT)
+
+
+def test_floor_window_past_the_run_fails():
+    time = jittered_time(2.0e-6, 28e-12)
+    signal = two_tone(time, 0.1, 0.1, 1e-5, 1e-5)
+    with pytest.raises(MeasureError):
+        measure.floor_dbc(time, signal, F1, F2, 0.3e-6, BEAT)
+
+
+def test_step_floor_is_the_change_of_im3():
+    print("IM3 that moves by 1e-7 between the two steps")
+    time = jittered_time(2.6e-6, 28e-12)
+    half = jittered_time(2.6e-6, 14e-12, seed=2)
+    run = (time, two_tone(time, 0.1, 0.05, 1e-5, 1e-5))
+    rerun = (half, two_tone(half, 0.1, 0.05, 1e-5, 1e-5 + 1e-7))
+    floor = measure.step_floor_dbc(run, rerun, F1, F2, 0.3e-6 + BEAT, BEAT)
+    assert floor == pytest.approx(20 * np.log10(1e-7 / 0.05), abs=0.3)

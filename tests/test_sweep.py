@@ -114,6 +114,9 @@ def write_run(folder, iip3_low, iip3_high, slope=3.0, seed=1):
                   * np.cos(2 * np.pi * (2 * F2 - F1) * time - 0.4))
         np.savetxt(folder / f"sweep_{level:.0f}dbm.txt",
                    np.column_stack([time, signal]), fmt="%.10e")
+        if level == LEVELS[0]:
+            np.savetxt(folder / f"sweep_{level:.0f}dbm_half.txt",
+                       np.column_stack([time, signal]), fmt="%.10e")
 
 
 def run_post(folder, monkeypatch, capsys):
@@ -180,7 +183,7 @@ def test_sweep_fails_on_a_level_never_applied(tmp_path, monkeypatch, capsys):
 def signoff_run(tmp_path, marker="* lna_core, extracted by the project"):
     run = tmp_path / "sweep_run" / "spec" / "sweep" / "typ"
     run.mkdir(parents=True)
-    (run / "run.log").write_text("ngspice\n")
+    (run / "command.log").write_text("sweep bench\n")
     (run / "cells.spice").write_text(f"* The cells of bench sweep\n{marker}\n")
     return run
 
@@ -215,3 +218,44 @@ def test_record_refuses_a_schematic_core(tmp_path):
                                 "--png", str(tmp_path / "sweep.png")])
     assert status == 1
     assert not csv.exists()
+
+
+# Sweep bench decks
+
+def test_level_deck_applies_its_own_level():
+    from zamterm import sweepbench
+    deck = sweepbench.level_deck("header.spice", "cells.spice", -40)
+    assert "10**(-40/10)" in deck
+    assert "wrdata sweep_-40dbm.txt v(out)" in deck
+    assert "879.3e+06" in deck or "8.793e+08" in deck
+
+
+def test_sweep_bench_fails_without_its_netlist(tmp_path, monkeypatch):
+    from zamterm import sweepbench
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        sweepbench.main()
+
+
+def test_sweep_refuses_a_step_sensitive_lowest_level(tmp_path, monkeypatch,
+                                                      capsys):
+    print("lowest level whose IM3 moves by a third at half the step")
+    write_run(tmp_path, 2.0, 2.0)
+    path = tmp_path / "sweep_-45dbm_half.txt"
+    time, signal = np.loadtxt(path, unpack=True)
+    low = measure.source_peak_from_dbm(im3_line(-45.0, 2.0)) / 2
+    signal += GAINS[2 * F1 - F2] * low / 3 * np.cos(
+        2 * np.pi * (2 * F1 - F2) * time + 2.0)
+    np.savetxt(path, np.column_stack([time, signal]), fmt="%.10e")
+    status, _, err = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "halving the step" in err
+
+
+def test_sweep_fails_without_its_half_step_run(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, 2.0, 2.0)
+    (tmp_path / "sweep_-45dbm_half.txt").unlink()
+    status, _, err = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1

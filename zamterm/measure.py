@@ -7,6 +7,7 @@ from skrf.network import z2s
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
 R0_OHM = 50.0
+FLOOR_MARGIN_DB = 20.0
 
 
 class MeasureError(ValueError):
@@ -130,9 +131,68 @@ def two_tone_iip3(time, signal, f1, f2, gains, start, period):
             "im3_dbm": referred[2:]}
 
 
+def floor_dbc(time, signal, f1, f2, start, period):
+    """Largest half bin beside either IM3 product, against the smaller
+    fundamental, in dBc, over two windows [start, start + 2 period).
+
+    Every tone and product of the pair lies on a whole bin of one window, so
+    the half bins of two windows hold only what is not periodic in the run:
+    settling, a drifting tone's leakage and step noise. That leakage reaches
+    the IM3 bins of one window too.
+    """
+    spacing = 1 / period
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    beside = [product + side * spacing / 2 for product in products
+              for side in (-1, 1)]
+    out = np.abs(tone_phasors(time, signal, [f1, f2] + beside, start,
+                              2 * period))
+    return 20 * np.log10(max(np.max(out[2:]), 1e-15 * np.min(out[:2]))
+                         / np.min(out[:2]))
+
+
+def step_floor_dbc(run, half_step_run, f1, f2, start, period):
+    """Change of the IM3 phasors between a run and the same run at half its
+    step, against the smaller fundamental, in dBc. Each run is
+    (time, signal)."""
+    freqs = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    full, half = (tone_phasors(time, signal, freqs, start, period)
+                  for time, signal in (run, half_step_run))
+    reference = min(abs(full[0]), abs(full[1]))
+    change = max(abs(full[2] - half[2]), abs(full[3] - half[3]))
+    return 20 * np.log10(max(change, 1e-15 * reference) / reference)
+
+
+def im3_dbc(time, signal, f1, f2, start, period):
+    """Each IM3 product against the smaller fundamental, in dBc, at the
+    output, as (lower, upper)."""
+    freqs = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    out = np.abs(tone_phasors(time, signal, freqs, start, period))
+    reference = min(out[0], out[1])
+    return tuple(20 * np.log10(max(value, 1e-15 * reference) / reference)
+                 for value in out[2:])
+
+
+def floor_margin(result, time, signal, f1, f2, windows_end, period,
+                 least_db=FLOOR_MARGIN_DB):
+    """Add the floor and the IM3 of the side that sets the figure to a
+    one-window result, and refuse it where IM3 lies less than least_db
+    above the floor."""
+    floor = floor_dbc(time, signal, f1, f2, windows_end - 2 * period, period)
+    low, high = im3_dbc(time, signal, f1, f2, windows_end - period, period)
+    figure = low if result["iip3_low_dbm"] <= result["iip3_high_dbm"] else high
+    result.update(floor_dbc=floor, im3_dbc=figure, im3_sides_dbc=(low, high),
+                  floor_margin_db=figure - floor)
+    if figure - floor < least_db:
+        raise MeasureError(
+            f"IM3 at {figure:.1f} dBc lies {figure - floor:.1f} dB above the "
+            f"run's floor of {floor:.1f} dBc, less than {least_db:g} dB")
+    return result
+
+
 def converged_iip3(time, signal, f1, f2, gains, windows_end, period,
                    tolerance_db=0.3):
-    """IIP3 of the last window, refused if it differs from the one before."""
+    """IIP3 of the last window, refused if it differs from the one before
+    or if its IM3 lies too near the run's floor."""
     last = two_tone_iip3(time, signal, f1, f2, gains,
                          windows_end - period, period)
     before = two_tone_iip3(time, signal, f1, f2, gains,
@@ -142,7 +202,7 @@ def converged_iip3(time, signal, f1, f2, gains, windows_end, period,
         raise MeasureError(
             f"IIP3 moved {change:.2f} dB between the last two windows")
     last["window_change_db"] = change
-    return last
+    return floor_margin(last, time, signal, f1, f2, windows_end, period)
 
 
 def intercept_fit(power_dbm, fund_dbm, im3_dbm):

@@ -373,8 +373,7 @@ def two_tone_run(folder, header, netlist):
         ".endc", ".end"]) + "\n"
     run_ngspice(folder, "model_twotone", deck)
     (gain_table,) = post.gain_table(folder / "model_gain.txt")
-    result = post.two_tone(folder, "model_900k.txt", gain_table, post.NEAR)
-    return result["iip3_dbm"], result["window_change_db"]
+    return post.two_tone(folder, "model_900k.txt", gain_table, post.NEAR)
 
 
 # Parameters
@@ -498,10 +497,11 @@ def main(argv=None):
 
     # transistors
     if args.model_only:
-        nf_sim = sim_iip3 = window_change = None
+        nf_sim = sim_iip3 = two_tone = None
     else:
         nf_sim = noise_run(folder, header, netlist_path)
-        sim_iip3, window_change = two_tone_run(folder, header, netlist_path)
+        two_tone = two_tone_run(folder, header, netlist_path)
+        sim_iip3 = two_tone["iip3_dbm"]
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER"),
@@ -541,7 +541,8 @@ def main(argv=None):
     if args.model_only:
         return
     report("sim_nf_db", nf_sim)
-    report("window_change_db", window_change)
+    report("window_change_db", two_tone["window_change_db"])
+    post.floors(two_tone, "900k")
     report("sim_iip3_dbm", sim_iip3)
     report("error_db", abs(result["iip3_dbm"] - sim_iip3))
 

@@ -117,7 +117,16 @@ def both_spacings(folder, prefix):
     far = two_tone(folder, f"{prefix}_45m.txt", gains, FAR)
     report("window_change_db", max(near["window_change_db"],
                                    far["window_change_db"]))
+    floors(near, "900k")
+    floors(far, "45m")
     return near["iip3_dbm"], far["iip3_dbm"]
+
+
+def floors(result, tag):
+    """IM3 of the side that sets the figure, beside the run's own floor."""
+    report(f"im3_{tag}_dbc", result["im3_dbc"])
+    report(f"floor_{tag}_dbc", result["floor_dbc"])
+    report(f"floor_margin_{tag}_db", result["floor_margin_db"])
 
 
 def iip3(folder):
@@ -140,6 +149,8 @@ def resbias(folder):
     resistor = two_tone(folder, "resbias_tran.txt", resistor_gains, NEAR, 1, 2)
     report("iip3_loop_dbm", looped["iip3_dbm"])
     report("iip3_resistor_dbm", resistor["iip3_dbm"])
+    floors(looped, "loop")
+    floors(resistor, "resistor")
     report("advantage_db", looped["iip3_dbm"] - resistor["iip3_dbm"])
 
 
@@ -150,6 +161,7 @@ def sweep_level(folder, level, gains):
     last, before = (measure.two_tone_iip3(time, out, *NEAR, gains,
                                           windows_end - k * period, period)
                     for k in (1, 2))
+    measure.floor_margin(last, time, out, *NEAR, windows_end, period)
     fund_1, fund_2 = last["fund_dbm"]
     im3_low, im3_high = last["im3_dbm"]
 
@@ -168,6 +180,7 @@ def sweep_level(folder, level, gains):
             "iip3_low_dbm": last["iip3_low_dbm"],
             "iip3_high_dbm": last["iip3_high_dbm"],
             "iip3_dbm": last["iip3_dbm"],
+            "im3_dbc": last["im3_dbc"], "floor_dbc": last["floor_dbc"],
             "window_change_db": max(
                 abs(last[side] - before[side])
                 for side in ("iip3_low_dbm", "iip3_high_dbm"))}
@@ -192,7 +205,16 @@ def sweep_results(folder):
     }
     neighbours = np.concatenate([fit["neighbour_slopes"]
                                  for fit in fits.values()])
-    return {"levels": levels, "fits": fits,
+
+    # rerun of the lowest level at half the step
+    lowest = SWEEP_DBM[0]
+    windows_end, period = beat_windows(NEAR)
+    runs = [measure.read_wrdata(folder / name, 1) for name in
+            (f"sweep_{lowest}dbm.txt", f"sweep_{lowest}dbm_half.txt")]
+    step_floor = measure.step_floor_dbc(
+        *[(time, out) for time, (out,) in runs], *NEAR,
+        windows_end - period, period)
+    return {"levels": levels, "fits": fits, "step_floor_dbc": step_floor,
             "iip3_dbm": min(fit["iip3_dbm"] for fit in fits.values()),
             "slope": max((fit["slope"] for fit in fits.values()),
                          key=lambda slope: abs(slope - 3)),
@@ -204,7 +226,13 @@ def sweep_results(folder):
 
 def sweep_faults(results):
     """Why a sweep is refused: unsettled windows, or IM3 off its 3:1 line."""
-    faults = [f"IIP3 at {row['power_dbm']:g} dBm moved "
+    lowest = results["levels"][0]
+    margin = lowest["im3_dbc"] - results["step_floor_dbc"]
+    faults = [] if margin >= measure.FLOOR_MARGIN_DB else [
+        f"IM3 at {lowest['power_dbm']:g} dBm lies {margin:.1f} dB above the "
+        f"change that halving the step makes, less than "
+        f"{measure.FLOOR_MARGIN_DB:g} dB"]
+    faults += [f"IIP3 at {row['power_dbm']:g} dBm moved "
               f"{row['window_change_db']:.2f} dB between the last two windows"
               for row in results["levels"]
               if row["window_change_db"] > WINDOW_TOLERANCE_DB]
@@ -222,11 +250,13 @@ def sweep(folder):
         report(f"im3_low_{tag}_dbm", row["im3_low_dbm"])
         report(f"im3_high_{tag}_dbm", row["im3_high_dbm"])
         report(f"iip3_{tag}_dbm", row["iip3_dbm"])
+        report(f"im3_{tag}_dbc", row["im3_dbc"])
+        report(f"floor_{tag}_dbc", row["floor_dbc"])
     for side, fit in results["fits"].items():
         report(f"iip3_{side}_dbm", fit["iip3_dbm"])
         report(f"slope_{side}", fit["slope"])
-    for name in ("iip3_dbm", "slope", "slope_min", "slope_max",
-                 "window_change_db"):
+    for name in ("step_floor_dbc", "iip3_dbm", "slope", "slope_min",
+                 "slope_max", "window_change_db"):
         report(name, results[name])
 
     faults = sweep_faults(results)

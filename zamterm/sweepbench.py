@@ -1,0 +1,72 @@
+"""Level sweep bench: one ngspice run a level, run side by side."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from zamterm import modelbench, post
+from zamterm.measure import MeasureError
+
+GAIN_FREQS = post.products(*post.NEAR)
+
+
+def gain_deck(header, netlist):
+    lines = [".options method=gear", "Vs src 0 dc 0 ac 2", ".control",
+             "set appendwrite", "shell rm -f sweep_gain.txt"]
+    for freq in GAIN_FREQS:
+        lines += [f"ac lin 1 {freq:.6g} {freq:.6g}",
+                  "wrdata sweep_gain.txt v(out)"]
+    lines += ["unset appendwrite", ".endc", ".end"]
+    return (modelbench.preamble("small-signal gain", header, netlist)
+            + "\n".join(lines) + "\n")
+
+
+def level_deck(header, netlist, level, step=28.4e-12, suffix=""):
+    """Two tones at 900 kHz spacing: 0.3 us to settle, then two beats."""
+    f1, f2 = post.NEAR
+    lines = [
+        # KLU shortens the long transient; the deck runs no .noise.
+        ".options method=trap klu",
+        f".param vtone={{sqrt(8*50*1e-3*10**({level}/10))}}",
+        f"Vt1 src n1 dc 0 sin(0 {{vtone}} {f1:.6g})",
+        f"Vt2 n1 0 dc 0 sin(0 {{vtone}} {f2:.6g})",
+        ".control",
+        f"tran {step:.4g} 2.53e-6 0 {step:.4g}",
+        f"wrdata sweep_{level}dbm{suffix}.txt v(out)",
+        ".endc", ".end"]
+    return (modelbench.preamble(f"two tones of {level} dBm", header, netlist)
+            + "\n".join(lines) + "\n")
+
+
+def main():
+    folder = post.run_folder()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not Path(netlist).is_file():
+        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+
+    # run the gain and every level at once, one thread each
+    decks = [("sweep_gain", gain_deck(header, netlist))]
+    decks += [(f"sweep_{-level}", level_deck(header, netlist, level))
+              for level in post.SWEEP_DBM]
+
+    # The lowest level again at half the step, for the step's own floor.
+    lowest = post.SWEEP_DBM[0]
+    decks.insert(0, (f"sweep_{-lowest}_half",
+                     level_deck(header, netlist, lowest, 14.2e-12, "_half")))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(modelbench.run_ngspice, folder, name, text)
+                for name, text in decks]
+        for run in runs:
+            run.result()
+
+    post.sweep(folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"sweep bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
