@@ -44,16 +44,17 @@ XCz lead gnd cap_cmim w=141.4u l=141.4u ; 30 pF, zero near 10 MHz
 
 * low-gain switch and damping
 * The switch well is tied to the amplifier output, which is always the high side.
-XMsw switched modeb out out sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u ; low on-resistance so its spread moves Q1 little
-XRd switched bias gnd rppd w=10u l=3.64u ; 100 ohm damps the choke against the port
+XMsw switched modeb out out sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333u pd=324u ; 12 ohm at typ, 18 ohm at slow_hot, part of the base's termination
+XRd switched bias gnd rppd w=10u l=1.27u ; 40 ohm damps the choke against the port and adds little to the base's termination
 
 * hold Q1 off in low gain and power-down
 XMoffmode bias modeb gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMoffpd bias pdon gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * replica base feed
-* 24/8 x (switch + Rd + 36.9 ohm choke), so the replica sees Q1's base drop.
-XRbrep out rep_b gnd rppd w=2u l=3.79u
+* 24/8 x (switch + Rd + 36.9 ohm choke + base bus), so the replica sees Q1's
+* base drop.
+XRbrep out rep_b gnd rppd w=2u l=1.80u
 
 * wire
 Cw1 modeb gnd 3f
