@@ -24,18 +24,18 @@ XRbot5 div6 gnd gnd rppd w=1u l=38.5u
 XCdec setp gnd cap_cmim w=36.5u l=36.5u ; 2 pF, holds the set point against supply and gate kick
 
 * input pair, rep_c non-inverting
-XM1 mirror rep_c source1 gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; weak inversion for tail headroom at 0.675 V
-XM2 out setp source2 gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-XRs1 source1 tail gnd rppd w=2u l=7.52u ; 1 kohm, Gm near 0.45 mS for a 75 mV drop
-XRs2 source2 tail gnd rppd w=2u l=7.52u
-XMtail tail ntail gnd gnd sg13_lv_nmos w=30u l=1u ng=15 as=6p ad=6p ps=38u pd=38u ; 15 units of the ntail reference, 150 uA
+XM1 mirror rep_c source1 gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.62u pd=35.04u ; weak inversion for tail headroom at 0.675 V
+XM2 out setp source2 gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.62u pd=35.04u
+XRs1 source1 tail gnd rppd w=2u l=3.59u ; 500 ohm, Gm near 0.9 mS for a 75 mV drop
+XRs2 source2 tail gnd rppd w=2u l=3.59u
+XMtail tail ntail gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=12p ps=76u pd=76u ; 30 units of the ntail reference, 300 uA, halves the offset that the base current costs
 
 * mirror load
-XM3 mirror mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u ; low Vsg keeps M1 saturated at slow_hot
-XM4 out mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u ; about 0.2 V left at slow_cold
+XM3 mirror mirror vcc vcc sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.8u pd=129.1u ; low Vsg keeps M1 saturated at slow_hot
+XM4 out mirror vcc vcc sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.8u pd=129.1u ; about 0.2 V left at slow_cold
 
 * dominant pole, also the RF ground of the choke
-XCbig out gnd cap_cmim w=115.4u l=115.4u ; 20 pF, holds the crossover with the eight-unit replica
+XCbig out gnd cap_cmim w=163.3u l=163.3u ; 40 pF, holds the crossover against the doubled amplifier
 
 * lead network on the replica collector
 * Rx carries no DC, so the loop keeps no static error.
@@ -50,6 +50,10 @@ XRd switched bias gnd rppd w=10u l=1.27u ; 40 ohm damps the choke against the po
 * hold Q1 off in low gain and power-down
 XMoffmode bias modeb gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMoffpd bias pdon gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Hold rep_c low in power-down too. The Irep source's leak would otherwise
+* lift it, turn the input pair on and let the tail's leak through the mirror
+* twice.
+XMoffrep rep_c pdon gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica base feed
 * 24/8 x (switch + Rd + 36.9 ohm choke + base bus), so the replica sees Q1's
