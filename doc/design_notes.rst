@@ -549,3 +549,359 @@ fixed seeds give every later device other values, a new set of 20 and 10
 samples. Over them the worst S11 moved from -18.9 to -18.7 dB, the worst
 power from 11.46 to 11.43 mW, the IIP3 sigma from 0.10 to 0.11 dB and the
 lowest sample IIP3 from +0.05 to +0.01 dBm. Every row still holds.
+
+Base termination at the difference frequency
+--------------------------------------------
+
+Once a network at the base removes most of the 2w term of equation 2 (the
+Aparin and Larson paper, section 3), the difference-frequency term sets IIP3
+again, and any change of the base's termination between 100 kHz and 45 MHz
+splits the 900 kHz and 45 MHz figures. The termination was measured with the
+model bench's network runs (the macro with the 24 gain units left out, the
+shunt branch from the base to ground), at the five corners with both port
+capacitances, and the model then gave IIP3 at both spacings with the 2w
+contribution to epsilon set to zero. That null is the model's alone and no
+circuit gives it exactly.
+
+On the circuit as it stood, the base saw 150 to 218 ohm at 900 kHz and up to
+403 ohm near 13 MHz (slow_hot). Almost none of the 900 kHz figure came from
+the loop. A current injected at the base divided as follows at 900 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ
+     - slow_hot
+     - fast_cold
+   * - Choke (DC resistance of the Q-15 model)
+     - 36.9 ohm
+     - 36.9 ohm
+     - 36.9 ohm
+   * - Rd
+     - 101.6 ohm
+     - 112.5 ohm
+     - 91.7 ohm
+   * - Low-gain switch
+     - 36.2 ohm
+     - 54.0 ohm
+     - 24.3 ohm
+   * - Loop output at the amplifier
+     - -3.2+j9.1 ohm
+     - 12.0+j17.4 ohm
+     - -3.2+j6.6 ohm
+
+The hump near 10 to 20 MHz is the loop's own output impedance, which rises
+toward 1/(Gm gm Rx) above the Rx-Cz zero and peaks near the crossover. At
+slow_hot it reached 207 ohm, because the amplifier ran 128 mV off balance to
+deliver the base current of beta 228 units, which left 0.14 V across the
+Irep cascode and lowered the loop's gain there.
+
+The changes below were made one at a time in ``circuits/bias_amp.sp``. Each
+was run with the volterra bench at the five corners, the same network runs
+with both ports, and the loop bench at the five corners with both ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - Termination, slow_hot 10 pF, 900 kHz / peak
+     - Result
+   * - None
+     - 217 / 398 ohm
+     - spread with the 2w term nulled 6.3 dB at slow_hot, 2.1 dB at
+       slow_cold
+   * - Switch three times wider (12 ohm at typ), Rd 40 ohm, Rb_rep
+       rescaled to 268 ohm
+     - 111 / 291 ohm
+     - held; PM 64.8 deg, GM 22.7 dB, NF at slow_hot 2.85 to 2.70 dB
+   * - Amplifier doubled (tail 300 uA, pair and mirror twice as wide,
+       Rs 500 ohm), Cbig 40 pF
+     - 102 / 193 ohm
+     - held after a fix; power-down current at fast_hot rose to 6.57 uA
+   * - The same, with rep_c pulled low in power-down
+     - 102 / 193 ohm
+     - held; power-down current 3.09 uA
+   * - Rs 250 ohm, Rx 600 ohm, Cz 25 pF, Cbig 55 pF
+     - 101 / 158 ohm
+     - failed; the iip3 bench's operating point did not converge at
+       slow_hot with either port
+   * - The same with Rs 300 ohm (built)
+     - 101 / 164 ohm
+     - held; PM 62.7 deg, GM 23.1 dB
+
+The power-down failure came from the wider tail. In power-down the Irep
+source's leak lifted rep_c to 1.06 V and turned M1 on, so the tail's
+subthreshold leak flowed through the diode M3 and was mirrored once more by
+M4 into the pull-down on ``bias``. An NMOS now holds rep_c at ground in
+power-down, which turns the pair off and leaves the tail's leak in a stack.
+
+The operating-point failure is numerical. With Rs at exactly 250 ohm the
+iip3 deck's operating point (trapezoidal, KLU) failed gmin and source
+stepping and its transient start at slow_hot, while Rs of 263 to 328 ohm
+(six values) converged to the same point within 0.1 mV, and Rs of 500 ohm
+converged as well. The built 300 ohm lies inside that range, and the
+iip3 deck's operating point converges with it at the five corners and both
+ports.
+
+The base's termination before and after, from the network runs (ohm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, port
+     - 100 kHz
+     - 900 kHz
+     - 10 MHz
+     - 45 MHz
+     - Peak, 100 kHz to 45 MHz
+   * - typ, 8 pF
+     - 173 / 88
+     - 172 / 88
+     - 261 / 117
+     - 235 / 129
+     - 290 (21 MHz) / 133 (28 MHz)
+   * - typ, 10 pF
+     - 173 / 88
+     - 172 / 88
+     - 261 / 117
+     - 216 / 126
+     - 287 (18 MHz) / 132 (24 MHz)
+   * - slow_cold, 8 pF
+     - 185 / 93
+     - 185 / 93
+     - 298 / 130
+     - 235 / 131
+     - 321 (18 MHz) / 143 (21 MHz)
+   * - slow_cold, 10 pF
+     - 185 / 93
+     - 185 / 93
+     - 299 / 130
+     - 215 / 128
+     - 318 (15 MHz) / 143 (21 MHz)
+   * - slow_hot, 8 pF
+     - 218 / 101
+     - 217 / 101
+     - 390 / 151
+     - 231 / 133
+     - 403 (13 MHz) / 164 (18 MHz)
+   * - slow_hot, 10 pF
+     - 218 / 101
+     - 217 / 101
+     - 390 / 152
+     - 210 / 129
+     - 398 (13 MHz) / 164 (18 MHz)
+   * - fast_cold, 8 pF
+     - 151 / 81
+     - 150 / 81
+     - 217 / 104
+     - 227 / 123
+     - 255 (24 MHz) / 123 (39 MHz)
+   * - fast_cold, 10 pF
+     - 151 / 81
+     - 150 / 81
+     - 218 / 104
+     - 211 / 122
+     - 252 (21 MHz) / 123 (33 MHz)
+   * - fast_hot, 8 pF
+     - 160 / 84
+     - 159 / 83
+     - 236 / 108
+     - 235 / 126
+     - 274 (21 MHz) / 128 (33 MHz)
+   * - fast_hot, 10 pF
+     - 160 / 84
+     - 159 / 83
+     - 237 / 109
+     - 217 / 124
+     - 271 (21 MHz) / 127 (28 MHz)
+
+The model's IIP3 with the 2w term nulled, before and after (dBm, spread in
+dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, port
+     - 900 kHz
+     - 45 MHz
+     - Spread
+   * - typ, 8 pF
+     - +3.98 / +3.44
+     - +2.46 / +2.59
+     - 1.52 / 0.85
+   * - typ, 10 pF
+     - +3.98 / +3.44
+     - +2.29 / +2.48
+     - 1.69 / 0.96
+   * - slow_cold, 8 pF
+     - +4.67 / +3.95
+     - +2.69 / +3.03
+     - 1.98 / 0.92
+   * - slow_cold, 10 pF
+     - +4.66 / +3.95
+     - +2.55 / +2.92
+     - 2.11 / 1.02
+   * - slow_hot, 8 pF
+     - +12.77 / +9.43
+     - +6.67 / +8.52
+     - 6.10 / 0.90
+   * - slow_hot, 10 pF
+     - +12.78 / +9.42
+     - +6.47 / +8.25
+     - 6.31 / 1.18
+   * - fast_cold, 8 pF
+     - -0.87 / -1.04
+     - -2.06 / -2.01
+     - 1.19 / 0.97
+   * - fast_cold, 10 pF
+     - -0.87 / -1.04
+     - -2.19 / -2.12
+     - 1.32 / 1.08
+   * - fast_hot, 8 pF
+     - +4.41 / +3.98
+     - +3.16 / +3.14
+     - 1.26 / 0.85
+   * - fast_hot, 10 pF
+     - +4.41 / +3.98
+     - +2.96 / +3.01
+     - 1.45 / 0.97
+
+Note that the 900 kHz figure falls as the termination is lowered. A
+resistive termination at the spacing cancels part of g3 through k(dw),
+which the 2w network will do instead. With the base shorted at every
+spacing from 100 kHz to 50 MHz (model only), the same figures read +7.11
+and +5.95 dBm at slow_hot with the 10 pF port, so about 1.1 dB of the
+remaining spread at every corner comes from the 45 MHz tones lying off the
+input match, not from the termination. A fairer measure of what the loop
+leaves to the 2w network is how far k(dw) moves over the band, as the
+change of epsilon that it causes. Over 100 kHz to 45 MHz this was 0.27 g3 at
+slow_hot before and is 0.07 g3 after, and it is at most 0.05 g3 at the other
+corners (0.03 to 0.07 g3 before).
+
+The transistors' two-tone with today's 2w termination (iip3 bench,
+extracted lna_core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, port
+     - IIP3 900 kHz
+     - IIP3 45 MHz
+     - Spread
+   * - slow_hot, 8 pF
+     - +1.16 / +2.07 dBm
+     - +0.84 / +1.21 dBm
+     - 0.32 / 0.86 dB
+   * - slow_hot, 10 pF
+     - +1.40 / +2.32 dBm
+     - +1.16 / +1.45 dBm
+     - 0.24 / 0.87 dB
+   * - typ, 8 pF
+     - -0.56 / -0.45 dBm
+     - -1.42 / -1.34 dBm
+     - 0.86 / 0.89 dB
+   * - typ, 10 pF
+     - -0.31 / -0.21 dBm
+     - -1.16 / -1.10 dBm
+     - 0.85 / 0.89 dB
+
+With today's 2w termination the spread at slow_hot grows, because the
+lower termination raises the 900 kHz figure more than the 45 MHz one. Both
+stay within 1 dB. The spread with a clean 2w-only element in the
+transistors was not run.
+
+The loop before and after (loop bench, both modes, both ports). The
+low-gain mode sets every phase margin, and it does not depend on the port:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - High-gain crossover, 10 pF (MHz)
+   * - typ
+     - 64.9 / 65.0
+     - 23.1 / 24.4
+     - 44.8 / 59.6
+   * - slow_cold
+     - 65.9 / 66.1
+     - 24.6 / 26.0
+     - 35.1 / 46.3
+   * - slow_hot
+     - 69.3 / 67.8
+     - 24.9 / 25.0
+     - 14.3 / 30.3
+   * - fast_cold
+     - 62.3 / 62.7
+     - 22.2 / 23.6
+     - 55.6 / 72.1
+   * - fast_hot
+     - 63.9 / 64.4
+     - 21.3 / 23.1
+     - 50.8 / 68.1
+
+The low-gain crossover rose from 34 to 83 MHz to 42 to 88 MHz. The other
+rows that the change can move:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - NF, worst (slow_hot)
+     - 2.85 dB
+     - 2.70 dB
+   * - Gain, worst (slow_hot)
+     - 14.48 dB
+     - 14.67 dB
+   * - S11, worst (slow_hot)
+     - -16.0 dB
+     - -16.8 dB
+   * - Low-gain S11, worst (slow_hot)
+     - -7.22 dB
+     - -7.24 dB
+   * - Power at typ
+     - 10.80 mW
+     - 11.05 mW
+   * - Power-down current, fast_hot
+     - 3.82 uA
+     - 3.09 uA
+   * - Ic1 tracking, five corners
+     - 0.988 to 0.999
+     - 0.994 to 1.000
+   * - Start-up, worst (slow_cold)
+     - 0.71 us
+     - 0.74 us
+   * - Amplifier offset, slow_cold / slow_hot
+     - 44 / 128 mV
+     - 30 / 59 mV
+   * - Irep cascode Vds, slow_cold / slow_hot
+     - 0.26 / 0.14 V
+     - 0.28 / 0.20 V
+   * - Tail node, slow_cold
+     - 0.177 V
+     - 0.192 V
+   * - Across M4, slow_cold
+     - 0.194 V
+     - 0.195 V
+
+In the job bench at the five corners the mode switch settles within 0.10 us
+and the low-gain gain reads -6.1 to -6.7 dB.
+
+Over the 20 typical mismatch samples of the power bench Ic1 tracking spans
+0.938 to 1.057 (sigma 3.0%), and the power 10.68 to 11.46 mW. The added
+power-down device takes its own mismatch draws, so these are other samples
+than before.
+
+Every figure above comes from ``signoff sim signoff/zamterm.toml`` on the
+extracted lna_core with the other blocks as schematics: the volterra,
+loop, sparam, noise, power and startup benches at the five corners with
+``--samples 0`` (the job bench after the change only), the loop bench with ``--at cport=8p,10p``, the iip3 bench
+at slow_hot and typ with ``--at cport=8p,10p``, and the power bench at typ
+with ``--samples 20``. The network runs and the model with the 2w term
+nulled used the model bench's own functions from a scratch script that is
+not part of the project. The whole sign-off run was not made.
