@@ -5,7 +5,7 @@
 * Lch is 553 ohm at 880 MHz against the 50 ohm port.
 * Le sets Re(Zin) near 50 ohm at 6 mA and stays small for NF.
 * Ld is the largest in range, so Ct stays near 10 pF.
-.param lg_coil=6.8n lch_coil=100n le_coil=1n ld_coil=3n
+.param lg_coil=10n lch_coil=100n le_coil=1.3n ld_coil=3n
 
 * Lumped off-chip coil, Q 15 at 880 MHz. The series R is held constant, so it
 * is also the coil's DC resistance.

@@ -31,10 +31,10 @@ Xcs coll pad cap_cmim w=81.6u l=81.6u ; 10 pF, -j18 ohm at 880 MHz
 * With Q1 off, Lg, Cx and Le are series resonant near 880 MHz and no load on
 * the base alone can match the port. In low gain 36 pF resonates Le at the
 * emitter, which then looks resistive and sets the real part of the match.
-Xce1 emit tune cap_cmim w=77u l=77u ; 4 x 9 pF, tuned above Le's resonance
-Xce2 emit tune cap_cmim w=77u l=77u
-Xce3 emit tune cap_cmim w=77u l=77u
-Xce4 emit tune cap_cmim w=77u l=77u
+Xce1 emit tune cap_cmim w=68u l=68u ; 4 x 6.9 pF, 36 pF nH / Le for Le = 1.3 nH
+Xce2 emit tune cap_cmim w=68u l=68u
+Xce3 emit tune cap_cmim w=68u l=68u
+Xce4 emit tune cap_cmim w=68u l=68u
 Xswe tune gtune gnd gnd sg13_lv_nmos w=1000u l=0.13u ng=200 as=205p ad=190p ps=1182u pd=1076u ; about 0.5 ohm, its loss is part of the match
 Xrte tune gnd gnd rppd w=0.5u l=38u ; 20 kohm, holds tune at gnd in high gain
 

@@ -57,7 +57,13 @@ XRe_7 rep_e gnd gnd rppd w=40u l=1.68u
 XRe_8 rep_e gnd gnd rppd w=40u l=1.68u
 
 * input resonance
-XCx base emit cap_cmim w=51.4u l=51.4u     ; 4.0 pF, gm*Le/(Cx+Cpi) near 50 ohm
+XCx base emit cap_cmim w=40.3u l=40.3u     ; 2.44 pF, with Csh and Lg = 10 nH matches 50 ohm at Le = 1.3 nH
+
+* second-harmonic termination
+* Csh resonates Lg and the port near 1.76 GHz, so the base sees several
+* hundred ohms at 2w. It sits below that resonance at every corner, because a
+* resonance inside the 1.715 to 1.805 GHz products splits the two spacings.
+XCsh base gnd cap_cmim w=23.8u l=23.8u     ; 0.85 pF
 
 * collector tank
 XRq coll vcc gnd rppd w=10u l=1.86u        ; 55 ohm, Z_coll 42 ohm for 16 dB

@@ -11,7 +11,8 @@ import klayout.lay as lay
 # Array and device sizes, in um, as in circuits/lna_core.sp
 Q1_UNITS = 24
 REPLICA_UNITS = 8
-CX = (51.4, 51.4)          # w, l of XCx
+CX = (40.3, 40.3)          # w, l of XCx
+CSH = (23.8, 23.8)         # XCsh
 CT = (58.0, 60.0)          # XCt1, XCt2
 COUT = (58.0, 58.0)        # XCout1, XCout2
 RQ = (10.0, 1.86)          # XRq
@@ -308,14 +309,34 @@ def build(layout):
     # replica's 2.2 mA must not cross it to reach the pin.
     drawing.label(M1, "gnd", 0.0, (ring[1] + re_y) / 2)
 
-    # Cx under the band, its plates joined to the emitter and base
+    # Cx under the band, its plates joined to the emitter and base. The
+    # PCell insets or widens its TopMetal1 with the size, so every neck spans
+    # the plate's own TopMetal1 to leave no notch.
     cx = pcell(layout, "cmim", w=CX[0], l=CX[1])
+    cx_left = -CX[0] / 2 - (CSH[0] + 4.0) / 2
     cx_top = band[0] - 0.6
-    drawing.place(cx, -CX[0] / 2, cx_top - CX[1])
-    drawing.metal(M5, -CX[0] / 2 - 0.6, cx_top - 1.0, CX[0] / 2 + 0.6, band[0] + 1.0)
-    drawing.metal(TM1, -CX[0] / 2 + 0.5, cx_top - 6.0, CX[0] / 2 - 0.5, band[0] + 1.0)
+    drawing.place(cx, cx_left, cx_top - CX[1])
+    drawing.metal(M5, cx_left - 0.6, cx_top - 1.0, cx_left + CX[0] + 0.6, band[0] + 1.0)
+    plate = cx.dbbox_per_layer(layout.layer(*METALS[TM1]))
+    drawing.metal(TM1, cx_left + plate.left, cx_top - 6.0, cx_left + plate.right, band[0] + 1.0)
     drawing.label(TM1, "base", 0.0, sum(band) / 2)
     drawing.label(M5, "emit", 0.0, sum(band) / 2)
+
+    # Csh right of Cx, top plate on the base band. Its bottom plate stops
+    # 3 um short of the emitter band and reaches ground through a Metal1 to
+    # Metal5 column beside it, with its own gnd label, so the top level can
+    # return it to the ground pad without crossing the ring.
+    csh = pcell(layout, "cmim", w=CSH[0], l=CSH[1])
+    csh_left = cx_left + CX[0] + 4.0
+    csh_top = band[0] - 3.0
+    drawing.place(csh, csh_left, csh_top - CSH[1])
+    plate = csh.dbbox_per_layer(layout.layer(*METALS[TM1]))
+    drawing.metal(TM1, csh_left + plate.left, csh_top - 6.0, csh_left + plate.right, band[0] + 1.0)
+    column = (csh_left + CSH[0] + 0.6, csh_left + CSH[0] + 6.6)
+    drawing.metal(M5, csh_left - 0.6, csh_top - CSH[1] - 0.6, column[1], csh_top - 1.0)
+    drawing.stack(M1, M5, column[0], csh_top - CSH[1] - 0.6, column[1], csh_top - 1.0)
+    drawing.metal(M1, column[0], csh_top - 1.0, column[1], -ring[1])
+    drawing.label(M1, "gnd", sum(column) / 2, csh_top - CSH[1] / 2)
 
     # Tank capacitors right of the array, collector on their top plates
     ct_x = straps["coll"][1] + 6.0
