@@ -60,10 +60,11 @@ XRe_8 rep_e gnd gnd rppd w=40u l=1.68u
 XCx base emit cap_cmim w=40.3u l=40.3u     ; 2.44 pF, with Csh and Lg = 10 nH matches 50 ohm at Le = 1.3 nH
 
 * second-harmonic termination
-* Csh resonates Lg and the port near 1.76 GHz, so the base sees several
-* hundred ohms at 2w. It sits below that resonance at every corner, because a
-* resonance inside the 1.715 to 1.805 GHz products splits the two spacings.
-XCsh base gnd cap_cmim w=23.8u l=23.8u     ; 0.85 pF
+* Csh resonates Lg and the port just above the products of the 45 MHz pair,
+* so the base sees a high inductive impedance at 2w. Nearer the resonance
+* the 45 MHz figure rises above the 900 kHz one at slow_hot and the spread
+* row fails (2.16 dB at 0.85 pF).
+XCsh base gnd cap_cmim w=22.31u l=22.31u   ; 0.75 pF
 
 * collector tank
 XRq coll vcc gnd rppd w=10u l=1.86u        ; 55 ohm, Z_coll 42 ohm for 16 dB
