@@ -893,15 +893,19 @@ In the job bench at the five corners the mode switch settles within 0.10 us
 and the low-gain gain reads -6.1 to -6.7 dB.
 
 Over the 20 typical mismatch samples of the power bench Ic1 tracking spans
-0.938 to 1.057 (sigma 3.0%), and the power 10.68 to 11.46 mW. The added
-power-down device takes its own mismatch draws, so these are other samples
-than before.
+0.938 to 1.057 (sigma 3.0%) after the change, against 0.938 to 1.054 (sigma
+3.0%) before, and the power 10.68 to 11.46 mW. The collector peak with two
+tones of -25 dBm reads 1.534 V at fast_cold (1.532 V before). The model
+bench at the five corners (10 pF port) holds the model within 0.53 dB of
+its own two-tone (fast_cold). That bench was not run before the change.
 
 Every figure above comes from ``signoff sim signoff/zamterm.toml`` on the
-extracted lna_core with the other blocks as schematics: the volterra,
-loop, sparam, noise, power and startup benches at the five corners with
-``--samples 0`` (the job bench after the change only), the loop bench with ``--at cport=8p,10p``, the iip3 bench
-at slow_hot and typ with ``--at cport=8p,10p``, and the power bench at typ
-with ``--samples 20``. The network runs and the model with the 2w term
-nulled used the model bench's own functions from a scratch script that is
-not part of the project. The whole sign-off run was not made.
+extracted lna_core with the other blocks as schematics, with ``--samples 0``
+unless stated: the volterra, loop, sparam, noise, power and startup benches
+at the five corners (the loop bench with ``--at cport=8p,10p``), the job
+and model benches at the five corners after the change only, the iip3 and
+stress benches with ``--at cport=8p,10p`` (iip3 at slow_hot and typ, stress
+at fast_cold and fast_hot), and the power bench at typ with
+``--samples 20``. The network runs and the model with the 2w term nulled
+used the model bench's own functions from a scratch script that is not part
+of the project. The whole sign-off run was not made.
