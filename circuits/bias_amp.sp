@@ -26,6 +26,8 @@ XCdec setp gnd cap_cmim w=36.5u l=36.5u ; 2 pF, holds the set point against supp
 * input pair, rep_c non-inverting
 XM1 mirror rep_c source1 gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.62u pd=35.04u ; weak inversion for tail headroom at 0.675 V
 XM2 out setp source2 gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.62u pd=35.04u
+* Keep Rs near 300 ohm. At exactly 250 ohm the two-tone deck's operating point
+* did not converge at slow_hot, although 263 to 328 ohm all did.
 XRs1 source1 tail gnd rppd w=2u l=2.06u ; 300 ohm, Gm near 1.3 mS, offset near 60 mV at slow_hot
 XRs2 source2 tail gnd rppd w=2u l=2.06u
 XMtail tail ntail gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=12p ps=76u pd=76u ; 30 units of the ntail reference, 300 uA, halves the offset that the base current costs
