@@ -591,7 +591,9 @@ the loop. A current injected at the base divided as follows at 900 kHz:
      - 12.0+j17.4 ohm
      - -3.2+j6.6 ohm
 
-The hump near 10 to 20 MHz is the loop's own output impedance, which rises
+The small negative resistance of the loop below 1 MHz is the replica's
+self-heating in .ac (see the note on self-heating in .ac loop runs). The
+hump near 10 to 20 MHz is the loop's own output impedance, which rises
 toward 1/(Gm gm Rx) above the Rx-Cz zero and peaks near the crossover. At
 slow_hot it reached 207 ohm, because the amplifier ran 128 mV off balance to
 deliver the base current of beta 228 units, which left 0.14 V across the
@@ -619,7 +621,7 @@ with both ports, and the loop bench at the five corners with both ports.
    * - Amplifier doubled (tail 300 uA, pair and mirror twice as wide,
        Rs 500 ohm), Cbig 40 pF
      - 102 / 193 ohm
-     - held after a fix; power-down current at fast_hot rose to 6.57 uA
+     - failed; power-down current at fast_hot 6.57 uA against 5 uA
    * - The same, with rep_c pulled low in power-down
      - 102 / 193 ohm
      - held; power-down current 3.09 uA
@@ -890,7 +892,8 @@ rows that the change can move:
      - 0.195 V
 
 In the job bench at the five corners the mode switch settles within 0.10 us
-and the low-gain gain reads -6.1 to -6.7 dB.
+and the low-gain gain reads -6.1 to -6.7 dB. The low-gain two-tone reads
++27.5 dBm at slow_hot and +36.4 dBm at fast_hot.
 
 Over the 20 typical mismatch samples of the power bench Ic1 tracking spans
 0.938 to 1.057 (sigma 3.0%) after the change, against 0.938 to 1.054 (sigma
@@ -903,7 +906,8 @@ Every figure above comes from ``signoff sim signoff/zamterm.toml`` on the
 extracted lna_core with the other blocks as schematics, with ``--samples 0``
 unless stated: the volterra, loop, sparam, noise, power and startup benches
 at the five corners (the loop bench with ``--at cport=8p,10p``), the job
-and model benches at the five corners after the change only, the iip3 and
+and model benches at the five corners and the lgiip3 bench at slow_hot
+and fast_hot after the change only, the iip3 and
 stress benches with ``--at cport=8p,10p`` (iip3 at slow_hot and typ, stress
 at fast_cold and fast_hot), and the power bench at typ with
 ``--samples 20``. The network runs and the model with the 2w term nulled
