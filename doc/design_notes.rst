@@ -591,8 +591,9 @@ the loop. A current injected at the base divided as follows at 900 kHz:
      - 12.0+j17.4 ohm
      - -3.2+j6.6 ohm
 
-The small negative resistance of the loop below 1 MHz is the replica's
-self-heating in .ac (see the note on self-heating in .ac loop runs). The
+The loop's small negative resistance below 1 MHz was not traced. The
+network runs keep self-heating on, whose .ac conductance has the wrong sign
+(see the note on self-heating in .ac loop runs), so it is a likely cause. The
 hump near 10 to 20 MHz is the loop's own output impedance, which rises
 toward 1/(Gm gm Rx) above the Rx-Cz zero and peaks near the crossover. At
 slow_hot it reached 207 ohm, because the amplifier ran 128 mV off balance to
