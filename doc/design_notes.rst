@@ -783,36 +783,61 @@ change of epsilon that it causes. Over 100 kHz to 45 MHz this was 0.27 g3 at
 slow_hot before and is 0.07 g3 after, and it is at most 0.05 g3 at the other
 corners (0.03 to 0.07 g3 before).
 
-The transistors' two-tone with today's 2w termination (iip3 bench,
-extracted lna_core):
+The transistors' two-tone with today's 2w termination, before and after
+(iip3 bench, extracted lna_core):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, port
-     - IIP3 900 kHz
-     - IIP3 45 MHz
-     - Spread
-   * - slow_hot, 8 pF
-     - +1.16 / +2.07 dBm
-     - +0.84 / +1.21 dBm
-     - 0.32 / 0.86 dB
-   * - slow_hot, 10 pF
-     - +1.40 / +2.32 dBm
-     - +1.16 / +1.45 dBm
-     - 0.24 / 0.87 dB
+     - IIP3 900 kHz (dBm)
+     - IIP3 45 MHz (dBm)
+     - Spread (dB)
    * - typ, 8 pF
-     - -0.56 / -0.45 dBm
-     - -1.42 / -1.34 dBm
-     - 0.86 / 0.89 dB
+     - -0.56 / -0.45
+     - -1.42 / -1.34
+     - 0.86 / 0.89
    * - typ, 10 pF
-     - -0.31 / -0.21 dBm
-     - -1.16 / -1.10 dBm
-     - 0.85 / 0.89 dB
+     - -0.31 / -0.21
+     - -1.16 / -1.10
+     - 0.85 / 0.89
+   * - slow_cold, 8 pF
+     - -2.11 / -2.02
+     - -2.89 / -2.92
+     - 0.78 / 0.89
+   * - slow_cold, 10 pF
+     - -1.84 / -1.74
+     - -2.59 / -2.64
+     - 0.75 / 0.90
+   * - slow_hot, 8 pF
+     - +1.16 / +2.07
+     - +0.84 / +1.21
+     - 0.32 / 0.86
+   * - slow_hot, 10 pF
+     - +1.40 / +2.32
+     - +1.16 / +1.45
+     - 0.24 / 0.87
+   * - fast_cold, 8 pF
+     - -3.05 / -3.07
+     - -4.02 / -4.06
+     - 0.97 / 0.99
+   * - fast_cold, 10 pF
+     - -2.88 / -2.91
+     - -3.83 / -3.90
+     - 0.95 / 0.98
+   * - fast_hot, 8 pF
+     - +1.69 / +1.63
+     - +0.95 / +0.90
+     - 0.74 / 0.73
+   * - fast_hot, 10 pF
+     - +1.86 / +1.79
+     - +1.13 / +1.08
+     - 0.73 / 0.71
 
-With today's 2w termination the spread at slow_hot grows, because the
-lower termination raises the 900 kHz figure more than the 45 MHz one. Both
-stay within 1 dB. The spread with a clean 2w-only element in the
+With today's 2w termination the spread grows at slow_hot and slow_cold,
+because the lower termination raises the 900 kHz figure more than the
+45 MHz one, and it stays within 1 dB at every corner. The worst IIP3 moves
+from -3.05 to -3.07 dBm (fast_cold, 8 pF). The spread with a clean 2w-only element in the
 transistors was not run.
 
 The loop before and after (loop bench, both modes, both ports). The
@@ -908,9 +933,9 @@ extracted lna_core with the other blocks as schematics, with ``--samples 0``
 unless stated: the volterra, loop, sparam, noise, power and startup benches
 at the five corners (the loop bench with ``--at cport=8p,10p``), the job
 and model benches at the five corners and the lgiip3 bench at slow_hot
-and fast_hot after the change only, the iip3 and
-stress benches with ``--at cport=8p,10p`` (iip3 at slow_hot and typ, stress
-at fast_cold and fast_hot), and the power bench at typ with
+and fast_hot after the change only, the iip3 bench
+at the five corners and the stress bench at fast_cold and fast_hot, both
+with ``--at cport=8p,10p``, and the power bench at typ with
 ``--samples 20``. The network runs and the model with the 2w term nulled
 used the model bench's own functions from a scratch script that is not part
 of the project. The whole sign-off run was not made.
