@@ -591,9 +591,11 @@ the loop. A current injected at the base divided as follows at 900 kHz:
      - 12.0+j17.4 ohm
      - -3.2+j6.6 ohm
 
-The loop's small negative resistance below 1 MHz was not traced. The
-network runs keep self-heating on, whose .ac conductance has the wrong sign
-(see the note on self-heating in .ac loop runs), so it is a likely cause. The
+The loop's small negative resistance below 1 MHz comes from self-heating,
+whose .ac conductance has the wrong sign (see the note on self-heating in .ac
+loop runs). With self-heating off in a scratch copy of the built circuit's
+network run at typ, the loop reads +1.2 ohm at 100 kHz and the base 90 ohm
+instead of 88 ohm. The
 hump near 10 to 20 MHz is the loop's own output impedance, which rises
 toward 1/(Gm gm Rx) above the Rx-Cz zero and peaks near the crossover. At
 slow_hot it reached 207 ohm, because the amplifier ran 128 mV off balance to
