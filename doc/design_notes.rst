@@ -930,6 +930,12 @@ tones of -25 dBm reads 1.534 V at fast_cold (1.532 V before). The model
 bench at the five corners (10 pF port) holds the model within 0.53 dB of
 its own two-tone (fast_cold). That bench was not run before the change.
 
+The ``cz_left_out`` patch was remade for the new Rx and Cz lines. Applied to
+a copy, it drops the loop's phase margin to 19.3 deg at fast_cold (loop
+bench, five corners, both ports), and ``irep_half_units`` still drops the
+model's IIP3 to -4.68 dBm at slow_cold and -7.32 dBm at fast_cold (volterra
+bench).
+
 Every figure above comes from ``signoff sim signoff/zamterm.toml`` on the
 extracted lna_core with the other blocks as schematics, with ``--samples 0``
 unless stated: the volterra, loop, sparam, noise, power and startup benches
