@@ -591,7 +591,12 @@ the loop. A current injected at the base divided as follows at 900 kHz:
      - 12.0+j17.4 ohm
      - -3.2+j6.6 ohm
 
-The hump near 10 to 20 MHz is the loop's own output impedance, which rises
+The loop's small negative resistance below 1 MHz comes from self-heating,
+whose .ac conductance has the wrong sign (see the note on self-heating in .ac
+loop runs). With self-heating off in a scratch copy of the built circuit's
+network run at typ, the loop reads +1.2 ohm at 100 kHz and the base 90 ohm
+instead of 88 ohm. The
+hump near 10 to 20 MHz is the loop's own output impedance, which rises
 toward 1/(Gm gm Rx) above the Rx-Cz zero and peaks near the crossover. At
 slow_hot it reached 207 ohm, because the amplifier ran 128 mV off balance to
 deliver the base current of beta 228 units, which left 0.14 V across the
@@ -619,7 +624,7 @@ with both ports, and the loop bench at the five corners with both ports.
    * - Amplifier doubled (tail 300 uA, pair and mirror twice as wide,
        Rs 500 ohm), Cbig 40 pF
      - 102 / 193 ohm
-     - held after a fix; power-down current at fast_hot rose to 6.57 uA
+     - failed; power-down current at fast_hot 6.57 uA against 5 uA
    * - The same, with rep_c pulled low in power-down
      - 102 / 193 ohm
      - held; power-down current 3.09 uA
@@ -780,36 +785,61 @@ change of epsilon that it causes. Over 100 kHz to 45 MHz this was 0.27 g3 at
 slow_hot before and is 0.07 g3 after, and it is at most 0.05 g3 at the other
 corners (0.03 to 0.07 g3 before).
 
-The transistors' two-tone with today's 2w termination (iip3 bench,
-extracted lna_core):
+The transistors' two-tone with today's 2w termination, before and after
+(iip3 bench, extracted lna_core):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, port
-     - IIP3 900 kHz
-     - IIP3 45 MHz
-     - Spread
-   * - slow_hot, 8 pF
-     - +1.16 / +2.07 dBm
-     - +0.84 / +1.21 dBm
-     - 0.32 / 0.86 dB
-   * - slow_hot, 10 pF
-     - +1.40 / +2.32 dBm
-     - +1.16 / +1.45 dBm
-     - 0.24 / 0.87 dB
+     - IIP3 900 kHz (dBm)
+     - IIP3 45 MHz (dBm)
+     - Spread (dB)
    * - typ, 8 pF
-     - -0.56 / -0.45 dBm
-     - -1.42 / -1.34 dBm
-     - 0.86 / 0.89 dB
+     - -0.56 / -0.45
+     - -1.42 / -1.34
+     - 0.86 / 0.89
    * - typ, 10 pF
-     - -0.31 / -0.21 dBm
-     - -1.16 / -1.10 dBm
-     - 0.85 / 0.89 dB
+     - -0.31 / -0.21
+     - -1.16 / -1.10
+     - 0.85 / 0.89
+   * - slow_cold, 8 pF
+     - -2.11 / -2.02
+     - -2.89 / -2.92
+     - 0.78 / 0.89
+   * - slow_cold, 10 pF
+     - -1.84 / -1.74
+     - -2.59 / -2.64
+     - 0.75 / 0.90
+   * - slow_hot, 8 pF
+     - +1.16 / +2.07
+     - +0.84 / +1.21
+     - 0.32 / 0.86
+   * - slow_hot, 10 pF
+     - +1.40 / +2.32
+     - +1.16 / +1.45
+     - 0.24 / 0.87
+   * - fast_cold, 8 pF
+     - -3.05 / -3.07
+     - -4.02 / -4.06
+     - 0.97 / 0.99
+   * - fast_cold, 10 pF
+     - -2.88 / -2.91
+     - -3.83 / -3.90
+     - 0.95 / 0.98
+   * - fast_hot, 8 pF
+     - +1.69 / +1.63
+     - +0.95 / +0.90
+     - 0.74 / 0.73
+   * - fast_hot, 10 pF
+     - +1.86 / +1.79
+     - +1.13 / +1.08
+     - 0.73 / 0.71
 
-With today's 2w termination the spread at slow_hot grows, because the
-lower termination raises the 900 kHz figure more than the 45 MHz one. Both
-stay within 1 dB. The spread with a clean 2w-only element in the
+With today's 2w termination the spread grows at slow_hot and slow_cold,
+because the lower termination raises the 900 kHz figure more than the
+45 MHz one, and it stays within 1 dB at every corner. The worst IIP3 moves
+from -3.05 to -3.07 dBm (fast_cold, 8 pF). The spread with a clean 2w-only element in the
 transistors was not run.
 
 The loop before and after (loop bench, both modes, both ports). The
@@ -890,18 +920,30 @@ rows that the change can move:
      - 0.195 V
 
 In the job bench at the five corners the mode switch settles within 0.10 us
-and the low-gain gain reads -6.1 to -6.7 dB.
+and the low-gain gain reads -6.1 to -6.7 dB. The low-gain two-tone reads
++27.5 dBm at slow_hot and +36.4 dBm at fast_hot.
 
 Over the 20 typical mismatch samples of the power bench Ic1 tracking spans
-0.938 to 1.057 (sigma 3.0%), and the power 10.68 to 11.46 mW. The added
-power-down device takes its own mismatch draws, so these are other samples
-than before.
+0.938 to 1.057 (sigma 3.0%) after the change, against 0.938 to 1.054 (sigma
+3.0%) before, and the power 10.68 to 11.46 mW. The collector peak with two
+tones of -25 dBm reads 1.534 V at fast_cold (1.532 V before). The model
+bench at the five corners (10 pF port) holds the model within 0.53 dB of
+its own two-tone (fast_cold). That bench was not run before the change.
+
+The ``cz_left_out`` patch was remade for the new Rx and Cz lines. Applied to
+a copy, it drops the loop's phase margin to 19.3 deg at fast_cold (loop
+bench, five corners, both ports), and ``irep_half_units`` still drops the
+model's IIP3 to -4.68 dBm at slow_cold and -7.32 dBm at fast_cold (volterra
+bench).
 
 Every figure above comes from ``signoff sim signoff/zamterm.toml`` on the
-extracted lna_core with the other blocks as schematics: the volterra,
-loop, sparam, noise, power and startup benches at the five corners with
-``--samples 0`` (the job bench after the change only), the loop bench with ``--at cport=8p,10p``, the iip3 bench
-at slow_hot and typ with ``--at cport=8p,10p``, and the power bench at typ
-with ``--samples 20``. The network runs and the model with the 2w term
-nulled used the model bench's own functions from a scratch script that is
-not part of the project. The whole sign-off run was not made.
+extracted lna_core with the other blocks as schematics, with ``--samples 0``
+unless stated: the volterra, loop, sparam, noise, power and startup benches
+at the five corners (the loop bench with ``--at cport=8p,10p``), the job
+and model benches at the five corners and the lgiip3 bench at slow_hot
+and fast_hot after the change only, the iip3 bench
+at the five corners and the stress bench at fast_cold and fast_hot, both
+with ``--at cport=8p,10p``, and the power bench at typ with
+``--samples 20``. The network runs and the model with the 2w term nulled
+used the model bench's own functions from a scratch script that is not part
+of the project. The whole sign-off run was not made.
