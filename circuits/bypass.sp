@@ -15,7 +15,7 @@ Xrge lowgain gtune gnd rppd w=0.5u l=19u ; 10 kohm, 10 ns against the tuning swi
 
 * series arm, drain on base
 Xsw base gseries swout gnd sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u ; about 5 ohm at Vgs = vcc
-Xra swout pad gnd rppd w=20u l=2.4u ; 31 ohm with contacts, balances low-gain loss against the match
+Xra swout pad gnd rppd w=20u l=2.4u ; 35 ohm, trades low-gain gain for match against Csh and the 10 nH Lg
 
 * Hold the pad at mode, so at vcc in high gain.
 * With the pad at gnd the off switch leaks below threshold on every negative

@@ -42,19 +42,19 @@ XQr_6 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 XQr_7 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 XQr_8 rep_c rep_b rep_e gnd npn13G2 selft={selft}
 
-* Size the replica ballast at 1.91 ohm: 3 x (0.48 ohm Le coil + 0.37 ohm
-* emitter bus) = 2.55 ohm, less 0.64 ohm. The replica runs at Vce = 0.625*vcc,
+* Size the replica ballast at 1.88 ohm: 3 x (0.48 ohm Le coil + 0.37 ohm
+* emitter bus) = 2.55 ohm, less 0.67 ohm. The replica runs at Vce = 0.625*vcc,
 * about 1.4 K cooler than a Q1 unit, and without the trim Ic1 reads 5% high.
 * The emitter bus is the drawn estimate that the benches add beside the
 * macro, because the capacitance-only extraction leaves it out.
-XRe_1 rep_e gnd gnd rppd w=40u l=2.08u  ; 15.3 ohm, eight in parallel
-XRe_2 rep_e gnd gnd rppd w=40u l=2.08u
-XRe_3 rep_e gnd gnd rppd w=40u l=2.08u
-XRe_4 rep_e gnd gnd rppd w=40u l=2.08u
-XRe_5 rep_e gnd gnd rppd w=40u l=2.08u
-XRe_6 rep_e gnd gnd rppd w=40u l=2.08u
-XRe_7 rep_e gnd gnd rppd w=40u l=2.08u
-XRe_8 rep_e gnd gnd rppd w=40u l=2.08u
+XRe_1 rep_e gnd gnd rppd w=40u l=2.04u  ; 15.0 ohm, eight in parallel
+XRe_2 rep_e gnd gnd rppd w=40u l=2.04u
+XRe_3 rep_e gnd gnd rppd w=40u l=2.04u
+XRe_4 rep_e gnd gnd rppd w=40u l=2.04u
+XRe_5 rep_e gnd gnd rppd w=40u l=2.04u
+XRe_6 rep_e gnd gnd rppd w=40u l=2.04u
+XRe_7 rep_e gnd gnd rppd w=40u l=2.04u
+XRe_8 rep_e gnd gnd rppd w=40u l=2.04u
 
 * input resonance
 XCx base emit cap_cmim w=40.3u l=40.3u     ; 2.44 pF, with Csh and Lg = 10 nH matches 50 ohm at Le = 1.3 nH

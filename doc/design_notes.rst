@@ -549,3 +549,226 @@ fixed seeds give every later device other values, a new set of 20 and 10
 samples. Over them the worst S11 moved from -18.9 to -18.7 dB, the worst
 power from 11.46 to 11.43 mW, the IIP3 sigma from 0.10 to 0.11 dB and the
 lowest sample IIP3 from +0.05 to +0.01 dBm. Every row still holds.
+
+Second-harmonic termination
+---------------------------
+
+With the bias loop holding the base low at the difference frequency, IIP3
+was set by the 2w term of equation 2 (the Aparin and Larson paper, section
+3). The base saw Lg in series with the port at 1.76 GHz, about 2.8+j52 ohm,
+near the worst point. The built network is a 0.75 pF MIM (Csh) from the base
+to ground inside lna_core. It resonates Lg and the port above 1.84 GHz at
+every corner, so the base sees a high inductive impedance at 2w (about
+50+j240 ohm at fast_cold with the 8 pF port to 240+j530 ohm at the slow
+corners with 10 pF, from .ac runs of the network with the gain units left
+out). Lg, Cx and Le were chosen again around it, and the low-gain path was
+retuned.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - Now
+   * - Lg (off-chip, Q 15)
+     - 6.8 nH
+     - 10 nH
+   * - Le (off-chip, Q 15)
+     - 1 nH
+     - 1.3 nH
+   * - Cx
+     - 4.0 pF
+     - 2.44 pF
+   * - Csh, base to ground
+     - none
+     - 0.75 pF
+   * - Low-gain emitter MIM
+     - 4 x 9 pF
+     - 4 x 6.9 pF
+   * - Low-gain arm, rppd 20 um wide
+     - 1.4 um, 22 ohm
+     - 2.4 um, 35 ohm
+   * - Replica ballast
+     - 1.58 ohm
+     - 1.91 ohm
+
+The candidates were searched with the Volterra model before any two-tone
+run. A scratch script took the model bench's stage parameters at each corner
+and the network as a six-port (base, emit, coll, the port side of Lg, the
+macro side of Lg and the Le pin) from .ac runs with the gain units, Lg and Le
+left out, at both port capacitances. Each candidate's Lg, Le, Csh and Cx
+were then added as admittances, and the model gave IIP3 at both spacings,
+S11, gain and NF. With a flat termination at 2w, the model put the worst
+corner near +2.5 dBm (slow_cold) once the base sees 400 ohm or more at any
+phase, and IIP3 fell below today's figure only near a series resonance
+(under about 100 ohm). A flat 2w termination does not split the two
+spacings by more than about 2 dB at any corner. A resonance that falls
+between the 45 MHz pair's products at 1.715 and 1.805 GHz does.
+
+Model-only candidates that were dropped:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Candidate
+     - Reason
+   * - Csh with Lg kept at 6.8 nH
+     - the match then needs Le of 1.5 to 3.5 nH, and the model's gain falls
+       to 13 dB or less, with NF above 3 dB
+   * - Lg 10 nH, Csh 1.0 pF, on the resonance at 1.76 GHz
+     - typical IIP3 +5.8 dBm, but the spread reached 2.9 dB at fast_cold,
+       and Lg +5% or Csh -10% moved it to 7 dB
+   * - Lg 11 or 12 nH
+     - the resonance moves into the 45 MHz products with the tolerances;
+       the worst corner falls below today's
+   * - Lg 9.1 nH, Le 1.4 nH
+     - gain 14.2 dB worst in the model and NF 0.2 dB higher than with
+       10 nH, for the same IIP3
+
+Every transistor figure below is from ``signoff sim signoff/zamterm.toml``
+with the extracted lna_core and the other blocks as schematics, the bus
+resistors in place, ``--samples 0``. IIP3 is given as 900 kHz / 45 MHz in
+dBm, for the 8 pF and the 10 pF port.
+
+Attempt 1, Csh 0.85 pF, arm 22 ohm (failed)
+'''''''''''''''''''''''''''''''''''''''''''''
+
+The first cut put the resonance just above 1.76 GHz at the slow corners.
+Runs: ``iip3 --at cport=8p,10p`` and ``sparam noise stress`` at the five
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, 8 pF
+     - IIP3, 10 pF
+     - Spread (dB)
+     - Gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - Low-gain S11 (dB)
+     - Low-gain gain, sparam (dB)
+   * - typ
+     - +4.95 / +4.59
+     - +6.23 / +5.97
+     - 0.36
+     - 15.75
+     - 1.67
+     - -28.8
+     - -7.7
+     - -5.7
+   * - slow_cold
+     - +2.13 / +1.61
+     - +2.35 / +1.71
+     - 0.64
+     - 15.11
+     - 1.60
+     - -20.1
+     - -6.5
+     - -5.9
+   * - slow_hot
+     - +3.91 / +5.40
+     - +4.06 / +6.21
+     - 2.16
+     - 14.88
+     - 2.66
+     - -19.0
+     - -6.4
+     - -6.1
+   * - fast_cold
+     - +0.93 / -0.18
+     - +1.78 / +0.73
+     - 1.11
+     - 15.93
+     - 1.10
+     - -18.3
+     - -7.6
+     - -6.3
+   * - fast_hot
+     - +5.88 / +5.43
+     - +6.83 / +6.00
+     - 0.88
+     - 15.78
+     - 1.86
+     - -19.2
+     - -7.7
+     - -6.4
+
+The spread at slow_hot with the 10 pF port missed the 2 dB row. There the
+900 kHz figure is held near +4 dBm by the difference-frequency term (the
+loop's base termination is higher at 900 kHz than at 45 MHz), while the
+45 MHz figure kept rising with the 2w null, because the 1.805 GHz product
+sat on the resonance. Low-gain S11 at slow_hot was 0.4 dB inside its row,
+because Csh and the larger Lg make the base in low gain more capacitive
+and the input more inductive.
+
+Attempt 2, the low-gain arm
+'''''''''''''''''''''''''''
+
+The low-gain arm and emitter MIM were swept with the sparam bench at typ,
+slow_hot, slow_cold and fast_cold on Attempt 1's core. The arm values are
+the rppd's own resistance at typ from an operating point. The worst
+low-gain S11 and gain (sparam) were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Emitter MIM, arm
+     - Low-gain S11 (dB)
+     - Low-gain gain (dB)
+   * - 4 x 6.9 pF, 22 ohm
+     - -6.4
+     - -5.7 to -6.3
+   * - 4 x 5.4 pF, 22 ohm
+     - -5.7
+     - -6.9 to -7.5
+   * - 4 x 8.2 pF, 22 ohm
+     - -6.1
+     - -5.3 to -5.9
+   * - 4 x 9.6 pF, 22 ohm
+     - -5.8
+     - -5.1 to -5.8
+   * - 4 x 6.9 pF, 28 ohm
+     - -6.7
+     - -6.1 to -6.7
+   * - 4 x 6.9 pF, 35 ohm (built)
+     - -7.0
+     - -6.4 to -7.0
+   * - 4 x 7.6 pF, 35 ohm
+     - -6.8
+     - -6.1 to -6.7
+
+The emitter MIM stays tuned to Le. Its rule is C = 36 pF nH / Le, not 36 pF
+per nH, because it resonates Le: 27.7 pF for 1.3 nH. A larger arm
+resistance trades low-gain gain for match. Leaving Csh out in low gain (a
+test on the schematic only, with Csh opened) gave -8.3 dB at worst against
+-6.9 dB with it, so a switch in series with Csh would buy about 1.4 dB, at
+the cost of a device in the 2w path. It was not built.
+
+Attempt 3, Csh 0.80 and 0.75 pF
+'''''''''''''''''''''''''''''''
+
+Moving the resonance up lowers the 45 MHz figure at slow_hot and every
+figure at fast_cold. Two points were run on the transistors at each value,
+with Csh changed in a copy of the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Csh
+     - slow_hot, 10 pF, IIP3 and spread
+     - fast_cold, 8 pF, IIP3
+   * - 0.85 pF
+     - +4.06 / +6.21, 2.16 dB
+     - +0.93 / -0.18
+   * - 0.80 pF
+     - +4.00 / +5.90, 1.90 dB
+     - +0.40 / -0.56
+   * - 0.75 pF (built)
+     - +3.90 / +5.50, 1.60 dB
+     - -0.04 / -0.88
+
+0.75 pF leaves 0.4 dB to the spread row at slow_hot and keeps the worst
+IIP3 4 dB above -4 dBm.

@@ -16,7 +16,7 @@ CSH = (22.31, 22.31)       # XCsh
 CT = (58.0, 60.0)          # XCt1, XCt2
 COUT = (58.0, 58.0)        # XCout1, XCout2
 RQ = (10.0, 1.86)          # XRq
-RE = (40.0, 2.08)          # XRe_1 .. XRe_8, replica ballast
+RE = (40.0, 2.04)          # XRe_1 .. XRe_8, replica ballast
 RE_STRIPS = 8
 
 ROOT = Path(__file__).resolve().parent.parent
