@@ -772,3 +772,183 @@ with Csh changed in a copy of the extraction:
 
 0.75 pF leaves 0.4 dB to the spread row at slow_hot and keeps the worst
 IIP3 4 dB above -4 dBm.
+
+Attempt 4, the built network
+''''''''''''''''''''''''''''
+
+Csh is 0.75 pF. With the 1.3 nH emitter coil the replica ballast is
+1.88 ohm (3 x (0.48 ohm coil + 0.37 ohm emitter bus), less the 0.67 ohm
+thermal trim), which brings Ic1 back to 0.988 to 0.998 of 24/8 times the
+replica's current, where the 1.58 ohm ballast read 0.973 to 0.982. The
+table gives the transistor figures at the five corners. Runs (folders under
+``/tmp/network/final3``): ``iip3 --at cport=8p,10p``, ``sparam noise stress
+loop power startup --at cport=8p,10p``, and ``job lgiip3 model volterra``
+at the five corners, all with ``--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, 8 pF
+     - IIP3, 10 pF
+     - Spread, 8 / 10 pF (dB)
+     - Gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - Low-gain S11 (dB)
+     - Low-gain gain, job (dB)
+   * - typ
+     - +3.48 / +3.49
+     - +4.40 / +4.53
+     - 0.01 / 0.14
+     - 15.81
+     - 1.64
+     - -25.8
+     - -8.9
+     - -6.37
+   * - slow_cold
+     - +1.51 / +1.31
+     - +1.97 / +1.78
+     - 0.20 / 0.18
+     - 15.18
+     - 1.56
+     - -21.3
+     - -7.4
+     - -6.59
+   * - slow_hot
+     - +3.61 / +4.59
+     - +3.85 / +5.44
+     - 0.98 / 1.59
+     - 14.95
+     - 2.61
+     - -19.8
+     - -7.3
+     - -6.86
+   * - fast_cold
+     - +0.07 / -0.79
+     - +0.74 / -0.05
+     - 0.86 / 0.79
+     - 15.97
+     - 1.08
+     - -16.8
+     - -8.6
+     - -6.89
+   * - fast_hot
+     - +4.92 / +4.35
+     - +5.64 / +5.18
+     - 0.57 / 0.46
+     - 15.82
+     - 1.83
+     - -17.6
+     - -8.8
+     - -7.02
+
+Over the same runs the collector peak is at most 1.547 V (fast_cold), the
+loop phase margin at least 62.5 deg and its gain margin at least 21.4 dB
+with both ports, start-up at most 0.71 us, power 10.78 mW at typ and the
+power-down current at most 3.8 uA. Against the circuit before the network
+(extracted core, bus resistors in), the worst IIP3 at 900 kHz rose from
+-2.3 to +0.07 dBm and the typical one from +0.24 to +4.40 dBm (10 pF) and
+from 0.00 to +3.48 dBm (8 pF). NF fell at every corner, because the smaller
+Cx lowers the base-resistance and collector noise that Cx raised before.
+The worst NF is 2.61 dB at slow_hot.
+
+Once the 2w term is small, the difference-frequency term sets the spread at
+the hot corners. At slow_hot the 45 MHz figure lies 1.0 dB (8 pF) and
+1.6 dB (10 pF) above the 900 kHz one, because the loop holds the base
+higher at 900 kHz than the port does at 45 MHz. A lower termination at
+900 kHz at the hot corners would lift the 900 kHz figure there and close
+that spread. Because the spread row is held with 0.4 dB to spare, a larger
+Csh must not be used until that is done.
+
+The low-gain two-tone (lgiip3) reads +25.6 dBm at worst (slow_hot), the
+low-gain mode switch takes at most 0.16 us, and the advantage over the
+10 kohm bias at typ is 7.85 dB (+4.40 against -3.45 dBm), from 5.04 dB
+before.
+
+The model bench misses its agreement row at slow_hot: the model gives
++5.93 dBm and its own two-tone +3.85 dBm, 2.08 dB apart against 2 dB. At the
+other corners the error is 0.15 to 0.53 dB. Before the network the error at
+slow_hot was 0.93 dB, when the 2w term swamped the rest. The model's IIP3 at
+slow_hot is about 1 dB high at 45 MHz as well, and the extra 1 dB at 900 kHz
+is a term that the model does not carry at the low spacing. A run with the
+units' self-heating turned off (``selft=0`` in a copy of the extraction)
+moved the transistors' slow_hot figures only to +4.01 / +5.43 dBm, so the
+units' thermal memory is not that term. The agreement row stays open until
+the model carries it or the loop lowers the 900 kHz termination at the hot
+corners. It is listed in ``signoff/pending``.
+
+A smaller Csh does not close the agreement gap. With 0.70 pF (a copy of the
+extraction, Csh changed) the slow_hot figures were +3.72 / +5.04 dBm with
+10 pF (spread 1.32 dB) and the model read +5.62 dBm, 1.90 dB apart, while
+IIP3 at typ fell to +2.94 / +3.06 dBm (8 pF) and +3.74 / +3.99 dBm
+(10 pF). That meets the row by 0.1 dB at the cost of about 0.5 dB of IIP3
+at every corner, so 0.75 pF was kept.
+
+Sensitivity
+'''''''''''
+
+Each run changes one part of the built design. Lg is changed with ``--at
+lg_coil``. Csh and the base capacitance are changed in a copy of the
+extraction (the base-to-ground wiring capacitance raised by 0.1 pF stands in
+for the top level's routes). The corners already move every MIM by 10%
+together. IIP3 is 900 kHz / 45 MHz in dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - typ, 8 pF
+     - typ, 10 pF
+     - fast_cold, 8 pF
+   * - none
+     - +3.48 / +3.49
+     - +4.40 / +4.53
+     - +0.07 / -0.79
+   * - Lg 9.5 nH (-5%)
+     - +2.65 / +2.72
+     - +3.50 / +3.71
+     - -0.57 / -1.35
+   * - Lg 10.5 nH (+5%)
+     - +4.35 / +4.30
+     - +5.33 / +5.41
+     - +0.76 / -0.19
+   * - Csh 0.675 pF (-10%)
+     - +2.70 / +2.83
+     - +3.44 / +3.76
+     -
+   * - Csh 0.825 pF (+10%)
+     - +4.43 / +4.26
+     - +5.55 / +5.51
+     -
+   * - 0.1 pF more on the base
+     - +4.80 / +4.55
+     - +5.97 / +5.88
+     -
+
+Over the coil and MIM tolerances and both ports the typical IIP3 stays
+between +2.65 and +5.97 dBm, so the +2 dBm stretch row holds with 0.65 dB to
+spare, and the spread stays under 0.33 dB at typ. IIP3 falls where the
+resonance moves up (Lg or Csh low) and rises where it moves down, toward the
+band. The downward direction is the one that limits. Lg +5%, Csh +10% or
+added base capacitance raise the spread at slow_hot, where the resonance is
+already nearest the band. Those cases were not run at slow_hot. From
+Attempt 3 (0.05 pF of Csh moved that spread by about 0.3 dB), an extra
+0.1 pF on the base would take it near 2 dB, so the top level's base wiring
+must be held well under 0.1 pF, or Csh cut by the same amount.
+
+Bench time and convergence
+''''''''''''''''''''''''''
+
+The iip3 bench at typ with the 10 pF port took 111 s with the network and
+113 s on the circuit before it, run side by side on the same machine, so the
+network adds no simulation time. Its windows change by at most 0.02 dB.
+That baseline run read -0.31 / -1.16 dBm, the figure with the bus resistors
+in.
+
+With the ballast strips at 2.08 um, the transient operating point of the
+iip3 and stress decks failed at typ (timestep too small), in both port
+runs. The decks select KLU. The same netlist converged at once with Sparse
+1.3, and with KLU at 1.9, 2.0, 2.04, 2.12 and 2.2 um, and the 2.08 um value
+failed in either device order of the extraction, so the failure is a KLU
+solution path, not the circuit. The strips are 2.04 um.
