@@ -1,9 +1,12 @@
 * zamterm application circuit
 
 * coil values
-* Lg with Le tunes the 4.1 pF base node to 880 MHz.
+* Lg matches the base node (Cx and Q1 in series with Le, Csh to ground) at
+* 880 MHz and, with the port, resonates Csh above 1.84 GHz, so the base sees
+* a high inductive impedance at 2w. Its tolerance moves IIP3 at typ by about
+* 0.9 dB for 5%.
 * Lch is 553 ohm at 880 MHz against the 50 ohm port.
-* Le sets Re(Zin) near 50 ohm at 6 mA and stays small for NF.
+* Le sets Re(Zin) near 50 ohm with Csh at the base and stays small for NF.
 * Ld is the largest in range, so Ct stays near 10 pF.
 .param lg_coil=10n lch_coil=100n le_coil=1.3n ld_coil=3n
 
