@@ -115,7 +115,41 @@ def scalars(text, prefix="MODEL"):
     return values
 
 
-def preamble(title, header, netlist, testbed=True):
+def spice_number(text):
+    """A SPICE value such as 8p, 10e-12 or 1.5meg, as a float."""
+    scales = [("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12),
+              ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9),
+              ("t", 1e12)]
+    word = str(text).strip().lower()
+    for suffix, scale in scales:
+        if word.endswith(suffix):
+            try:
+                return float(word[:-len(suffix)]) * scale
+            except ValueError:
+                break
+    try:
+        return float(word)
+    except ValueError as error:
+        raise MeasureError(f"not a SPICE number: {text!r}") from error
+
+
+def port_capacitance(environ=os.environ):
+    """The port capacitance that signoff passes, else the decks' 10 pF.
+
+    Rows without a cport setting give the decks their own default, so an
+    unset SIGNOFF_CPORT means 10 pF here too; a value that is set must read
+    as a capacitance of the port's range.
+    """
+    text = environ.get("SIGNOFF_CPORT")
+    if text is None:
+        return 10e-12
+    value = spice_number(text)
+    if not 1e-12 <= value <= 100e-12:
+        raise MeasureError(f"SIGNOFF_CPORT={text!r} is not a port capacitance")
+    return value
+
+
+def preamble(title, header, netlist, testbed=True, extra=""):
     lines = [f"zamterm model bench, {title}",
              f".include {header}",
              f".include {netlist}",
@@ -124,8 +158,10 @@ def preamble(title, header, netlist, testbed=True):
              f".include {ROOT}/circuits/zamterm.sp"]
     if testbed:
         lines.append(f".include {ROOT}/benches/lib/testbed.sp")
-    lines += [".param cport=10p", "Vdd vcc 0 {vdd}", "Vmode mode_drive 0 {vdd}",
-              "Vpd pd_drive 0 0"]
+    lines += [f".param cport={port_capacitance():.6g}", "Vdd vcc 0 {vdd}",
+              "Vmode mode_drive 0 {vdd}", "Vpd pd_drive 0 0"]
+    if extra:
+        lines.append(extra.rstrip("\n"))
     return "\n".join(lines) + "\n"
 
 
@@ -206,10 +242,10 @@ def taylor(vbe, current, vbe0, half=FIT_HALF_V, degree=FIT_DEGREE):
 
 # Terminations seen by the stage
 
-def network(folder, header, netlist_path):
+def network(folder, header, netlist_path, extra="", name="model_net"):
     """Node voltages with the gain units out: driven by the generator, then
     by 1 A into base, emit and coll in turn."""
-    deck = preamble("terminations", header, netlist_path)
+    deck = preamble("terminations", header, netlist_path, extra=extra)
     deck += "\n".join([
         "Vs src 0 dc 0 ac 0",
         "Ibase 0 base dc 0 ac 0",
@@ -221,31 +257,31 @@ def network(folder, header, netlist_path):
     ])
     deck += "\n"
     lines = []
-    for name in DRIVES:
+    for drive in DRIVES:
         for other in ("vs", "ibase", "iemit", "icoll"):
-            value = 1 if other == DRIVES[name] else 0
+            value = 1 if other == DRIVES[drive] else 0
             lines.append(f"alter @{other}[acmag] = {value}")
-        lines.append(f"shell rm -f model_net_{name}.txt")
+        lines.append(f"shell rm -f {name}_{drive}.txt")
         for freq in SPACINGS_RUN:
             lines.append(f"ac lin 1 {freq:.6f} {freq:.6f}")
-            lines.append(f"wrdata model_net_{name}.txt v(base) v(emit) "
+            lines.append(f"wrdata {name}_{drive}.txt v(base) v(emit) "
                          "v(coll)")
         for grid in band_grids():
             lines.append(f"ac lin {len(grid)} {grid[0]:.6g} {grid[-1]:.6g}")
-            lines.append(f"wrdata model_net_{name}.txt v(base) v(emit) "
+            lines.append(f"wrdata {name}_{drive}.txt v(base) v(emit) "
                          "v(coll)")
     lines += ["unset appendwrite", ".endc", ".end"]
-    run_ngspice(folder, "model_net", deck + "\n".join(lines) + "\n")
+    run_ngspice(folder, name, deck + "\n".join(lines) + "\n")
 
     data = {}
     freq = None
-    for name in DRIVES:
-        found, columns = measure.read_wrdata(folder / f"model_net_{name}.txt",
+    for drive in DRIVES:
+        found, columns = measure.read_wrdata(folder / f"{name}_{drive}.txt",
                                              3, complex_values=True)
         if freq is not None and not np.array_equal(found, freq):
-            raise MeasureError(f"model_net_{name}.txt: other frequencies")
+            raise MeasureError(f"{name}_{drive}.txt: other frequencies")
         freq = found
-        data[name] = np.array(columns)
+        data[drive] = np.array(columns)
     return MeasuredNetwork(freq, data)
 
 
@@ -456,7 +492,8 @@ def main(argv=None):
         raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
     netlist = Path(netlist_path).read_text()
     units = q1_units(netlist)
-    log(f"model bench: {len(units)} gain-stage units in lna_core")
+    log(f"model bench: {len(units)} gain-stage units in lna_core, "
+        f"{1e12 * port_capacitance():g} pF port")
 
     # device parameters at the circuit's own bias
     op = operating_point(folder, header, netlist_path, units)
@@ -505,6 +542,7 @@ def main(argv=None):
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER"),
+        "cport": port_capacitance(),
         "f_tone": F_TONE,
         "f_spacing": F_SPACING,
         "stage": asdict(stage),
