@@ -31,12 +31,21 @@ touchstone: deps build/layout/lna_core.spice
 # Record the model's sweeps even when a corner fails, then report the failure.
 MODEL_RUNS = signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 5 --samples 0 --out build/signoff/model
 POINT_RUNS = signoff sim $(CONFIG) iip3 resbias --corner typ --at cport=10p -j 2 --samples 0 --out build/signoff/model-points
+SECOND_TYP = signoff sim $(CONFIG) second --corner typ --at cport=10p --at band=0 --at r2w=25,200,600,1000 --at x2w=-100,100,400 -j 2 --samples 0 --out build/signoff/model-second-typ
+SECOND_WORST = signoff sim $(CONFIG) second --corner fast_cold --at cport=8p --at band=0 --at r2w=200,600 --at x2w=100,400 -j 2 --samples 0 --out build/signoff/model-second-worst
+SECOND_BAND = signoff sim $(CONFIG) second --corner typ,fast_cold --at cport=10p,8p --at band=1 --at r2w=200,600 --at x2w=100 -j 2 --samples 0 --out build/signoff/model-second-band
 model: deps build/layout/lna_core.spice
 	@$(MODEL_RUNS); model=$$?; \
 	$(POINT_RUNS); points=$$?; \
+	second=0; \
+	$(SECOND_TYP) || second=1; \
+	$(SECOND_WORST) || second=1; \
+	$(SECOND_BAND) || second=1; \
 	$(PYTHON) -m zamterm.modelsweep build/signoff/model build/signoff/model-points \
-		--run "'$(MODEL_RUNS)' and '$(POINT_RUNS)'"; sweeps=$$?; \
-	test $$model -eq 0 -a $$points -eq 0 -a $$sweeps -eq 0
+		--second build/signoff/model-second-typ --second build/signoff/model-second-worst \
+		--second build/signoff/model-second-band \
+		--run "'$(MODEL_RUNS)', '$(POINT_RUNS)', '$(SECOND_TYP)', '$(SECOND_WORST)' and '$(SECOND_BAND)'"; sweeps=$$?; \
+	test $$model -eq 0 -a $$points -eq 0 -a $$second -eq 0 -a $$sweeps -eq 0
 
 build/layout/lna_core.spice: layout/lna_core.py circuits/lna_core.sp
 	$(MAKE) extract

@@ -92,6 +92,8 @@ def main(argv=None):
                         help="signoff sim output folder of the model bench")
     parser.add_argument("point_runs", type=Path,
                         help="signoff sim output folder of iip3 and resbias")
+    parser.add_argument("--second", type=Path, action="append", default=[],
+                        help="signoff sim output folder of the second bench")
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     parser.add_argument("--run", required=True,
                         help="the commands that made the runs, for the record")
@@ -167,8 +169,12 @@ def main(argv=None):
            "IIP3 at 900 kHz spacing (dBm)",
            "IIP3 against the base termination, typ, 10 pF port")
 
-    # spacing
-    rows = [[spacing, iip3(stage, outside.at, spacing)]
+    # spacing, at typ and at slow_hot, where the loop's termination is highest
+    hot = runs.get("slow_hot")
+    if hot is None:
+        failures.append("slow_hot: no model run for the spacing sweep")
+    rows = [[spacing, iip3(stage, outside.at, spacing),
+             iip3(hot[1], hot[2].at, spacing) if hot else ""]
             for spacing in SPACINGS]
     points = [["transistors, model bench", F_SPACING, record["sim_iip3_dbm"]]]
     far = bench_figures(args.point_runs, "iip3",
@@ -177,44 +183,219 @@ def main(argv=None):
         points.append(["transistors, iip3 bench", F_SPACING, far[0]])
         points.append(["transistors, iip3 bench", 45e6, far[1]])
     write_csv(args.doc / "model_spacing.csv", title,
-              ["spacing_hz", "model_iip3_dbm"], rows
-              + [["# point: " + p[0], p[1], p[2]] for p in points])
+              ["spacing_hz", "model_iip3_dbm", "slow_hot_model_iip3_dbm"],
+              rows + [["# point: " + p[0], p[1], p[2]] for p in points]
+              + ([["# point: transistors, model bench, slow_hot", F_SPACING,
+                   hot[0]["sim_iip3_dbm"]]] if hot else []))
 
     fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     axis.semilogx([r[0] for r in rows], [r[1] for r in rows], "-",
-                  label="model")
+                  label="model, typ")
+    if hot:
+        axis.semilogx([r[0] for r in rows], [r[2] for r in rows], "--",
+                      label="model, slow_hot")
+        axis.plot(F_SPACING, hot[0]["sim_iip3_dbm"], "s",
+                  label="transistors, model bench, slow_hot")
     for label, x, sim in points:
-        axis.plot(x, sim, "o", label=label)
+        axis.plot(x, sim, "o", label=label + ", typ")
     finish(fig, axis, args.doc / "model_spacing.png", title,
            "tone spacing (Hz)",
            "IIP3 (dBm)",
-           "IIP3 against tone spacing, typ, 10 pF port")
+           "IIP3 against tone spacing, 10 pF port")
 
-    # termination at 2w
-    rows = [[reactance, iip3(stage, with_base_termination(
-        outside, 1.0 + 1j * reactance, *second_band))]
-        for reactance in SECOND_REACTANCES]
-    actual = base_termination(outside, 2 * F_TONE)
-    model_actual = iip3(stage, outside.at)
-    write_csv(args.doc / "model_second.csv", title,
-              ["base_reactance_at_2w_ohm", "model_iip3_dbm"], rows
-              + [["# point: circuit", actual.imag, model_actual]])
-
-    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    axis.plot([r[0] for r in rows], [r[1] for r in rows], "-",
-              label="model, 1 ohm + jX at 1.76 GHz")
-    axis.plot(actual.imag, model_actual, "x", color="k",
-              label=f"model, circuit ({actual.real:.1f}{actual.imag:+.1f}j ohm)")
-    axis.plot(actual.imag, record["sim_iip3_dbm"], "o",
-              label="transistors, circuit")
-    finish(fig, axis, args.doc / "model_second.png", title,
-           "base reactance at 2w (ohm)",
-           "IIP3 at 900 kHz spacing (dBm)",
-           "IIP3 against the base termination at 2w, typ")
+    # termination at 2w, model map with the transistor points
+    points, point_failures = second_points(args.second)
+    failures += point_failures
+    second_records(args.doc, title, record, stage, outside, points, plt)
 
     for failure in failures:
         print(f"make model: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+MAP_RESISTANCES = np.linspace(0.0, 1000.0, 41)
+MAP_REACTANCES = np.linspace(-300.0, 900.0, 49)
+CURVE_RESISTANCES = [25.0, 200.0, 600.0]
+SECOND_BAND = (1.6e9, 1.9e9)
+PAIR_SPACINGS = {"900k": F_SPACING, "45m": 45e6}
+
+
+def second_points(folders):
+    """Every run of the second bench under the given signoff sim folders.
+
+    A run without its record is a failure, with the reason from its log.
+    """
+    points, failures = [], []
+    for folder in folders:
+        runs = sorted((folder / "spec" / "second").glob("*/"))
+        if not runs:
+            failures.append(f"second points: no run in {folder}")
+        for run in runs:
+            try:
+                record = json.loads((run / "second.json").read_text())
+                record["stage"] = volterra.Stage.from_dict(record["stage"])
+                record["own_network"] = MeasuredNetwork.from_record(
+                    record["own_network"])
+            except (OSError, ValueError, KeyError,
+                    volterra.ModelError) as error:
+                reason = failure_reason(run) or f"no record ({error})"
+                failures.append(f"second point {run.name}: {reason}")
+                points.append({"run": run.name, "failure": reason})
+                continue
+            record["run"] = run.name
+            if not record["sim"]:
+                failures.append(f"second point {run.name}: no transistor "
+                                "two-tone in the run")
+            points.append(record)
+    return points, failures
+
+
+def failure_reason(run):
+    try:
+        lines = (run / "command.log").read_text(errors="replace").splitlines()
+    except OSError:
+        return None
+    found = [line for line in lines if "failed" in line]
+    return found[-1].strip() if found else None
+
+
+def complex_value(value):
+    return complex(value[0], value[1])
+
+
+def group_name(corner, cport):
+    return f"{corner}, {1e12 * cport:g} pF port"
+
+
+def second_map(stage, network):
+    """Model IIP3 at 900 kHz over R and X of a flat termination at 2w."""
+    return np.array([[iip3(stage, with_base_termination(
+        network, complex(r, x) if (r, x) != (0.0, 0.0) else 1e-6,
+        *SECOND_BAND)) for r in MAP_RESISTANCES] for x in MAP_REACTANCES])
+
+
+def second_records(doc, title, record, stage, outside, points, plt):
+    """CSV and plots of the model's map at 2w with the transistor points."""
+    # one map for the model bench's typ run and one for each point group
+    groups = {group_name("typ", record.get("cport", 10e-12)): (stage, outside)}
+    for point in points:
+        if "failure" in point:
+            continue
+        name = group_name(point["corner"], point["cport"])
+        groups.setdefault(name, (point["stage"], point["own_network"]))
+    maps = {name: second_map(*models) for name, models in groups.items()}
+
+    # points, both pairs, and the worst disagreement
+    rows, worst = [], None
+    for point in points:
+        if "failure" in point:
+            rows.append([point["run"], "failed: " + point["failure"]]
+                        + [""] * 17)
+            continue
+        for pair, model in point["model"].items():
+            centre = complex_value(point["seconds"][pair]["f1+f2"])
+            sim = point["sim"].get(pair)
+            error = abs(model["iip3_dbm"] - sim["iip3_dbm"]) if sim else None
+            rows.append([
+                point["run"], "measured" if sim else "model only",
+                point["corner"], 1e12 * point["cport"], point["element_kind"],
+                pair, complex_value(point["target"]).real,
+                complex_value(point["target"]).imag, centre.real,
+                centre.imag, model["iip3_lower_dbm"],
+                model["iip3_upper_dbm"],
+                point["flat_model"][pair]["iip3_dbm"],
+                sim["iip3_low_dbm"] if sim else "",
+                sim["iip3_high_dbm"] if sim else "",
+                error if sim else "", sim["im3_dbc"] if sim else "",
+                sim["window_change_db"] if sim else "", ""])
+            if sim and (worst is None or error > worst[0]):
+                worst = (error, point["run"], pair, model["iip3_dbm"],
+                         sim["iip3_dbm"])
+    failed = sum(1 for point in points if "failure" in point)
+    summary = (f"# worst disagreement: {worst[0]:.2f} dB, model "
+               f"{worst[3]:+.2f} dBm against transistors {worst[4]:+.2f} dBm, "
+               f"{worst[2]} pair of {worst[1]}; {failed} failed runs"
+               if worst else f"# no transistor point; {failed} failed runs")
+    write_csv(doc / "model_second.csv", title,
+              ["run", "status", "corner", "cport_pf", "element", "pair",
+               "target_r_ohm", "target_x_ohm", "z2w_r_ohm", "z2w_x_ohm",
+               "model_low_dbm", "model_high_dbm", "model_flat_dbm",
+               "transistor_low_dbm", "transistor_high_dbm", "error_db",
+               "im3_dbc", "window_change_db", ""],
+              rows + [[summary]])
+    map_rows = []
+    for name, grid in maps.items():
+        for j, x in enumerate(MAP_REACTANCES):
+            for i, r in enumerate(MAP_RESISTANCES):
+                map_rows.append([name, r, x, grid[j, i]])
+    write_csv(doc / "model_second_map.csv", title,
+              ["group", "r2w_ohm", "x2w_ohm", "model_iip3_900k_dbm"],
+              map_rows)
+
+    # map over R and X, a panel a group
+    fig, axes = plt.subplots(1, len(maps), figsize=(5.2 * len(maps), 4.6),
+                             dpi=100, squeeze=False)
+    levels = np.arange(-4.0, 16.0, 1.0)
+    for axis, (name, grid) in zip(axes[0], maps.items()):
+        shade = axis.contourf(MAP_RESISTANCES, MAP_REACTANCES, grid,
+                              levels=levels, cmap="viridis", extend="both")
+        lines = axis.contour(MAP_RESISTANCES, MAP_REACTANCES, grid,
+                             levels=[2.0, 8.0], colors="w")
+        axis.clabel(lines, fmt="%+g dBm", fontsize=7)
+        for point in points:
+            if "failure" in point or group_name(
+                    point["corner"], point["cport"]) != name:
+                continue
+            for pair, model in point["model"].items():
+                sim = point["sim"].get(pair)
+                centre = complex_value(point["seconds"][pair]["f1+f2"])
+                marker = "o" if pair == "900k" else "^"
+                axis.plot(centre.real, centre.imag, marker, color="r",
+                          markeredgecolor="k")
+                if sim:
+                    axis.annotate(f"{sim['iip3_dbm']:+.1f}/"
+                                  f"{model['iip3_dbm']:+.1f}",
+                                  (centre.real, centre.imag), fontsize=6,
+                                  color="w", xytext=(3, 3),
+                                  textcoords="offset points")
+        axis.set_title(name, fontsize=9)
+        axis.set_xlabel("R at 2w (ohm)")
+        axis.set_ylabel("X at 2w (ohm)")
+    fig.colorbar(shade, ax=axes[0].tolist(), label="model IIP3, 900 kHz (dBm)")
+    fig.suptitle("model IIP3 over the base termination at 2w; points: "
+                 "transistors/model (dBm), circle 900 kHz, triangle 45 MHz",
+                 fontsize=9)
+    fig.savefig(doc / "model_second_map.png", metadata={"Description": title})
+    plt.close(fig)
+    log(f"wrote {doc / 'model_second_map.png'}")
+
+    # IIP3 against X at a few resistances, typ with the model bench's port
+    name = next(iter(maps))
+    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for resistance in CURVE_RESISTANCES:
+        curve = [iip3(stage, with_base_termination(
+            outside, complex(resistance, x), *SECOND_BAND))
+            for x in MAP_REACTANCES]
+        drawn = axis.plot(MAP_REACTANCES, curve, "-",
+                          label=f"model, {resistance:g} ohm + jX")
+        colour = drawn[0].get_color()
+        for point in points:
+            if "failure" in point or group_name(
+                    point["corner"], point["cport"]) != name:
+                continue
+            centre = complex_value(point["seconds"]["900k"]["f1+f2"])
+            sim = point["sim"].get("900k")
+            if sim and abs(centre.real - resistance) < 0.1 * resistance + 5:
+                axis.plot(centre.imag, sim["iip3_dbm"], "o", color=colour)
+    actual = base_termination(outside, 2 * F_TONE)
+    axis.plot(actual.imag, iip3(stage, outside.at), "x", color="k",
+              label=f"model, circuit ({actual.real:.1f}{actual.imag:+.1f}j ohm)")
+    axis.plot(actual.imag, record["sim_iip3_dbm"], "s", color="k",
+              label="transistors, circuit")
+    axis.plot([], [], "o", color="grey", label="transistors, test element")
+    finish(fig, axis, doc / "model_second.png", title,
+           "X at 2w (ohm)", "IIP3 at 900 kHz spacing (dBm)",
+           f"IIP3 against the base termination at 2w, {name}")
 
 
 def bench_figures(point_runs, bench, names, failures):

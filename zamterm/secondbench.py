@@ -27,6 +27,14 @@ TRAP_HENRY = {"near": 2e-9, "band": 48e-9}
 SERIES_FARAD_BAND = 0.6e-12
 LEAST_SERIES_OHM = 20.0
 
+# Band-pass of the negative conductance, Q 5.9 at 1.76 GHz. A negative
+# resistor in the passive branch reaches the base at every frequency above
+# the trap and oscillates with the base capacitance, so a conductance below
+# the base's own is drawn by a current source fed through this filter.
+FILTER_OHM = 50.0
+FILTER_HENRY = 5.9 * FILTER_OHM / (2 * np.pi * F_DESIGN)
+FILTER_FARAD = 1 / ((2 * np.pi * F_DESIGN) ** 2 * FILTER_HENRY)
+
 
 def mixing_frequencies(f1, f2):
     """Every frequency at which a two-tone test mixes, by name."""
@@ -39,14 +47,27 @@ def mixing_frequencies(f1, f2):
 
 # Test element
 
+def band_pass(freq):
+    """Voltage transfer of the conductance's filter."""
+    omega = 2 * np.pi * float(freq)
+    series = 1j * omega * FILTER_HENRY + 1 / (1j * omega * FILTER_FARAD)
+    return FILTER_OHM / (FILTER_OHM + series)
+
+
 def element_impedance(values, freq):
-    """R, Ls and Cs in series with Lt || Ct, from the base to ground."""
-    omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    z = values["r"] + 1 / (1j * omega * values["cs"])
-    z = z + 1j * omega * values["ls"]
-    z = z + 1j * omega * values["lt"] / (1 - omega ** 2 * values["lt"]
-                                         * values["ct"])
-    return z
+    """R, Ls and Cs in series with Lt || Ct, from the base to ground, in
+    parallel with the filtered conductance g."""
+    omega = 2 * np.pi * float(freq)
+    trap = 1 / (1j * omega * values["lt"]) + 1j * omega * values["ct"]
+    if trap == 0:
+        passive = 0j
+    else:
+        passive = 1 / (values["r"] + 1 / (1j * omega * values["cs"])
+                       + 1j * omega * values["ls"] + 1 / trap)
+    admittance = passive + values.get("g", 0.0) * band_pass(freq)
+    if admittance == 0:
+        return complex(np.inf, np.inf)
+    return 1 / admittance
 
 
 def needed_element(z_target, z_base):
@@ -63,16 +84,24 @@ def needed_element(z_target, z_base):
 def design_element(kind, z_element, freq=F_DESIGN):
     """Element values that give z_element at freq.
 
-    The resistor may come out negative where the target's conductance lies
-    below the base's own, which an ideal bench element can give.
+    Where the element needs a negative resistance (the target's conductance
+    lies below the base's own), the passive branch is lossless and the
+    filtered source g supplies the conductance.
     """
     if kind not in TRAP_HENRY:
         raise MeasureError(f"unknown test element {kind!r}")
+    z_element = complex(z_element)
+    g = 0.0
+    if z_element.real < 0:
+        admittance = 1 / z_element
+        transfer = band_pass(freq)
+        g = admittance.real / transfer.real
+        z_element = 1 / complex(0, (admittance - g * transfer).imag)
     omega = 2 * np.pi * freq
     lt = TRAP_HENRY[kind]
     ct = 1 / ((2 * np.pi * post.F_RF) ** 2 * lt)
     trap = omega * lt / (1 - omega ** 2 * lt * ct)
-    series = complex(z_element).imag - trap
+    series = z_element.imag - trap
 
     # choose the series capacitor, then the inductor that trims the rest
     if kind == "band":
@@ -85,8 +114,10 @@ def design_element(kind, z_element, freq=F_DESIGN):
     if ls < -1e-15:
         raise MeasureError(f"the {kind} element cannot reach "
                            f"{complex(z_element):.4g} ohm")
-    return {"r": complex(z_element).real, "ls": max(ls, 0.0), "cs": cs,
-            "lt": lt, "ct": ct}
+    if ls < 1e-15:
+        ls = 0.0
+    return {"r": z_element.real, "ls": ls, "cs": cs, "lt": lt, "ct": ct,
+            "g": g}
 
 
 def mixing_table(values, base_at, f1, f2):
@@ -112,15 +143,24 @@ def mixing_table(values, base_at, f1, f2):
 
 
 def element_lines(values):
-    lines = ["* second-harmonic test element, bench only",
-             f"R2w base n2w_a {values['r']:.9g}",
-             f"C2ws n2w_a n2w_b {values['cs']:.9g}"]
+    lines = ["* second-harmonic test element, bench only"]
+    if values["r"] > 0:
+        lines += [f"R2w base n2w_a {values['r']:.9g}",
+                  f"C2ws n2w_a n2w_b {values['cs']:.9g}"]
+    else:
+        lines.append(f"C2ws base n2w_b {values['cs']:.9g}")
     if values["ls"] > 0:
         lines.append(f"L2ws n2w_b n2w_c {values['ls']:.9g}")
     else:
         lines.append("V2ws n2w_b n2w_c dc 0")
     lines += [f"L2wt n2w_c 0 {values['lt']:.9g}",
               f"C2wt n2w_c 0 {values['ct']:.9g}"]
+    if values.get("g", 0.0) != 0.0:
+        lines += [f"E2wf n2w_f 0 base 0 1",
+                  f"L2wf n2w_f n2w_g {FILTER_HENRY:.9g}",
+                  f"C2wf n2w_g n2w_h {FILTER_FARAD:.9g}",
+                  f"R2wf n2w_h 0 {FILTER_OHM:g}",
+                  f"G2wn base 0 n2w_h 0 {values['g']:.9g}"]
     return "\n".join(lines) + "\n"
 
 
