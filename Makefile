@@ -31,9 +31,9 @@ touchstone: deps build/layout/lna_core.spice
 # Record the model's sweeps even when a corner fails, then report the failure.
 MODEL_RUNS = signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 5 --samples 0 --out build/signoff/model
 POINT_RUNS = signoff sim $(CONFIG) iip3 resbias --corner typ --at cport=10p -j 2 --samples 0 --out build/signoff/model-points
-SECOND_TYP = signoff sim $(CONFIG) second --corner typ --at cport=10p --at band=0 --at r2w=25,200,600,1000 --at x2w=-100,100,400 -j 2 --samples 0 --out build/signoff/model-second-typ
-SECOND_WORST = signoff sim $(CONFIG) second --corner fast_cold --at cport=8p --at band=0 --at r2w=200,600 --at x2w=100,400 -j 2 --samples 0 --out build/signoff/model-second-worst
-SECOND_BAND = signoff sim $(CONFIG) second --corner typ,fast_cold --at cport=10p,8p --at band=1 --at r2w=200,600 --at x2w=100 -j 2 --samples 0 --out build/signoff/model-second-band
+SECOND_TYP = signoff sim $(CONFIG) second --corner typ --at cport=10p --at band=0 --at r2w=100,300,500,700 --at x2w=-100,100,300 -j 2 --samples 0 --out build/signoff/model-second-typ
+SECOND_WORST = signoff sim $(CONFIG) second --corner typ,fast_cold --at cport=8p --at band=0 --at r2w=150,450 --at x2w=-100,200 -j 2 --samples 0 --out build/signoff/model-second-worst
+SECOND_BAND = signoff sim $(CONFIG) second --corner typ,fast_cold --at cport=10p,8p --at band=1 --at r2w=200,500 --at x2w=100 -j 2 --samples 0 --out build/signoff/model-second-band
 model: deps build/layout/lna_core.spice
 	@$(MODEL_RUNS); model=$$?; \
 	$(POINT_RUNS); points=$$?; \

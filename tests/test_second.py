@@ -40,7 +40,7 @@ def test_series_capacitor_and_resistor():
 
 
 @pytest.mark.parametrize("kind", ["near", "band"])
-@pytest.mark.parametrize("wanted", [-0.7 - 61.3j, 22 - 84j, 5 + 30j,
+@pytest.mark.parametrize("wanted", [0.7 - 61.3j, 22 - 84j, 5 + 30j,
                                     40 - 400j])
 def test_designed_element_gives_its_impedance(kind, wanted):
     print(f"{kind} element designed for {wanted} ohm")
@@ -56,24 +56,40 @@ def test_designed_element_gives_its_impedance(kind, wanted):
     assert z == pytest.approx(wanted, abs=1e-6)
 
 
-def test_unknown_element_is_refused():
+def test_unknown_element_or_negative_resistance_is_refused():
     with pytest.raises(MeasureError):
         secondbench.design_element("wide", -60j)
+    with pytest.raises(MeasureError):
+        secondbench.design_element("near", -0.7 - 61.3j)
 
 
 # Termination arithmetic
 
 def test_needed_element_in_parallel_gives_the_target():
     print("the element in parallel with the base's own gives the target")
-    base, target = 3.5 + 54.4j, 200 + 400j
+    base, target = 3.5 + 54.4j, 300 + 300j
     element = secondbench.needed_element(target, base)
     assert 1 / (1 / element + 1 / base) == pytest.approx(target)
-    assert element.imag < 0
+    assert element.imag < 0 and element.real > 0
 
-    print("swapped, the answer differs, and is inductive")
-    swapped = secondbench.needed_element(base, target)
-    assert 1 / (1 / swapped + 1 / target) == pytest.approx(base)
-    assert swapped != pytest.approx(element)
+    print("swapped, the lower conductance cannot be reached")
+    with pytest.raises(MeasureError):
+        secondbench.needed_element(base, target)
+
+
+def test_conductance_below_the_base_is_refused_or_put_on_the_rim():
+    base = 3.5 + 54.4j
+    own = (1 / base).real
+    print("1.2 mS base: 600+j400 ohm needs 0.92 mS, refused")
+    with pytest.raises(MeasureError):
+        secondbench.needed_element(600 + 400j, base)
+
+    print("half a percent below: lossless element on the rim")
+    target = 1 / complex(0.995 * own, -1 / 700)
+    element = secondbench.needed_element(target, base)
+    assert element.real == 0.0
+    rim = 1 / (1 / element + 1 / base)
+    assert (1 / rim).real == pytest.approx(own)
 
 
 def test_target_equal_to_the_base_is_refused():
@@ -172,32 +188,6 @@ def test_port_capacitance():
 def test_garbled_port_capacitance_is_refused(text):
     with pytest.raises(MeasureError):
         modelbench.port_capacitance({"SIGNOFF_CPORT": text})
-
-
-# Negative conductance through the band-pass
-
-def test_band_pass_passes_2w_and_blocks_the_tones():
-    assert secondbench.band_pass(2 * F_RF) == pytest.approx(1.0)
-    assert abs(secondbench.band_pass(F_RF)) == pytest.approx(0.112, abs=0.003)
-    assert abs(secondbench.band_pass(45e6)) < 0.01
-    assert abs(secondbench.band_pass(20e9)) < 0.05
-
-
-def test_conductance_below_the_base_is_drawn_by_the_source():
-    print("a negative resistance at 2w comes from g, never from R")
-    wanted = -4.1 - 62.9j
-    element = secondbench.design_element("near", wanted, F_SECOND)
-    assert element["r"] == 0.0 and element["g"] < 0
-    assert secondbench.element_impedance(element, F_SECOND) == \
-        pytest.approx(wanted, abs=1e-6)
-    lines = secondbench.element_lines(element)
-    assert "G2wn base 0 n2w_h 0 -" in lines
-    assert "R2w " not in lines
-
-    print("a positive resistance leaves g out")
-    element = secondbench.design_element("near", 4.1 - 62.9j, F_SECOND)
-    assert element["g"] == 0.0 and element["r"] == pytest.approx(4.1)
-    assert "G2wn" not in secondbench.element_lines(element)
 
 
 # Records of the second bench

@@ -27,13 +27,9 @@ TRAP_HENRY = {"near": 2e-9, "band": 48e-9}
 SERIES_FARAD_BAND = 0.6e-12
 LEAST_SERIES_OHM = 20.0
 
-# Band-pass of the negative conductance, Q 5.9 at 1.76 GHz. A negative
-# resistor in the passive branch reaches the base at every frequency above
-# the trap and oscillates with the base capacitance, so a conductance below
-# the base's own is drawn by a current source fed through this filter.
-FILTER_OHM = 50.0
-FILTER_HENRY = 5.9 * FILTER_OHM / (2 * np.pi * F_DESIGN)
-FILTER_FARAD = 1 / ((2 * np.pi * F_DESIGN) ** 2 * FILTER_HENRY)
+# A target whose conductance lies this close below the base's own is taken
+# on the lossless rim, with no resistor in the element.
+RIM_SHARE = 0.01
 
 
 def mixing_frequencies(f1, f2):
@@ -47,56 +43,47 @@ def mixing_frequencies(f1, f2):
 
 # Test element
 
-def band_pass(freq):
-    """Voltage transfer of the conductance's filter."""
-    omega = 2 * np.pi * float(freq)
-    series = 1j * omega * FILTER_HENRY + 1 / (1j * omega * FILTER_FARAD)
-    return FILTER_OHM / (FILTER_OHM + series)
-
-
 def element_impedance(values, freq):
-    """R, Ls and Cs in series with Lt || Ct, from the base to ground, in
-    parallel with the filtered conductance g."""
+    """R, Ls and Cs in series with Lt || Ct, from the base to ground."""
     omega = 2 * np.pi * float(freq)
     trap = 1 / (1j * omega * values["lt"]) + 1j * omega * values["ct"]
     if trap == 0:
-        passive = 0j
-    else:
-        passive = 1 / (values["r"] + 1 / (1j * omega * values["cs"])
-                       + 1j * omega * values["ls"] + 1 / trap)
-    admittance = passive + values.get("g", 0.0) * band_pass(freq)
-    if admittance == 0:
         return complex(np.inf, np.inf)
-    return 1 / admittance
+    return (values["r"] + 1 / (1j * omega * values["cs"])
+            + 1j * omega * values["ls"] + 1 / trap)
 
 
 def needed_element(z_target, z_base):
-    """The shunt impedance that turns z_base into z_target."""
+    """The shunt impedance that turns z_base into z_target.
+
+    A shunt element can only add conductance, so a target below the base's
+    own conductance is refused, and one within RIM_SHARE below it is moved
+    onto the rim, where the element is lossless.
+    """
     z_target, z_base = complex(z_target), complex(z_base)
     if not (np.isfinite(z_target) and np.isfinite(z_base)):
         raise MeasureError("termination is not finite")
     admittance = 1 / z_target - 1 / z_base
     if abs(admittance) < 1e-9:
         raise MeasureError("the target is the base's own termination")
+    own = (1 / z_base).real
+    if admittance.real < -RIM_SHARE * own:
+        raise MeasureError(
+            f"{z_target:.4g} ohm needs {1e3 * (1 / z_target).real:.4g} mS, "
+            f"below the base's own {1e3 * own:.4g} mS, which no shunt "
+            "element reaches")
+    if admittance.real < 0:
+        admittance = complex(0, admittance.imag)
     return 1 / admittance
 
 
 def design_element(kind, z_element, freq=F_DESIGN):
-    """Element values that give z_element at freq.
-
-    Where the element needs a negative resistance (the target's conductance
-    lies below the base's own), the passive branch is lossless and the
-    filtered source g supplies the conductance.
-    """
+    """Element values that give z_element at freq."""
     if kind not in TRAP_HENRY:
         raise MeasureError(f"unknown test element {kind!r}")
     z_element = complex(z_element)
-    g = 0.0
     if z_element.real < 0:
-        admittance = 1 / z_element
-        transfer = band_pass(freq)
-        g = admittance.real / transfer.real
-        z_element = 1 / complex(0, (admittance - g * transfer).imag)
+        raise MeasureError("a passive element has no negative resistance")
     omega = 2 * np.pi * freq
     lt = TRAP_HENRY[kind]
     ct = 1 / ((2 * np.pi * post.F_RF) ** 2 * lt)
@@ -116,8 +103,7 @@ def design_element(kind, z_element, freq=F_DESIGN):
                            f"{complex(z_element):.4g} ohm")
     if ls < 1e-15:
         ls = 0.0
-    return {"r": z_element.real, "ls": ls, "cs": cs, "lt": lt, "ct": ct,
-            "g": g}
+    return {"r": z_element.real, "ls": ls, "cs": cs, "lt": lt, "ct": ct}
 
 
 def mixing_table(values, base_at, f1, f2):
@@ -155,12 +141,6 @@ def element_lines(values):
         lines.append("V2ws n2w_b n2w_c dc 0")
     lines += [f"L2wt n2w_c 0 {values['lt']:.9g}",
               f"C2wt n2w_c 0 {values['ct']:.9g}"]
-    if values.get("g", 0.0) != 0.0:
-        lines += [f"E2wf n2w_f 0 base 0 1",
-                  f"L2wf n2w_f n2w_g {FILTER_HENRY:.9g}",
-                  f"C2wf n2w_g n2w_h {FILTER_FARAD:.9g}",
-                  f"R2wf n2w_h 0 {FILTER_OHM:g}",
-                  f"G2wn base 0 n2w_h 0 {values['g']:.9g}"]
     return "\n".join(lines) + "\n"
 
 
