@@ -23,8 +23,8 @@ SECOND_NAMES = ("2f1", "f1+f2", "2f2")
 # Trap inductance of each element, resonated at 880 MHz. The band element's
 # trap is larger, so the 45 MHz pair's tones and IM3 products stay blocked,
 # and its series capacitor is small, so 45 MHz stays blocked.
-TRAP_HENRY = {"near": 2e-9, "band": 48e-9}
-SERIES_FARAD_BAND = 0.6e-12
+TRAP_HENRY = {"near": 2e-9, "band": 50e-9}
+SERIES_FARAD_BAND = 0.4e-12
 LEAST_SERIES_OHM = 20.0
 
 # A target whose conductance lies this close below the base's own is taken
