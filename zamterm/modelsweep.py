@@ -323,17 +323,22 @@ def second_records(doc, title, record, stage, outside, points, plt):
                "transistor_low_dbm", "transistor_high_dbm", "error_db",
                "im3_dbc", "window_change_db", ""],
               rows + [[summary]])
+    # a shunt element only adds conductance to the base's own at 2w
+    own = {name: (1 / base_termination(network, 2 * F_TONE)).real
+           for name, (_, network) in groups.items()}
     map_rows = []
     for name, grid in maps.items():
         for j, x in enumerate(MAP_REACTANCES):
             for i, r in enumerate(MAP_RESISTANCES):
-                map_rows.append([name, r, x, grid[j, i]])
+                reachable = r > 0 and r / (r * r + x * x) >= own[name]
+                map_rows.append([name, r, x, grid[j, i],
+                                 "yes" if reachable else "no"])
     write_csv(doc / "model_second_map.csv", title,
-              ["group", "r2w_ohm", "x2w_ohm", "model_iip3_900k_dbm"],
-              map_rows)
+              ["group", "r2w_ohm", "x2w_ohm", "model_iip3_900k_dbm",
+               "shunt_reachable"], map_rows)
 
     # map over R and X, a panel a group
-    fig, axes = plt.subplots(1, len(maps), figsize=(5.2 * len(maps), 4.6),
+    fig, axes = plt.subplots(1, len(maps), figsize=(5.2 * len(maps), 5.0),
                              dpi=100, squeeze=False)
     levels = np.arange(-4.0, 16.0, 1.0)
     for axis, (name, grid) in zip(axes[0], maps.items()):
@@ -342,6 +347,12 @@ def second_records(doc, title, record, stage, outside, points, plt):
         lines = axis.contour(MAP_RESISTANCES, MAP_REACTANCES, grid,
                              levels=[2.0, 8.0], colors="w")
         axis.clabel(lines, fmt="%+g dBm", fontsize=7)
+        radius = 0.5 / own[name]
+        angle = np.linspace(0, 2 * np.pi, 200)
+        axis.plot(radius * (1 + np.cos(angle)), radius * np.sin(angle), "--",
+                  color="orange", linewidth=1)
+        axis.set_xlim(MAP_RESISTANCES[0], MAP_RESISTANCES[-1])
+        axis.set_ylim(MAP_REACTANCES[0], MAP_REACTANCES[-1])
         for point in points:
             if "failure" in point or group_name(
                     point["corner"], point["cport"]) != name:
@@ -361,9 +372,13 @@ def second_records(doc, title, record, stage, outside, points, plt):
         axis.set_title(name, fontsize=9)
         axis.set_xlabel("R at 2w (ohm)")
         axis.set_ylabel("X at 2w (ohm)")
+    fig.subplots_adjust(top=0.84, bottom=0.11, left=0.07, right=0.82,
+                        wspace=0.3)
     fig.colorbar(shade, ax=axes[0].tolist(), label="model IIP3, 900 kHz (dBm)")
     fig.suptitle("model IIP3 over the base termination at 2w; points: "
-                 "transistors/model (dBm), circle 900 kHz, triangle 45 MHz",
+                 "transistors/model (dBm), circle 900 kHz, triangle 45 MHz;\n"
+                 "a shunt element at the base reaches only the inside of "
+                 "the dashed circle (its own conductance or more)",
                  fontsize=9)
     fig.savefig(doc / "model_second_map.png", metadata={"Description": title})
     plt.close(fig)
