@@ -549,3 +549,101 @@ fixed seeds give every later device other values, a new set of 20 and 10
 samples. Over them the worst S11 moved from -18.9 to -18.7 dB, the worst
 power from 11.46 to 11.43 mW, the IIP3 sigma from 0.10 to 0.11 dB and the
 lowest sample IIP3 from +0.05 to +0.01 dBm. Every row still holds.
+
+Second-harmonic test element
+----------------------------
+
+The ``second`` bench moves the base's termination at 2w alone and runs the
+transistor two-tone and the model at the same point. You give the point as
+``--at r2w=OHM --at x2w=OHM`` (the whole termination at f1 + f2, the base's
+own branch to ground in parallel with the element), the element as
+``--at band=0`` or ``band=1`` and the port as ``--at cport``. A shunt element
+from the base to ground holds a lossless trap (Lt in parallel with Ct,
+resonant at 880 MHz) in series with Cs, Ls and R, all ideal and in the bench
+deck alone. The bench first measures the base's own branch with the gain
+units left out, as the model bench does, then sizes the element for the
+target at f1 + f2, prints its impedance against the base's own at every
+mixing frequency, and refuses the run where it is less than 20 times the
+base's anywhere but 2f1, f1 + f2 and 2f2. It then measures the terminations
+again with the element in, runs the model on that network (the element's own
+Z(f) over 1680 to 1840 MHz) and on a flat termination from 1.6 to 1.9 GHz,
+and runs the two-tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - Element
+     - Values
+     - Where it is clean
+   * - band=0
+     - Lt 2 nH, Cs from the target (1.2 to 2.1 pF), Ls only where the
+       target needs it
+     - 900 kHz pair only. At typ with the 10 pF port the smallest ratio is
+       49 (at 878.4 MHz). It is 9.7 at 45 MHz and about 1 at 812.5 MHz, so
+       the 45 MHz pair is refused.
+   * - band=1
+     - Lt 50 nH, Cs 0.4 pF, Ls 20 to 30 nH
+     - Both pairs. The 45 MHz pair's ratio is about 28 at 45 MHz and at
+       812.5 and 947.5 MHz. Its reactance rises by about 45 ohm from 1715
+       to 1805 MHz, because a lossless element that blocks 45 MHz and the
+       band and still sets 2w must store much energy (Foster's reactance
+       theorem), so at 45 MHz spacing the 2f1 and 2f2 products see other
+       terminations than f1 + f2. The bench prints all three, and the model
+       takes the element's own Z(f).
+
+A shunt element can only add conductance. At 1.76 GHz the base's own branch
+(Lg in series with the port) is 3.5 + j54 ohm at typ with the 10 pF port,
+1.195 mS, and 3.5 + j48.5 ohm at fast_cold with the 8 pF port, 1.49 mS, so
+the element reaches only the inside of a circle through 0 and 837 ohm (typ)
+or 671 ohm (fast_cold). The bench refuses a target below the base's own
+conductance, and takes one within 1% below it onto the rim with a lossless
+element, as the review's test branch was.
+
+Negative resistance in the test element
+---------------------------------------
+
+The first element reached targets outside the circle with a negative series
+resistor. At 25 + j400 and 200 + j400 ohm (typ, 10 pF port; -4.1 and
+-0.73 ohm) the two-tone stopped at 1.35 ns with "timestep too small". Above
+the trap's resonance the element becomes the bare resistor, and a negative
+resistor across the base capacitance grows within picoseconds. The next
+element drew the missing conductance from a current source fed through an
+ideal band-pass at 1.76 GHz (Q 5.9) on a voltage-controlled copy of the
+base. Its seven points read 3.4 to 5.5 dB below the model at typ, the same
+at 550 + j400 ohm where the source was only -5.7 uS, and that led to the
+step finding below. Since no passive network at the base reaches outside
+the circle either, the element is now passive and such targets are refused.
+
+Two-tone step near the 2w null
+------------------------------
+
+At 550 + j400 ohm (typ, 10 pF port) the same element was run four ways:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Run
+     - IIP3 low / high side
+     - IM3
+   * - Passive element, 28.4 ps fixed steps
+     - +9.19 / +9.31 dBm
+     - -88 dBc
+   * - The same with a decoupled band-pass branch (zero gain), 28.4 ps
+     - +3.34 / +3.65 dBm
+     - -77 dBc
+   * - Passive element, reltol 1e-5 (variable steps, median 16 ps)
+     - +0.95 / +1.16 dBm
+     - -72 dBc
+   * - Passive element or zero-gain branch, 14.2 ps fixed steps
+     - +8.75 / +8.90 dBm
+     - -87 dBc
+
+The model reads +8.78 dBm. A branch that cannot act on the circuit moved
+IIP3 by 6 dB at 28.4 ps, so the iip3 bench's step does not resolve an IM3
+near -85 dBc in this circuit, and tighter tolerances with free step control
+are worse, not better. At 14.2 ps both forms agree within 0.01 dB and with
+the model within 0.1 dB. The ``second`` bench runs its two-tone at 14.2 ps,
+at about 2.6 minutes a point on one core (1.3 minutes at 28.4 ps). The
+floor of the nonlinear circuit at 14.2 ps was not measured beyond this pair.

@@ -171,13 +171,21 @@ configuration, and `make pending` prints what is still open. CI runs
 the layout, runs `signoff run` on every configuration in `signoff/`, prints
 each bench's run times and prints `signoff/pending`.
 
-`make model` runs the model bench at the five corners and the iip3 and
-resbias benches at typical, in about ten minutes, and writes the model's
-sweeps of the base termination at the spacing (0 to 10 kohm), of the tone
-spacing (100 kHz to 45 MHz) and of the base termination at 2w, with the
-transistor points, to `doc/model_*.csv` and `doc/model_*.png`, and the
-model against the transistors at every corner to `doc/model_corners.csv`.
-It writes what it has even when a run fails, then fails.
+`make model` runs the model bench at the five corners, the iip3 and
+resbias benches at typical and the `second` bench at 28 points, in about 45
+minutes on two cores. It writes the model's sweeps of the base termination
+at the spacing (0 to 10 kohm) and of the tone spacing (100 kHz to 45 MHz, at
+typ and slow_hot), with the transistor points, to `doc/model_*.csv` and
+`doc/model_*.png`, and the model against the transistors at every corner to
+`doc/model_corners.csv`. The `second` bench moves the base termination at
+2w alone with an ideal test element in the bench, so its points give the
+model's map over R and X at 2w (`doc/model_second_map.png` and `.csv`) with
+the transistors on it, and `doc/model_second.csv` lists every point, the
+model's worst disagreement and every failed or refused run. It writes what
+it has even when a run fails, then fails. You can run one point of your own
+with `signoff sim signoff/zamterm.toml second --corner typ --at cport=10p
+--at band=0 --at r2w=500 --at x2w=100`, or the model alone at that point
+with the `second_model` bench in about 20 s.
 
 `make sweep` runs the sweep bench at typical on the extracted core (about
 16 minutes on one core) and writes `doc/sweep.csv` and `doc/sweep.png` from
