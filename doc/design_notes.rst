@@ -580,12 +580,12 @@ and runs the two-tone.
      - Lt 2 nH, Cs from the target (1.2 to 2.1 pF), Ls only where the
        target needs it
      - 900 kHz pair only. At typ with the 10 pF port the smallest ratio is
-       49 (at 878.4 MHz). It is 9.7 at 45 MHz and about 1 at 812.5 MHz, so
+       about 50 (at 878.4 MHz). It is 9.7 at 45 MHz and about 1 at 812.5 MHz, so
        the 45 MHz pair is refused.
    * - band=1
-     - Lt 50 nH, Cs 0.4 pF, Ls 20 to 30 nH
-     - Both pairs. The 45 MHz pair's ratio is about 28 at 45 MHz and at
-       812.5 and 947.5 MHz. Its reactance rises by about 45 ohm from 1715
+     - Lt 50 nH, Cs 0.4 pF, Ls about 32 nH
+     - Both pairs. The 45 MHz pair's smallest ratios are 37 to 42 at
+       45 MHz and 27 to 32 at 812.5 and 947.5 MHz. Its reactance rises by about 45 ohm from 1715
        to 1805 MHz, because a lossless element that blocks 45 MHz and the
        band and still sets 2w must store much energy (Foster's reactance
        theorem), so at 45 MHz spacing the 2f1 and 2f2 products see other

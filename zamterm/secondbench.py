@@ -183,7 +183,9 @@ def two_tone_runs(folder, header, netlist, extra, pairs):
     gains = []
     for name in pairs:
         gains += post.products(*PAIRS[name])
-    lines = [".options method=trap klu",
+    # Sparse 1.3, because KLU lost the operating point at fast_cold with
+    # some elements
+    lines = [".options method=trap",
              ".param ptone=-35",
              ".param vtone={sqrt(8*50*1e-3*10**(ptone/10))}",
              ".param near=1 far=0"]
