@@ -647,3 +647,71 @@ are worse, not better. At 14.2 ps both forms agree within 0.01 dB and with
 the model within 0.1 dB. The ``second`` bench runs its two-tone at 14.2 ps,
 at about 2.6 minutes a point on one core (1.3 minutes at 28.4 ps). The
 floor of the nonlinear circuit at 14.2 ps was not measured beyond this pair.
+
+Map of IIP3 over the termination at 2w
+--------------------------------------
+
+``make model`` ran the ``second`` bench at 28 points (extracted lna_core,
+other blocks schematic), and ``doc/model_second.csv`` lists every point with
+the model beside it. Figures are the lower IM3 side at 900 kHz spacing, with
+the termination as measured at f1 + f2; the model reads within 0.1 dB of
+each figure below unless stated.
+
+.. list-table:: Transistors at typ, 10 pF port (IIP3 in dBm)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - R at 2w
+     - X = -100 ohm
+     - X = +100 ohm
+     - X = +300 ohm
+   * - 100 ohm
+     - +3.84
+     - +3.65
+     - refused (1.0 mS)
+   * - 300 ohm
+     - +6.33
+     - +6.39
+     - +7.35
+   * - 500 ohm
+     - +7.76
+     - +7.84
+     - +8.29
+   * - 700 ohm
+     - +8.68
+     - +8.76
+     - +9.02
+
+At typ there is no null inside the region that a shunt element reaches. IIP3
+rises with |Z| at 2w, as the model's map does, and the model's own optimum
+lies at a negative resistance (about -1600 + j260 ohm). Inside the circle the
+best points lie on its rim toward 837 ohm, where the model reads about
++9.5 dBm. The +2 dBm contour encloses only terminations within about 60 ohm
+of the origin, so a network that holds 100 ohm or more at 2w clears the
+stretch row at typ by 1.6 dB or more. The +8 dBm contour runs near R = 550
+ohm at X = 0 and reaches the rim at about 450 + j350 ohm. The typ points with
+the 8 pF port read +4.60 (150 - j100), +5.57 (150 + j200), +7.47 (450 -
+j100) and +7.79 dBm (450 + j200), within 0.1 dB of the model. IM3 at the
+typ points lies from -77 to -88 dBc at -35 dBm tones, so none rests on a
+figure below -120 dBc.
+
+At 45 MHz spacing the band element's reactance slope puts the 2f1 and 2f2
+products far from the f1 + f2 termination (at typ with the 10 pF port and a
+500 + j100 ohm target, 36 + j141 ohm at 1715 MHz and 19 - j76 ohm at
+1805 MHz), so the 45 MHz figures are low: +0.68 dBm at that point and
++1.65 dBm at 200 + j100 ohm, against +8.46 and +4.87 dBm that the model
+gives for a flat termination. The model takes the element's own Z(f) and
+follows the transistors within 0.32 to 0.47 dB at all eight 45 MHz points
+(typ and fast_cold, both ports), on both IM3 sides. A network for the
+spread row must therefore hold 2w flat over 1715 to 1805 MHz, which a high
+termination built from a resonance does not.
+
+At fast_cold the model does not hold along the map. Its map has a null
+near 350 + j0 ohm (8 pF port) inside the reachable circle, but the
+transistors read +4.56 dBm at 450 - j100 ohm (model +9.54 dBm), +4.40 and
++4.49 dBm near 490 + j125 ohm (model +7.9 and +8.0 dBm), and +6.5 to
++6.7 dBm near 200 + j100 ohm, where the model reads 1.5 to 1.9 dB less.
+The 4.98 dB at 450 - j100 ohm is the worst disagreement of the sweep. IM3
+lies at -79 to -83 dBc there. Three fast_cold points failed: KLU lost the
+operating point of the two-tone deck ("timestep too small" in the OP), and
+the bench now solves that deck with Sparse, which finds it.
