@@ -400,30 +400,42 @@ of the Ic/(6 Vt^3) of an ideal exponential.
 
 ``make model`` sweeps the typical stage and writes each curve with its
 data in ``doc/model_*.csv``. The figures below come from its run of
-2026-12-23, whose model bench at the five corners gave the same figures as
-run A, with the transistor points of its own iip3 and resbias runs at
-typical.
+2026-12-23 with the drawn buses' resistance in the benches, named in the
+first line of each CSV file, with the transistor points of its own iip3,
+resbias and ``second`` runs.
 
 .. figure:: model_termination.png
 
    IIP3 against a resistive base termination at 900 kHz. The bias loop holds
-   the base at 172 ohm, where the model reads +0.12 dBm and the transistors
-   +0.24 dBm. With 10 kohm and the choke in place of the loop, in parallel
-   with the 10 pF port (8.7 kohm), the model reads -4.34 dBm and the
-   transistors -4.79 dBm. Below about 20 ohm the termination no longer
+   the base at 172 ohm, where the model reads -0.42 dBm and the transistors
+   -0.31 dBm. With 10 kohm and the choke in place of the loop, in parallel
+   with the 10 pF port (8.7 kohm), the model reads -4.44 dBm and the
+   transistors -4.87 dBm. Below about 20 ohm the termination no longer
    matters, because rB and rE then set the limit (equation 7 of the paper).
 
 .. figure:: model_spacing.png
 
-   IIP3 against tone spacing, with the tones centred on 879.75 MHz. The
-   model reads -0.73 dBm at 45 MHz, where the iip3 bench reads -0.64 dBm.
+   IIP3 against tone spacing, with the tones centred on 879.75 MHz, at typ
+   and at slow_hot, where the loop's termination is highest. At typ the
+   model reads -1.24 dBm at 45 MHz, where the iip3 bench reads -1.16 dBm.
 
 .. figure:: model_second.png
 
-   IIP3 at 900 kHz spacing against the base reactance at 2w (1 ohm in
-   series). Lg makes the circuit's termination inductive at 1.76 GHz,
-   3.2 + j54 ohm. A termination near +j15 ohm would cost about 1.5 dB, which
-   is why the port model is fixed element by element at 2w.
+   IIP3 at 900 kHz spacing against the reactance at 2w for three resistances
+   (typ, 10 pF port), with the transistor points of the ``second`` bench,
+   whose ideal test element in the bench moves the termination at 2w alone.
+   Lg makes the circuit's own termination 3.5 + j54 ohm at 1.76 GHz, near
+   the minimum.
+
+.. figure:: model_second_map.png
+
+   The model's IIP3 over R and X at 2w, at typ and fast_cold with both
+   ports, with the transistor points (transistors/model, dBm). A shunt
+   network at the base only adds conductance, so it reaches the inside of
+   the dashed circle alone. At typ the model follows the transistors within
+   0.2 dB over the map. At fast_cold it does not (up to 5 dB near its
+   predicted null), so a 2w network must be checked on the transistors at
+   the cold corners. The design notes give the figures.
 
 You can call the model with your own terminations. For example, a 1 nH
 coil of your own at the emitter changes the emitter branch of the

@@ -686,7 +686,7 @@ At typ there is no null inside the region that a shunt element reaches. IIP3
 rises with |Z| at 2w, as the model's map does, and the model's own optimum
 lies at a negative resistance (about -1600 + j260 ohm). Inside the circle the
 best points lie on its rim toward 837 ohm, where the model reads about
-+9.5 dBm. The +2 dBm contour encloses only terminations within about 60 ohm
++9.5 dBm. The +2 dBm contour encloses only terminations within about 100 ohm
 of the origin, so a network that holds 100 ohm or more at 2w clears the
 stretch row at typ by 1.6 dB or more. The +8 dBm contour runs near R = 550
 ohm at X = 0 and reaches the rim at about 450 + j350 ohm. The typ points with
