@@ -715,3 +715,23 @@ The 4.98 dB at 450 - j100 ohm is the worst disagreement of the sweep. IM3
 lies at -79 to -83 dBc there. Three fast_cold points failed: KLU lost the
 operating point of the two-tone deck ("timestep too small" in the OP), and
 the bench now solves that deck with Sparse, which finds it.
+
+Two more fast_cold points (8 pF port), run after ``make model`` with the
+Sparse deck, sit at the model's null: 350 + j0 ohm reads +6.10 dBm on the
+transistors against +16.75 dBm in the model (IM3 -82 dBc), and 450 + j0 ohm
+reads +4.86 against +11.07 dBm. The 10.65 dB at 350 + j0 ohm is now the
+worst disagreement of the sweep. The 450 - j100 ohm point rerun at 7.1 ps
+read +4.90 / +4.64 dBm against +4.85 / +4.56 dBm at 14.2 ps, so the
+fast_cold figures are settled in step and the error is the model's. At
+fast_cold the transistors peak near 200 to 350 ohm at about +6 to +7 dBm,
+1 to 3 dB above the circuit's own termination region and far below the
+model's null. Near the null the model's epsilon is small and the terms it
+leaves out (the base-collector and base-emitter junction charge, higher
+orders) set IIP3, so the model can guide the choice of a 2w network only at
+typ and must not be used for its worst-corner figure.
+
+The model bench now reads the port capacitance from ``SIGNOFF_CPORT`` (the
+decks' 10 pF when it is unset, a failure when it cannot be read).
+``signoff sim signoff/zamterm.toml volterra --corner fast_cold --at
+cport=8p,10p`` gave -3.58 dBm with the 8 pF port and -3.39 dBm with the
+10 pF port.
