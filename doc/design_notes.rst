@@ -1350,3 +1350,189 @@ runs. The decks select KLU. The same netlist converged at once with Sparse
 1.3, and with KLU at 1.9, 2.0, 2.04, 2.12 and 2.2 um, and the 2.08 um value
 failed in either device order of the extraction, so the failure is a KLU
 solution path, not the circuit. The strips are 2.04 um.
+
+Second-harmonic test element
+----------------------------
+
+The ``second`` bench moves the base's termination at 2w alone and runs the
+transistor two-tone and the model at the same point. You give the point as
+``--at r2w=OHM --at x2w=OHM`` (the whole termination at f1 + f2, the base's
+own branch to ground in parallel with the element), the element as
+``--at band=0`` or ``band=1`` and the port as ``--at cport``. A shunt element
+from the base to ground holds a lossless trap (Lt in parallel with Ct,
+resonant at 880 MHz) in series with Cs, Ls and R, all ideal and in the bench
+deck alone. The bench first measures the base's own branch with the gain
+units left out, as the model bench does, then sizes the element for the
+target at f1 + f2, prints its impedance against the base's own at every
+mixing frequency, and refuses the run where it is less than 20 times the
+base's anywhere but 2f1, f1 + f2 and 2f2. It then measures the terminations
+again with the element in, runs the model on that network (the element's own
+Z(f) over 1680 to 1840 MHz) and on a flat termination from 1.6 to 1.9 GHz,
+and runs the two-tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - Element
+     - Values
+     - Where it is clean
+   * - band=0
+     - Lt 2 nH, Cs from the target (1.2 to 2.1 pF), Ls only where the
+       target needs it
+     - 900 kHz pair only. At typ with the 10 pF port the smallest ratio is
+       about 50 (at 878.4 MHz). It is 9.7 at 45 MHz and about 1 at 812.5 MHz, so
+       the 45 MHz pair is refused.
+   * - band=1
+     - Lt 50 nH, Cs 0.4 pF, Ls about 32 nH
+     - Both pairs. The 45 MHz pair's smallest ratios are 37 to 42 at
+       45 MHz and 27 to 32 at 812.5 and 947.5 MHz. Its reactance rises by about 45 ohm from 1715
+       to 1805 MHz, because a lossless element that blocks 45 MHz and the
+       band and still sets 2w must store much energy (Foster's reactance
+       theorem), so at 45 MHz spacing the 2f1 and 2f2 products see other
+       terminations than f1 + f2. The bench prints all three, and the model
+       takes the element's own Z(f).
+
+A shunt element can only add conductance. At 1.76 GHz the base's own branch
+(Lg in series with the port) is 3.5 + j54 ohm at typ with the 10 pF port,
+1.195 mS, and 3.5 + j48.5 ohm at fast_cold with the 8 pF port, 1.49 mS, so
+the element reaches only the inside of a circle through 0 and 837 ohm (typ)
+or 671 ohm (fast_cold). The bench refuses a target below the base's own
+conductance, and takes one within 1% below it onto the rim with a lossless
+element, as the review's test branch was.
+
+Negative resistance in the test element
+---------------------------------------
+
+The first element reached targets outside the circle with a negative series
+resistor. At 25 + j400 and 200 + j400 ohm (typ, 10 pF port; -4.1 and
+-0.73 ohm) the two-tone stopped at 1.35 ns with "timestep too small". Above
+the trap's resonance the element becomes the bare resistor, and a negative
+resistor across the base capacitance grows within picoseconds. The next
+element drew the missing conductance from a current source fed through an
+ideal band-pass at 1.76 GHz (Q 5.9) on a voltage-controlled copy of the
+base. Its seven points read 3.4 to 5.5 dB below the model at typ, the same
+at 550 + j400 ohm where the source was only -5.7 uS, and that led to the
+step finding below. Since no passive network at the base reaches outside
+the circle either, the element is now passive and such targets are refused.
+
+Two-tone step near the 2w null
+------------------------------
+
+At 550 + j400 ohm (typ, 10 pF port) the same element was run four ways:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Run
+     - IIP3 low / high side
+     - IM3
+   * - Passive element, 28.4 ps fixed steps
+     - +9.19 / +9.31 dBm
+     - -88 dBc
+   * - The same with a decoupled band-pass branch (zero gain), 28.4 ps
+     - +3.34 / +3.65 dBm
+     - -77 dBc
+   * - Passive element, reltol 1e-5 (variable steps, median 16 ps)
+     - +0.95 / +1.16 dBm
+     - -72 dBc
+   * - Passive element or zero-gain branch, 14.2 ps fixed steps
+     - +8.75 / +8.90 dBm
+     - -87 dBc
+
+The model reads +8.78 dBm. A branch that cannot act on the circuit moved
+IIP3 by 6 dB at 28.4 ps, so the iip3 bench's step does not resolve an IM3
+near -85 dBc in this circuit, and tighter tolerances with free step control
+are worse, not better. At 14.2 ps both forms agree within 0.01 dB and with
+the model within 0.1 dB. The ``second`` bench runs its two-tone at 14.2 ps,
+at about 2.6 minutes a point on one core (1.3 minutes at 28.4 ps). The
+floor of the nonlinear circuit at 14.2 ps was not measured beyond this pair.
+
+Map of IIP3 over the termination at 2w
+--------------------------------------
+
+``make model`` ran the ``second`` bench at 28 points (extracted lna_core,
+other blocks schematic), and ``doc/model_second.csv`` lists every point with
+the model beside it. Figures are the lower IM3 side at 900 kHz spacing, with
+the termination as measured at f1 + f2; the model reads within 0.1 dB of
+each figure below unless stated.
+
+.. list-table:: Transistors at typ, 10 pF port (IIP3 in dBm)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - R at 2w
+     - X = -100 ohm
+     - X = +100 ohm
+     - X = +300 ohm
+   * - 100 ohm
+     - +3.84
+     - +3.65
+     - refused (1.0 mS)
+   * - 300 ohm
+     - +6.33
+     - +6.39
+     - +7.35
+   * - 500 ohm
+     - +7.76
+     - +7.84
+     - +8.29
+   * - 700 ohm
+     - +8.68
+     - +8.76
+     - +9.02
+
+At typ there is no null inside the region that a shunt element reaches. IIP3
+rises with |Z| at 2w, as the model's map does, and the model's own optimum
+lies at a negative resistance (about -1600 + j260 ohm). Inside the circle the
+best points lie on its rim toward 837 ohm, where the model reads about
++9.5 dBm. The +2 dBm contour encloses only terminations within about 100 ohm
+of the origin, so a network that holds 100 ohm or more at 2w clears the
+stretch row at typ by 1.6 dB or more. The +8 dBm contour runs near R = 550
+ohm at X = 0 and reaches the rim at about 450 + j350 ohm. The typ points with
+the 8 pF port read +4.60 (150 - j100), +5.57 (150 + j200), +7.47 (450 -
+j100) and +7.79 dBm (450 + j200), within 0.1 dB of the model. IM3 at the
+typ points lies from -77 to -88 dBc at -35 dBm tones, so none rests on a
+figure below -120 dBc.
+
+At 45 MHz spacing the band element's reactance slope puts the 2f1 and 2f2
+products far from the f1 + f2 termination (at typ with the 10 pF port and a
+500 + j100 ohm target, 36 + j141 ohm at 1715 MHz and 19 - j76 ohm at
+1805 MHz), so the 45 MHz figures are low: +0.68 dBm at that point and
++1.65 dBm at 200 + j100 ohm, against +8.46 and +4.87 dBm that the model
+gives for a flat termination. The model takes the element's own Z(f) and
+follows the transistors within 0.32 to 0.47 dB at all eight 45 MHz points
+(typ and fast_cold, both ports), on both IM3 sides. A network for the
+spread row must therefore hold 2w flat over 1715 to 1805 MHz, which a high
+termination built from a resonance does not.
+
+At fast_cold the model does not hold along the map. Its map has a null
+near 350 + j0 ohm (8 pF port) inside the reachable circle, but the
+transistors read +4.56 dBm at 450 - j100 ohm (model +9.54 dBm), +4.40 and
++4.49 dBm near 490 + j125 ohm (model +7.9 and +8.0 dBm), and +6.5 to
++6.7 dBm near 200 + j100 ohm, where the model reads 1.5 to 1.9 dB less.
+The 4.98 dB at 450 - j100 ohm is the worst disagreement of the sweep. IM3
+lies at -79 to -83 dBc there. Three fast_cold points failed: KLU lost the
+operating point of the two-tone deck ("timestep too small" in the OP), and
+the bench now solves that deck with Sparse, which finds it.
+
+Two more fast_cold points (8 pF port), run after ``make model`` with the
+Sparse deck, sit at the model's null: 350 + j0 ohm reads +6.10 dBm on the
+transistors against +16.75 dBm in the model (IM3 -82 dBc), and 450 + j0 ohm
+reads +4.86 against +11.07 dBm. The 10.65 dB at 350 + j0 ohm is now the
+worst disagreement of the sweep. The 450 - j100 ohm point rerun at 7.1 ps
+read +4.90 / +4.64 dBm against +4.85 / +4.56 dBm at 14.2 ps, so the
+fast_cold figures are settled in step and the error is the model's. At
+fast_cold the transistors peak near 200 to 350 ohm at about +6 to +7 dBm,
+1 to 3 dB above the circuit's own termination region and far below the
+model's null. Near the null the model's epsilon is small and the terms it
+leaves out (the base-collector and base-emitter junction charge, higher
+orders) set IIP3, so the model can guide the choice of a 2w network only at
+typ and must not be used for its worst-corner figure.
+
+The model bench now reads the port capacitance from ``SIGNOFF_CPORT`` (the
+decks' 10 pF when it is unset, a failure when it cannot be read).
+``signoff sim signoff/zamterm.toml volterra --corner fast_cold --at
+cport=8p,10p`` gave -3.58 dBm with the 8 pF port and -3.39 dBm with the
+10 pF port.
