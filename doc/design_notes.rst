@@ -292,14 +292,21 @@ iip3 benches were run once on the schematic with 0.41 ohm and 0.43 ohm added
      - -0.47 / -0.25 dBm
      - -0.74 / -0.48 dBm
 
-Part of the IIP3 loss is the emitter bus's DC drop, which the replica does
-not see, so Ic1 falls. The replica's own wiring from rep_e to ground adds
-about 0.28 ohm beside its 0.77 ohm ballast, where the drawn buses ask for
-about 1.45 ohm, so on silicon Ic1 would read about 3% under 24/8 times the
-replica's current. The ballast is held at the simulated value until a
-resistance extraction of the core can be trusted; Magic's gave 2.9 ohm from
-rep_e to ground with the strips shorted and 3.3 ohm across the 20 um emitter
-band, which the via arrays cannot explain.
+Part of the IIP3 loss was the emitter bus's DC drop, which the replica did
+not see, so Ic1 fell. The benches now carry both estimates as a bench part
+beside the macro (``core_buses``, between the coils and the macro's base and
+emit pins), the nearest place to the buses that the extracted subcircuit
+allows, and every figure is judged with them. The replica ballast is sized
+for them: 3 x (0.37 ohm Le coil + 0.37 ohm emitter bus) less the 0.64 ohm
+thermal trim, 1.58 ohm, drawn as eight rppd strips of 12.7 ohm (40 by
+1.68 um). With the buses in, ``signoff sim signoff/zamterm.toml power`` at
+the five corners read Ic1 over 24/8 times the replica's current from 0.988
+(slow_hot) to 0.999 (slow_cold), against 1.012 to 1.020 before, and IIP3 at
+typ with the 10 pF port fell from +0.24 to -0.31 dBm. The replica's own
+wiring from rep_e to ground (about 0.28 ohm) is not in the benches, since it
+lies inside the extracted cell. It lifts the replica's base by about 0.6 mV,
+so on silicon Ic1 reads about 2% over the
+simulated ratio.
 
 Two-tone floor of the level sweep
 ---------------------------------
@@ -325,6 +332,71 @@ slope from -30 to -25 dBm is 2.88 to 2.89 dB/dB on the two sides, against
 2.96 to 2.99 dB/dB between the lower levels. The fitted IIP3 is +0.34 dBm,
 and the -35 dBm level reads +0.24 dBm, the iip3 bench's figure. The run took
 940 s on one core.
+
+Two-tone floors of the circuit
+------------------------------
+
+The floor that the two-tone benches first rested on was measured on the
+port model into 50 ohm, a linear network, not on the circuit. Every
+two-tone run now reads its own floor. Each tone and product of a pair lies
+on a whole bin of one window (one beat, 1.111 us at 900 kHz spacing, 400 ns
+at 45 MHz), so a DFT over the last two windows holds in its half bins only
+what is not periodic in the run: residual settling, the leakage of a tone
+whose amplitude still drifts, and step noise. The largest half bin beside
+either IM3 product is the floor. A drifting tone leaks into the IM3 bins of
+one window too, at half the level of the nearest half bin, so the floor is
+pessimistic by about 6 dB for a drift. A run fails when the IM3 of the side
+that sets its figure lies less than 20 dB above it. The iip3, lgiip3,
+resbias, sweep and model benches print ``im3_*_dbc`` and ``floor_*_dbc``.
+
+The level sweep also runs its lowest level again at half the step
+(14.2 ps), and the change of the IM3 phasors between the two runs is its
+``step_floor_dbc``. It catches the error that the steps make in the periodic
+part of the response, which the half bins cannot see.
+
+Before the second-harmonic network, at typ with the 10 pF port
+(``signoff sim`` of iip3, resbias, lgiip3 and sweep on the extracted core,
+with the bus estimates in):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - IM3 (dBc)
+     - Floor (dBc)
+     - Margin (dB)
+   * - iip3, 900 kHz / 45 MHz, tones of -35 dBm
+     - -69.5 / -69.1
+     - -128.6 / -138.8
+     - 59 / 70
+   * - resbias, looped / 10 kohm
+     - -69.5 / -60.4
+     - -128.7 / -129.2
+     - 59 / 69
+   * - lgiip3, 900 kHz / 45 MHz, tones of -20 dBm
+     - -106.7 / -109.2
+     - -143.8 / -161.9
+     - 37 / 53
+   * - sweep, -45 dBm, half bins
+     - -89.3
+     - -128.2
+     - 39
+   * - sweep, -45 dBm, half the step
+     - -89.3
+     - -120.3
+     - 31
+
+The floor in dBc hardly moves with the level (-125 to -138 dBc from -45 to
+-25 dBm), and the step's own floor is about 31 dB under IM3, a 0.25 dB
+error. At an IIP3 of +12 dBm the IM3 at -45 dBm would lie near -114 dBc, only
+6 dB over the step's floor, so a higher IIP3 moves the sweep's bottom level
+up.
+
+The sweep now runs each level as an ngspice run of its own, side by side,
+with the half-step run beside them. The single deck of five levels took
+940 s on one core; the six runs take about 150 s of wall time and 520 s of
+CPU at typ.
 
 Crossings of the corner ranges
 ------------------------------
