@@ -479,16 +479,22 @@ def stage_parameters(op, units, sweep):
     }
 
 
+def signoff_inputs():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    folder = post.run_folder()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist_path or not Path(netlist_path).is_file():
+        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    return folder, header, netlist_path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true",
                         help="leave out the transistor noise and two-tone runs")
     args = parser.parse_args(argv)
-    folder = post.run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist_path:
-        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    folder, header, netlist_path = signoff_inputs()
     netlist = Path(netlist_path).read_text()
     units = q1_units(netlist)
     log(f"model bench: {len(units)} gain-stage units in lna_core, "

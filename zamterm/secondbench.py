@@ -246,11 +246,7 @@ def main(argv=None):
     parser.add_argument("--model-only", action="store_true",
                         help="leave out the transistor two-tone")
     args = parser.parse_args(argv)
-    folder = post.run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist_path:
-        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    folder, header, netlist_path = modelbench.signoff_inputs()
     target, kind = point_parameters()
     pairs = ELEMENTS[kind]
     log(f"second bench: target {target.real:g}{target.imag:+g}j ohm at 2w, "

@@ -1,9 +1,7 @@
 """Level sweep bench: one ngspice run a level, run side by side."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from zamterm import modelbench, post
 from zamterm.measure import MeasureError
@@ -40,11 +38,7 @@ def level_deck(header, netlist, level, step=28.4e-12, suffix=""):
 
 
 def main():
-    folder = post.run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist or not Path(netlist).is_file():
-        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    folder, header, netlist = modelbench.signoff_inputs()
 
     # run the gain and every level at once, one thread each
     decks = [("sweep_gain", gain_deck(header, netlist))]
