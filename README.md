@@ -37,6 +37,14 @@ The coils (U) are lumped models with Q 15 outside the drawn circuit.
 
 ## Results
 
+The table below has not been rerun since the drawn-bus estimates, the
+second-harmonic network (a 0.75 pF base shunt MIM with Lg 10 nH and Le
+1.3 nH) and the reworked bias loop went in; no whole sign-off run of this
+circuit was made. Single-bench `signoff sim` runs on it at the five corners
+and both ports read IIP3 at typical of +3.70 dBm (8 pF) and +4.72 dBm
+(10 pF), worst IIP3 -0.06 dBm (fast_cold, 8 pF), spread 1.05 dB at most and
+model agreement 1.49 dB at most. `signoff/pending` lists what is open.
+
 The figures below come from four runs on 2026-12-23, on the circuits,
 layout, benches and model committed with this table:
 
@@ -217,21 +225,22 @@ bypass ends on the collector through a series MIM.
 
 | Coil | Value | Reason |
 |---|---|---|
-| Lg | 6.8 nH | with Le, tunes the 4.1 pF base node (Cx and Q1) to 880 MHz |
-| Le | 1 nH | sets Re(Zin) near 50 ohm and stays small for NF; the low-gain emitter MIM is tuned to it |
+| Lg | 10 nH | matches the base with the on-chip 0.75 pF shunt MIM at 880 MHz and, with the port, resonates that MIM above 1.84 GHz, so the base sees a high inductive impedance at 2w |
+| Le | 1.3 nH | sets Re(Zin) near 50 ohm with the shunt MIM at the base; the low-gain emitter MIM is tuned to it |
 | Ld | 3 nH | largest in range, so the tuning MIM Ct stays near 10 pF |
 | Lch | 100 nH | 553 ohm at 880 MHz against the 50 ohm port |
 
 Each coil is modelled as an ideal inductor in series with 2 pi 880 MHz L / 15
 (`circuits/application.sp`). The low-gain match depends on Le: if you change
-it, scale the bypass's emitter MIM by about 36 pF per nH.
+it, size the bypass's emitter MIM to about 36 pF nH / Le, because it
+resonates Le.
 
 ## Blocks
 
 | File | Contents |
 |---|---|
 | `circuits/lna_core.sp` | Q1 (24 npn13G2), replica (8 npn13G2) with emitter ballast, Cx, tank Rq and Ct, Cout; drawn |
-| `circuits/bias_amp.sp` | NMOS-input amplifier with PMOS mirror load, Cbig (20 pF), Rx + Cz (500 ohm, 30 pF), set-point divider, low-gain switch, Rd, Rb_rep, bias pull-downs |
+| `circuits/bias_amp.sp` | NMOS-input amplifier with PMOS mirror load, Cbig (55 pF), Rx + Cz (600 ohm, 25 pF), set-point divider, low-gain switch, Rd, Rb_rep, bias pull-downs |
 | `circuits/bypass.sp` | NMOS series switch and 18 ohm arm from the base to a series MIM on the collector, switched 36 pF emitter MIM for the low-gain match |
 | `circuits/bias_mirror.sp` | cascoded NMOS and PMOS mirror for Irep (110 times iref) and the tail bias, power-down |
 | `circuits/zamterm.sp` | the macro's top level |
