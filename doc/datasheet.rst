@@ -24,10 +24,11 @@ Block diagram
     port ---------UUU----+------+----------------+               +---UUU--- vcc
     (pi model)           |      |                |               |   Rq, Ct
                     Lch  U  [lna_core]        [bypass]           +--- Cout --- out --> mixer
-                         U   Q1: 24 units     switch, 18 ohm,    |
+                         U   Q1: 24 units     switch, 35 ohm,    |
     bias ----------------+   replica: 8 units series MIM --------+
+      |                      Csh 0.75 pF, base to gnd
       |                      emit ---UUU--- Le --- gnd
-      |                        +--- 36 pF to gnd, switched on in low gain [bypass]
+      |                        +--- 27.7 pF to gnd, switched on in low gain [bypass]
       Rd, low-gain switch
       |
     [bias_amp]  Cbig on the output; v+ = rep_c (Rx + Cz to gnd), v- = 0.625 vcc
@@ -94,12 +95,15 @@ as an ideal inductor in series with a constant resistor of 2 pi 880 MHz L / 15
      - Series R
      - Purpose
    * - Lg
-     - 6.8 nH
-     - 2.51 ohm
-     - with Le, tunes the 4.1 pF base node (Cx and Q1) to 880 MHz
+     - 10 nH
+     - 3.69 ohm
+     - matches the base (Cx, Q1 and the on-chip 0.75 pF shunt MIM Csh) to
+       50 ohm at 880 MHz with Le, and with the port resonates Csh above
+       1.84 GHz, so the base sees a high inductive termination at the
+       second harmonic
    * - Le
-     - 1 nH
-     - 0.37 ohm
+     - 1.3 nH
+     - 0.48 ohm
      - sets the real part of the input impedance near 50 ohm and stays small
        for NF; the low-gain emitter MIM is tuned to it
    * - Ld
@@ -112,8 +116,13 @@ as an ideal inductor in series with a constant resistor of 2 pi 880 MHz L / 15
      - feeds the loop's output to the base, 553 ohm at 880 MHz against the
        50 ohm port
 
-The low-gain match depends on Le. If you change Le, scale the bypass's
-emitter MIM by about 36 pF per nH.
+Lg is part of the second-harmonic network. Count every inductance from the
+port to the base pin in it, the bond wire included. A change of 5% in Lg
+moves IIP3 at typical by about 0.9 dB, up for a larger Lg, and extra
+capacitance on the base pin moves the network the same way (design notes,
+second-harmonic termination, sensitivity). The low-gain match depends on
+Le, because the bypass's emitter MIM resonates it. If you change Le, size
+that MIM to about 36 pF nH / Le.
 
 Every figure in this datasheet was simulated with the surroundings below.
 Match them, or rerun the benches with your own.
@@ -147,23 +156,35 @@ Hold mode at vcc and pd at gnd. The bias loop sets Q1's collector current
 replica's collector, 6.6 mA at 27 C from the 20 uA reference. The amplifier
 compares the replica's collector (rep_c) with a set point of 0.625 vcc and
 drives the replica's base and, through Rd and Lch, Q1's base, so Ic1 scales
-with the reference current (5.1 mA at slow_cold and 8.4 mA at slow_hot in the
-startup bench). Its 20 pF output capacitor is the
-loop's dominant pole, and the loop crosses unity between about 15 MHz
-(slow_hot) and 60 MHz (fast_cold). Below the crossover the base sees the
-loop's low output impedance behind the choke, and above it the duplexer
-port, which is what raises IIP3 at both the 900 kHz and the 45 MHz tone
-spacings.
+with the reference current (5.1 mA at slow_cold and 8.6 mA at slow_hot in the
+startup bench). Its 55 pF output capacitor is the loop's dominant pole, and
+the loop crosses unity in high gain between about 30 MHz (slow_hot) and
+73 MHz (fast_cold). Below the crossover the base sees the loop's low output
+impedance behind the choke and Rd, about 80 to 100 ohm at 900 kHz, and above
+it the duplexer port, which is what raises IIP3 at both the 900 kHz and the
+45 MHz tone spacings.
+
+Once the difference frequency is terminated low, the base's termination at
+the second harmonic (about 1.76 GHz) sets IIP3, through the 2w term of
+equation 2 of the paper (section 3). A 0.75 pF MIM (Csh) from the base to
+ground inside the macro resonates Lg and the port just above 1.84 GHz, so
+the base sees a high inductive impedance at 2w instead of the low one that
+Lg and the port give alone. The resonance lies above the products of the
+45 MHz pair (1715 to 1805 MHz), so the two spacings stay within the spread
+row. This is why Lg is 10 nH and why capacitance that you add to the base
+pin, or inductance that you add to Lg, raises the 900 kHz figure and the
+spread together.
 
 Low gain
 --------
 
 Pull mode to gnd. The loop's output is switched off from the choke and
 ``bias`` is pulled to gnd, so Q1 is off. An NMOS switch connects the base
-through an 18 ohm arm and a 10 pF series MIM to the collector, where the tank
+through a 35 ohm arm and a 10 pF series MIM to the collector, where the tank
 terminates it, and ``out`` follows the collector through the coupling MIM as
-in high gain. A switched 36 pF MIM from the emitter to ground resonates Le,
-so the emitter looks resistive and sets the real part of the input match.
+in high gain. A switched 27.7 pF MIM from the emitter to ground resonates
+Le, so the emitter looks resistive and sets the real part of the input
+match.
 The change of gain settles within the switch time given in the
 characteristics, in either direction.
 
@@ -199,8 +220,8 @@ the fast corners (design notes, section Collector peak against its
 budget).
 
 Le is small. With the collector impedance held near 40 ohm, the gain is set
-by its ratio to the reactance of Le, 5.5 ohm at 880 MHz for 1 nH. The same
-1 nH sets the real part of the input impedance near 50 ohm at Q1's current
+by its ratio to the reactance of Le, 7.2 ohm at 880 MHz for 1.3 nH. The same
+coil sets the real part of the input impedance near 50 ohm at Q1's current
 and stays small for NF (README, section Application circuit).
 
 The bias sets the replica's collector. The published bias, a current mirror
@@ -258,7 +279,7 @@ the runs.
 .. figure:: loop_gain.png
 
    Bias loop gain by Tian's method at the replica base in high gain, at
-   typical and at slow_cold (the lowest high-gain phase margin) with 10 pF
+   typical and at fast_cold (the lowest high-gain phase margin) with 10 pF
    (solid) and 8 pF (dashed) ports, crossovers and phase margins marked,
    drawn by ``make datasheet`` from the loop bench runs of 2026-12-23.
 
@@ -461,6 +482,22 @@ Limitations
   match, the gain and NF.
 - bias_amp, bypass and bias_mirror are not drawn yet. They are simulated as
   schematics with junction areas and estimated wire loads.
+- The pads of base, emit and coll, their ESD diodes and the bond wires are
+  in no bench yet. Capacitance on the base pin moves the second-harmonic
+  network: 0.2 pF from the base pin to gnd took the spread at typical with
+  the 10 pF port to 3.9 dB in a run outside the sign-off, against the 2 dB
+  row.
+- The two-tone benches run at fixed trapezoidal steps of 28.4 ps (14.2 ps
+  in low gain). Near the second-harmonic resonance a smaller step lowers
+  IIP3: at typical with the 10 pF port the iip3 deck read +4.72 dBm at
+  28.4 ps, +4.42 dBm at 14.2 ps and +4.29 dBm at 7.1 ps. The IIP3 figures
+  of this datasheet are taken at the benches' own steps and can be up to
+  about 0.5 dB high.
+- The collector peak with two tones of -25 dBm reaches about 1.55 V at the
+  fast corners, inside the 1.6 V row but above the 1.45 V budget that the
+  design review set against the model's open-base avalanche limit of
+  1.50 V at fast_hot. That avalanche stays negligible at the peak is not
+  shown yet.
 - ngspice's devices are noiseless in transient. NF comes from .noise alone,
   and the two-tone and whole-circuit runs carry no noise.
 - Ic1 overshoots after power-up and after pd is released, at most to about

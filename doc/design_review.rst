@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete
 cases through it at the worst corner with real loads, and the first whole
 circuit was reviewed again block by block from its runs (cases C1 to C4).
-Each finding below was fixed, and the last column names the bench or test
-that now shows the case. A finding whose part is not built yet is listed in
-``signoff/pending`` and says so here.
+The drawn core, the model and the datasheet were then rerun and read, with
+an ideal test branch at the base that moves only its termination at 2w
+(cases D1 to D8). Each finding below was fixed, and the last column names
+the bench, test or run that now shows the case. Run A is the whole sign-off
+run that the README's results table comes from. A finding whose part is not
+built yet (D9, and E1 to E3 of the review of the second-harmonic network) is
+listed in ``signoff/pending`` and is not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +166,113 @@ that now shows the case. A finding whose part is not built yet is listed in
        0.35 ohm on each bus) and the buses were widened to reach it.
      - noise and iip3 run once with the bus resistors added to the schematic
        (design notes, bus resistance outside the extraction).
+   * - D1
+     - The loop had brought the base near its ideal termination at the
+       difference frequency, so the 2w term of equation 2 set IIP3, and the
+       base saw about 2.8 + j52 ohm at 1.76 GHz (Lg in series with the
+       port), near the worst point. IIP3 at typical was +0.24 dBm against
+       the +2 dBm stretch row.
+     - high
+     - A 0.75 pF MIM (Csh) from the base to ground inside lna_core, with Lg
+       10 nH, Le 1.3 nH and Cx 2.44 pF chosen again around it. Csh
+       resonates Lg and the port above 1.84 GHz at every corner, so the
+       base sees a high inductive termination at 2w. The candidates were
+       searched with the model on the worst of the five corners and both
+       ports (design notes, second-harmonic termination).
+     - ``iip3`` and ``iip3_spread`` at every corner and both ports, the
+       stretch row ``iip3_typ_stretch`` and the printed aims
+       ``iip3_aim_typ`` and ``iip3_aim_corners``, run A.
+   * - D2
+     - With the 2w term small, the loop's termination at the hot corners
+       (about 217 ohm at 900 kHz and up to 398 ohm near 13 MHz at slow_hot)
+       against the port's at 45 MHz splits the two spacings. With the 2w
+       term nulled the model put the spread at slow_hot at 6.3 dB.
+     - high
+     - The low-gain switch three times wider, Rd 40 ohm, the amplifier's
+       tail and pair doubled with Rs of 300 ohm, Rx 600 ohm, Cz 25 pF and
+       Cbig 55 pF, and rep_c held low in power-down. The base now sees
+       101 ohm at 900 kHz and at most 164 ohm up to 45 MHz at slow_hot, and
+       the model's spread with the 2w term nulled is at most 1.18 dB. With
+       the clean band element of the ``second`` bench holding 2w at
+       200 + j100 ohm at slow_hot (10 pF port), the transistors read
+       +4.04 dBm at 900 kHz and +3.65 dBm at 45 MHz, a spread of 0.39 dB.
+     - ``iip3_spread`` at every corner and both ports, run A; the model's
+       spacing sweep at typ and slow_hot (``make model``,
+       ``doc/model_spacing.png``); ``loop`` at every corner, both ports
+       and both modes, run A; the ``second`` bench at slow_hot (design
+       notes, base termination at the difference frequency).
+   * - D3
+     - Near a 2w null IM3 falls toward -94 dBc at -35 dBm tones and
+       -114 dBc at -45 dBm, while the benches' floor had been measured on
+       the port model alone, not on the circuit.
+     - high
+     - Every two-tone bench (iip3, resbias, lgiip3, sweep and the model's
+       own two-tone) prints the circuit's own floor from the half bins of
+       its last windows beside IM3 and fails a run where IM3 lies less than
+       20 dB above it. The sweep also reruns its lowest level at a smaller
+       step and refuses its figure where the change lies less than 20 dB
+       under IM3 (design notes, two-tone floors of the circuit and of the
+       level sweep).
+     - The printed ``im3_*_dbc`` and ``floor_*_dbc`` of iip3, resbias,
+       lgiip3, sweep and model in run A, at every corner that each runs.
+   * - D4
+     - The model had been held to the transistors at one 2w termination,
+       and near a cancellation a few percent of error in g2 squared times
+       k(2w) moves IIP3 by decibels.
+     - medium
+     - The ``second`` bench moves the 2w termination alone with an ideal
+       test element in the bench, measures it in the same run, and runs the
+       transistor two-tone and the model at that point. ``make model``
+       puts its points on the model's map and records the worst
+       disagreement. The model holds within 0.2 dB at typ and fails at
+       fast_cold near its predicted null (10.65 dB at 350 + j0 ohm, 8 pF),
+       so it guides the network at typ alone and never stands for a
+       worst-corner figure.
+     - ``make model`` (``doc/model_second.csv`` and
+       ``doc/model_second_map.png``); ``model_agreement`` at every corner,
+       run A.
+   * - D5
+     - The extraction of lna_core is capacitance only, so the drawn base
+       and emitter buses (estimated at 0.33 and 0.37 ohm) were in no bench,
+       and the replica ballast was sized to the simulated drops.
+     - medium
+     - The ``core_buses`` bench part carries both resistances between the
+       pins and the coils in every bench, with the geometry basis beside
+       it. The replica ballast was resized for them and for the 1.3 nH
+       emitter coil (strips of 2.04 um, about 1.9 ohm).
+     - Every bench of ``signoff/zamterm.toml``, run A; ``bias_tracking``
+       (0.95 to 1.05) at every corner with the bus resistors in.
+   * - D6
+     - The 45 MHz pair mixes at 1.715 and 1.805 GHz, where a network tuned
+       for the 900 kHz peak at 1.76 GHz is detuned, so the 45 MHz figure
+       falls and the spread fails.
+     - high
+     - The network was chosen on the worse of the two spacings, both ports
+       and the five corners, with the model taking the candidate's own
+       Z(f) over 1.6 to 1.9 GHz. A resonance that falls between the two
+       products was refused, and Csh was cut from 0.85 to 0.75 pF when the
+       spread at slow_hot with the 10 pF port read 2.16 dB.
+     - ``iip3`` and ``iip3_spread`` at every corner and both ports, run A;
+       the model bench with both ports.
+   * - D7
+     - The review's test branch shorted the base at 45 MHz and
+       series-resonated near 858 MHz on a tone, and a swept series inductor
+       would short the base at DC.
+     - medium
+     - The ``second`` bench's element is passive and lossless, prints its
+       impedance at the spacing, both tones, both IM3 products, 2f1, f1+f2
+       and 2f2, and refuses a run where it is less than 20 times the
+       base's own anywhere but the 2f frequencies. A band element confined
+       to about 1.6 to 1.9 GHz serves the 45 MHz pair.
+     - ``tests/test_second.py`` (refusal at 20 times, the near element
+       refusing the far pair); the refused and run points in
+       ``doc/model_second.csv`` from ``make model``.
+   * - D8
+     - A shunt part at the base moves the low-gain match toward its -6 dB
+       row, and the emitter MIM's rule read the wrong way round.
+     - high
+     - The low-gain arm was raised to 35 ohm (rppd 2.4 um) and the emitter
+       MIM tuned to the 1.3 nH coil at 4 x 6.9 pF, by the rule
+       C = 36 pF nH / Le. Every attempt's table in the design notes has the
+       low-gain S11 and gain at the five corners.
+     - ``low_gain`` and ``low_gain_s11`` at every corner, run A.
