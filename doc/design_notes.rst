@@ -401,68 +401,313 @@ CPU at typ.
 Crossings of the corner ranges
 ------------------------------
 
-The short benches of every block (sparam and noise for lna_core and the
-bypass, loop for bias_amp, power and startup for bias_mirror), with stress
-and iip3 for the stage, were run once outside CI at the crossings that the
-specification's ranges allow. Slow and cold at 1.08 V is the sign-off corner
-slow_cold. The runs used ``signoff sim`` on a copy of the sign-off
-configuration with these corners and the extracted lna_core, on the circuits
-of the whole sign-off run of 2026-12-23. Every row held at every crossing, so
-none is kept as a corner of its own.
+The five sign-off corners move the MOS devices, the passives and the HBT in
+the same direction. The specification's ranges (1.08 to 1.32 V, -40 to
+125 C, process) also allow crossings of them, and before the corners count
+as closed the short benches of every block are run once at those crossings,
+outside CI. Slow and cold at 1.08 V is the sign-off corner slow_cold. The
+six other crossings were run on the circuit with the second-harmonic network
+(commit 1cf78af), with the extracted lna_core and the other blocks as
+schematics, as the sign-off configuration simulates them. Every row held at
+every crossing, so none is kept as a corner of its own.
+
+The crossings are corners in a copy of signoff/zamterm.toml, with the six
+``[[corner]]`` tables below appended. You must keep such a copy out of
+signoff/, because CI runs every configuration there. The locked corners come
+in through the included limits file and stay in the copy, and
+``--corner`` picks the crossings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+
+   * - name
+     - process
+     - vdd
+     - temp
+     - res
+     - cap
+     - hbt
+   * - fast_hot_low_supply
+     - ff
+     - 1.08
+     - 125
+     - bcs
+     - bcs
+     - bcs
+   * - slow_mos_fast_passives_cold
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - bcs
+     - bcs
+   * - slow_mos_fast_passives_hot
+     - ss
+     - 1.08
+     - 125
+     - bcs
+     - bcs
+     - bcs
+   * - fast_mos_slow_passives_cold
+     - ff
+     - 1.32
+     - -40
+     - wcs
+     - wcs
+     - wcs
+   * - fast_mos_slow_passives_hot
+     - ff
+     - 1.32
+     - 125
+     - wcs
+     - wcs
+     - wcs
+   * - slow_hbt_fast_passives_cold
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - bcs
+     - wcs
+
+The benches are sparam and noise for lna_core and the bypass, loop for
+bias_amp, power and startup for bias_mirror, and stress and iip3 for the
+stage. sparam, noise, power and startup run at the deck's 10 pF port, and
+loop, stress and iip3 at both port capacitances. The commands, from the
+project's root, were::
+
+   signoff sim /tmp/crossings/crossings.toml sparam noise power startup --corner fast_hot_low_supply,slow_mos_fast_passives_cold,slow_mos_fast_passives_hot,fast_mos_slow_passives_cold,fast_mos_slow_passives_hot,slow_hbt_fast_passives_cold -j 2 --samples 0 --out /tmp/crossings/short
+
+   signoff sim /tmp/crossings/crossings.toml loop stress iip3 --corner fast_hot_low_supply,slow_mos_fast_passives_cold,slow_mos_fast_passives_hot,fast_mos_slow_passives_cold,fast_mos_slow_passives_hot,slow_hbt_fast_passives_cold --at cport=8p,10p -j 2 --samples 0 --out /tmp/crossings/ports
+
+With two ngspice runs at a time, the first took 62 s of wall time and the
+second 14 min 54 s. Both were run twice, the first time with the same corners
+under other names, and every printed figure agreed to the last digit.
+
+IIP3 is given as 900 kHz / 45 MHz in dBm. The iip3 bench steps at 28.4 ps,
+which overstates IIP3 near the 2w resonance by about 0.3 dB. The crossing
+figures are taken at 28.4 ps as they are printed, with no correction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 10 13 13 9
 
    * - Crossing
-     - Gain / S11 (dB)
+     - Gain (dB)
+     - S11 (dB)
      - NF (dB)
-     - IIP3 900 kHz, 8 / 10 pF (dBm)
+     - Low-gain S11 (dB)
+     - IIP3, 8 pF
+     - IIP3, 10 pF
+     - Spread, 8 / 10 pF (dB)
+   * - fast_hot_low_supply
+     - 15.92
+     - -16.9
+     - 1.67
+     - -8.9
+     - +4.46 / +4.00
+     - +5.24 / +4.89
+     - 0.46 / 0.35
+   * - slow_mos_fast_passives_cold
+     - 16.01
+     - -16.4
+     - 1.00
+     - -8.8
+     - -0.22 / -1.15
+     - +0.47 / -0.39
+     - 0.93 / 0.85
+   * - slow_mos_fast_passives_hot
+     - 15.87
+     - -17.2
+     - 1.70
+     - -8.9
+     - +4.42 / +3.99
+     - +5.19 / +4.88
+     - 0.43 / 0.32
+   * - fast_mos_slow_passives_cold
+     - 15.37
+     - -22.9
+     - 1.42
+     - -7.6
+     - +2.15 / +1.15
+     - +2.73 / +1.42
+     - 1.00 / 1.31
+   * - fast_mos_slow_passives_hot
+     - 15.28
+     - -21.4
+     - 2.39
+     - -7.5
+     - +5.74 / +5.56
+     - +6.22 / +6.04
+     - 0.18 / 0.18
+   * - slow_hbt_fast_passives_cold
+     - 15.45
+     - -19.5
+     - 1.21
+     - -8.7
+     - -0.44 / -0.89
+     - +0.16 / -0.20
+     - 0.44 / 0.36
+
+The collector peak, phase margin and gain margin are the worse of the two
+ports. The phase margin is the worse gain mode, which is low gain at every
+crossing, so it does not depend on the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 11 11
+
+   * - Crossing
      - Collector peak (V)
      - Loop PM (deg)
-     - Low-gain S11 (dB)
-   * - fast and hot at 1.08 V (ff, bcs, 125 C)
-     - 15.60 / -28.3
-     - 1.83
-     - 1.69 / 1.87
-     - 1.29
-     - 65.1
-     - -8.3
-   * - slow MOS, fast passives and HBT, 1.08 V, -40 C
-     - 15.71 / -27.9
-     - 1.12
-     - -2.62 / -2.48
-     - 1.29
-     - 64.1
-     - -8.2
-   * - slow MOS, fast passives and HBT, 1.08 V, 125 C
-     - 15.52 / -27.8
-     - 1.89
-     - 1.54 / 1.73
-     - 1.29
-     - 65.2
-     - -8.4
-   * - fast MOS, slow passives and HBT, 1.32 V, -40 C
-     - 14.89 / -15.7
-     - 1.69
-     - -1.39 / -1.10
-     - 1.50
-     - 63.3
-     - -8.0
-   * - fast MOS, slow passives and HBT, 1.32 V, 125 C
-     - 14.80 / -15.5
-     - 2.70
-     - 2.50 / 2.75
-     - 1.50
-     - 66.0
-     - -7.8
+     - Loop GM (dB)
+     - Ic1 tracking
+     - Start-up (us)
+     - Power-down (uA)
+     - Power (mW)
+   * - fast_hot_low_supply
+     - 1.301
+     - 66.3
+     - 23.3
+     - 0.981
+     - 0.54
+     - 2.93
+     - 13.17
+   * - slow_mos_fast_passives_cold
+     - 1.308
+     - 65.4
+     - 26.5
+     - 0.981
+     - 0.70
+     - 0.010
+     - 7.48
+   * - slow_mos_fast_passives_hot
+     - 1.300
+     - 66.3
+     - 23.5
+     - 0.980
+     - 0.58
+     - 0.38
+     - 12.86
+   * - fast_mos_slow_passives_cold
+     - 1.513
+     - 63.9
+     - 23.8
+     - 1.008
+     - 0.65
+     - 0.017
+     - 9.55
+   * - fast_mos_slow_passives_hot
+     - 1.505
+     - 65.7
+     - 23.7
+     - 1.010
+     - 0.55
+     - 3.06
+     - 16.64
+   * - slow_hbt_fast_passives_cold
+     - 1.291
+     - 66.1
+     - 27.4
+     - 0.981
+     - 0.70
+     - 0.010
+     - 7.48
 
-Over the same crossings Ic1 tracked the replica within 0.998 to 1.023, the
-loop gain margin was at least 21.2 dB, start-up took at most 0.66 us and the
-power-down current was at most 3.8 uA. On the first whole circuit (one
-replica unit, the first bypass) the same short benches had held every row
-but low-gain S11, which read -4.7 dB with fast MOS and slow passives, the
-case that the low-gain rework fixed.
+The worst figure over the crossings against each row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - gain
+     - at least 13 dB
+     - 15.28 dB
+     - fast_mos_slow_passives_hot
+   * - noise_figure
+     - at most 3.0 dB
+     - 2.39 dB
+     - fast_mos_slow_passives_hot
+   * - s11_corners
+     - at most -9 dB
+     - -16.4 dB
+     - slow_mos_fast_passives_cold
+   * - iip3
+     - at least -4 dBm
+     - -0.44 dBm
+     - slow_hbt_fast_passives_cold, 8 pF
+   * - iip3_spread
+     - at most 2 dB
+     - 1.31 dB
+     - fast_mos_slow_passives_cold, 10 pF
+   * - collector_peak
+     - at most 1.6 V
+     - 1.513 V
+     - fast_mos_slow_passives_cold
+   * - loop_phase_margin
+     - at least 45 deg
+     - 63.9 deg
+     - fast_mos_slow_passives_cold
+   * - loop_gain_margin
+     - at least 10 dB
+     - 23.3 dB
+     - fast_hot_low_supply
+   * - startup
+     - at most 5 us
+     - 0.70 us
+     - slow_hbt_fast_passives_cold
+   * - low_gain_s11
+     - at most -6 dB
+     - -7.5 dB
+     - fast_mos_slow_passives_hot
+   * - bias_tracking
+     - 0.95 to 1.05
+     - 0.980 and 1.010
+     - slow_mos_fast_passives_hot, fast_mos_slow_passives_hot
+   * - power_down
+     - at most 5 uA
+     - 3.06 uA
+     - fast_mos_slow_passives_hot
+
+Every row held. The power row is stated at typ only, so the crossings do not
+judge it. It is printed above, and three crossings lie above 12.5 mW
+(fast_hot_low_supply, slow_mos_fast_passives_hot and
+fast_mos_slow_passives_hot, at most 16.64 mW). Because ``--corner`` replaces
+the corners of every row, signoff sim also judges the typical-corner stretch
+rows (iip3_typ_stretch, iip3_aim_typ) at the crossings, and those lines do
+not apply.
+
+The cold crossings with fast passives give the lowest IIP3 of any corner.
+With the 8 pF port, slow_hbt_fast_passives_cold reads -0.44 dBm at 900 kHz
+and slow_mos_fast_passives_cold reads -1.15 dBm at 45 MHz, where the lowest
+sign-off corner (fast_cold, 8 pF, in Attempt 4 of "Second-harmonic
+termination") reads +0.07 and -0.79 dBm. That leaves 3.56 dB to the iip3 row
+at 900 kHz, or about 3.3 dB once the step's 0.3 dB is taken off. The
+project's aim of 0 dBm at every corner (iip3_aim_corners, a stretch row that
+gates nothing) is missed at these two crossings with the 8 pF port, at
+-0.22 and -0.44 dBm. At 1.32 V the collector peak of 1.51 V lies above the
+1.45 V design budget, as it does at the sign-off fast corners (see
+"Collector peak against its budget"), and under the 1.6 V row.
+
+Against the same crossings before the second-harmonic network, IIP3 at
+900 kHz rose by 2.4 to 3.8 dB at every crossing, and the cold crossings are
+still the lowest (slow MOS with fast passives from -2.62 / -2.48 to
+-0.22 / +0.47 dBm for 8 / 10 pF). NF fell at every crossing, by up to
+0.31 dB (2.70 to 2.39 dB with fast MOS and slow passives, hot), and the
+worst low-gain S11 moved from -7.8 to -7.5 dB. On the first whole circuit
+(one replica unit, the first bypass) low-gain S11 had read -4.7 dB with
+fast MOS and slow passives, the case that the low-gain rework fixed.
+
+Not run at the crossings: the job, lgiip3, resbias, model and volterra
+benches, the sweep, second, touchstone and curves benches, mismatch samples
+(``--samples 0``), and the whole ``signoff run``. sparam, noise, power and
+startup ran with the 10 pF port only. The iip3 figures were not checked at a
+halved step. The low-gain gain from the job bench, the low-gain two-tone and
+the model's agreement are therefore known at the five sign-off corners only.
 
 Two-port data against the sparam bench
 --------------------------------------
@@ -1020,6 +1265,19 @@ with ``--at cport=8p,10p``, and the power bench at typ with
 used the model bench's own functions from a scratch script that is not part
 of the project. The whole sign-off run was not made.
 
+With the second-harmonic network in place, the loop's share of the spread
+at slow_hot was measured on the transistors with a clean element. The
+``second`` bench's band element, which is clean at both spacings, held the
+termination at 2w at 200 + j100 ohm (slow_hot, 10 pF port), and the
+transistors read +4.04 dBm at 900 kHz and +3.65 dBm at 45 MHz, a spread of
+0.39 dB, with IM3 at -78 and -79 dBc. The model read +5.10 and +4.28 dBm.
+At 45 MHz spacing the element gives 2f1 and 2f2 180 + j110 and 220 + j88 ohm,
+so a part of the 45 MHz figure comes from that slope. A second point at
+500 + j100 ohm was refused, because the element was only 18.8 times the
+base's own impedance at 812.5 MHz. Command: ``signoff sim
+signoff/zamterm.toml second --corner slow_hot --at cport=10p --at band=1
+--at r2w=200,500 --at x2w=100 -j 2 --samples 0``.
+
 Second-harmonic termination
 ---------------------------
 
@@ -1556,7 +1814,7 @@ each figure below unless stated.
      - +9.02
 
 At typ there is no null inside the region that a shunt element reaches. IIP3
-rises with |Z| at 2w, as the model's map does, and the model's own optimum
+rises with the magnitude of Z at 2w, as the model's map does, and the model's own optimum
 lies at a negative resistance (about -1600 + j260 ohm). Inside the circle the
 best points lie on its rim toward 837 ohm, where the model reads about
 +9.5 dBm. The +2 dBm contour encloses only terminations within about 100 ohm
