@@ -413,40 +413,47 @@ Run A of the README gives, from the model bench with the 10 pF port:
 
 The model meets its 2 dB agreement at every corner, and its own IIP3 meets
 -4 dBm at every corner (rows ``model_agreement`` and ``model_iip3``). At
-typical the stage's parameters are g1 = 0.226 A/V, g2 = 3.55 A/V^2,
-g3 = 31.6 A/V^3, rB = 3.7 ohm, rE = 1.2 ohm, beta = 733, tau_F = 0.22 ps,
-C_JE = 70 fF and Cmu = 43 fF, with Cx and the wiring (4.12 pF) in the
-three-port. The DC sweep of the kit's npn13G2 model gives g3 at about half
+typical the stage's parameters are g1 = 0.223 A/V, g2 = 3.51 A/V^2,
+g3 = 31.3 A/V^3, rB = 3.7 ohm, rE = 1.2 ohm, beta = 735, tau_F = 0.22 ps,
+C_JE = 70 fF and Cmu = 43 fF, with Cx and the wiring (2.60 pF) in the
+three-port (the model bench at typ in the ``make model`` run of
+2026-12-23). The DC sweep of the kit's npn13G2 model gives g3 at about half
 of the Ic/(6 Vt^3) of an ideal exponential.
 
 ``make model`` sweeps the typical stage and writes each curve with its
-data in ``doc/model_*.csv``. The figures below come from its run of
-2026-12-23 with the drawn buses' resistance in the benches, named in the
-first line of each CSV file, with the transistor points of its own iip3,
-resbias and ``second`` runs.
+data in ``doc/model_*.csv``, whose first line names the runs. The
+termination and spacing figures come from its run of 2026-12-23 on the
+circuit with the second-harmonic network, with the transistor points of its
+own iip3 and resbias runs. The two figures of the 2w termination come from
+its earlier run of that day on the circuit before the network (Lg 6.8 nH,
+no Csh), the map from which the network was chosen.
 
 .. figure:: model_termination.png
 
-   IIP3 against a resistive base termination at 900 kHz. The bias loop holds
-   the base at 172 ohm, where the model reads -0.42 dBm and the transistors
-   -0.31 dBm. With 10 kohm and the choke in place of the loop, in parallel
-   with the 10 pF port (8.7 kohm), the model reads -4.44 dBm and the
-   transistors -4.87 dBm. Below about 20 ohm the termination no longer
-   matters, because rB and rE then set the limit (equation 7 of the paper).
+   IIP3 against a resistive base termination at 900 kHz (typ, 10 pF port).
+   The bias loop holds the base at 88 ohm, where the model reads +4.34 dBm
+   and the transistors +4.72 dBm. With 10 kohm and the choke in place of
+   the loop, in parallel with the 10 pF port (8.7 kohm), the model reads
+   -2.94 dBm and the transistors -3.44 dBm. Below about 20 ohm the
+   termination no longer matters, because rB and rE then set the limit
+   (equation 7 of the paper).
 
 .. figure:: model_spacing.png
 
    IIP3 against tone spacing, with the tones centred on 879.75 MHz, at typ
    and at slow_hot, where the loop's termination is highest. At typ the
-   model reads -1.24 dBm at 45 MHz, where the iip3 bench reads -1.16 dBm.
+   model reads +3.70 dBm at 45 MHz, where the iip3 bench reads +3.88 dBm.
+   At slow_hot the model lies 1.49 dB above its own two-tone at 900 kHz,
+   the largest error over the corners (design notes, second-harmonic
+   termination).
 
 .. figure:: model_second.png
 
    IIP3 at 900 kHz spacing against the reactance at 2w for three resistances
    (typ, 10 pF port), with the transistor points of the ``second`` bench,
-   whose ideal test element in the bench moves the termination at 2w alone.
-   Lg makes the circuit's own termination 3.5 + j54 ohm at 1.76 GHz, near
-   the minimum.
+   whose ideal test element in the bench moves the termination at 2w alone,
+   on the circuit before the network. Lg alone made that circuit's own
+   termination 3.5 + j54 ohm at 1.76 GHz, near the minimum.
 
 .. figure:: model_second_map.png
 

@@ -1861,6 +1861,20 @@ leaves out (the base-collector and base-emitter junction charge, higher
 orders) set IIP3, so the model can guide the choice of a 2w network only at
 typ and must not be used for its worst-corner figure.
 
+``make model`` was run again on the circuit with the network, with the
+model bench at ``-j 2`` (``make model MODEL_RUNS=...``, the command named
+in the first line of each CSV file), in 58 minutes on two cores. Its model
+bench, termination and spacing records are committed. Its ``second`` points
+are not, and ``doc/model_second*`` stay the map of the circuit before the
+network. With Csh in place the base's own termination at 2w is already high,
+and the lossless test element in parallel with it forms a resonance that
+does not settle within the two-tone's windows. Eleven of the 28 points
+failed the 0.3 dB window check (0.37 to 9.06 dB, the larger the target's
+magnitude the worse), and three band-element points were refused at
+812.5 MHz (19.2 to 19.9 times the base's own impedance). The map on the
+built circuit would need a damped element or longer windows. The target
+failed, as it must when a point fails.
+
 The model bench now reads the port capacitance from ``SIGNOFF_CPORT`` (the
 decks' 10 pF when it is unset, a failure when it cannot be read).
 ``signoff sim signoff/zamterm.toml volterra --corner fast_cold --at
