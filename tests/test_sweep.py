@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 F1, F2 = 879.3e6, 880.2e6
 LEVELS = np.array([-45.0, -40.0, -35.0, -30.0, -25.0])
 GAINS = {F1: 4.0, F2: 3.8, 2 * F1 - F2: 4.2, 2 * F2 - F1: 3.6}
+STEP = 14.2e-12
 
 
 def im3_line(levels, iip3_dbm, slope=3.0, pivot_dbm=-35.0):
@@ -71,6 +72,32 @@ def test_garbled_sets_fail(power, fund, im3):
         measure.intercept_fit(power, fund, im3)
 
 
+# Fixed steps
+
+def test_fixed_step_reads_the_step():
+    print("ngspice-like time points at 14.2 ps")
+    time = fixed_steps(14.2e-12)
+    assert measure.fixed_step(time, 0.3e-6, 2.5e-6) == pytest.approx(
+        14.2e-12, rel=1e-9)
+
+
+def test_fixed_step_refuses_a_cut_step():
+    print("one step cut to an eighth inside the span, and one outside it")
+    time = fixed_steps(14.2e-12)
+    inside = np.searchsorted(time, 1.0e-6)
+    cut = np.insert(time, inside, time[inside - 1] + 14.2e-12 / 8)
+    with pytest.raises(MeasureError):
+        measure.fixed_step(cut, 0.3e-6, 2.5e-6)
+    outside = np.searchsorted(time, 0.1e-6)
+    cut = np.insert(time, outside, time[outside - 1] + 14.2e-12 / 8)
+    assert measure.fixed_step(cut, 0.3e-6, 2.5e-6) == pytest.approx(14.2e-12)
+
+
+def test_fixed_step_fails_outside_the_run():
+    with pytest.raises(MeasureError):
+        measure.fixed_step(fixed_steps(14.2e-12), 3e-6, 4e-6)
+
+
 # Simulator floor at the lowest level
 
 def test_floor_of_the_last_window_at_the_lowest_level(tmp_path):
@@ -94,29 +121,45 @@ def test_floor_of_the_last_window_at_the_lowest_level(tmp_path):
 
 # Bench figures from synthetic runs
 
-def write_run(folder, iip3_low, iip3_high, slope=3.0, seed=1):
-    """Gain table and one output waveform a level, on jittered steps."""
+def synthetic_output(time, level, iip3_low, iip3_high, slope=3.0,
+                     im3_scale=(1.0, 1.0)):
+    """Output of one level, with each IM3 product scaled as given."""
+    tone = measure.source_peak_from_dbm(level) / 2
+    low, high = (measure.source_peak_from_dbm(im3_line(level, iip3, slope))
+                 / 2 * scale for iip3, scale in zip((iip3_low, iip3_high),
+                                                    im3_scale))
+    return (GAINS[F1] * tone * np.cos(2 * np.pi * F1 * time + 0.3)
+            + GAINS[F2] * tone * np.cos(2 * np.pi * F2 * time - 1.1)
+            + GAINS[2 * F1 - F2] * low
+            * np.cos(2 * np.pi * (2 * F1 - F2) * time + 2.0)
+            + GAINS[2 * F2 - F1] * high
+            * np.cos(2 * np.pi * (2 * F2 - F1) * time - 0.4))
+
+
+def fixed_steps(step):
+    """Time points as ngspice writes them: a short ramp, then fixed steps."""
+    ramp = step * np.array([0.0, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64])
+    return np.concatenate([ramp, np.arange(1, 2.53e-6 / step) * step])
+
+
+def write_level(path, time, signal):
+    np.savetxt(path, np.column_stack([time, signal]), fmt="%.10e")
+
+
+def write_run(folder, iip3_low, iip3_high, slope=3.0, step=STEP,
+              check_step=STEP / 2, check_scale=(1.0, 1.0)):
+    """Gain table, one output waveform a level at fixed steps, and the
+    lowest level again at check_step with its IM3 scaled by check_scale."""
     np.savetxt(folder / "sweep_gain.txt",
                [[f, gain, 0.0] for f, gain in GAINS.items()])
-    rng = np.random.default_rng(seed)
-    steps = 28e-12 * rng.uniform(0.5, 1.0, 200_000)
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = time[time <= 2.53e-6]
+    time = fixed_steps(step)
     for level in LEVELS:
-        tone = measure.source_peak_from_dbm(level) / 2
-        low, high = (measure.source_peak_from_dbm(im3_line(level, iip3, slope))
-                     / 2 for iip3 in (iip3_low, iip3_high))
-        signal = (GAINS[F1] * tone * np.cos(2 * np.pi * F1 * time + 0.3)
-                  + GAINS[F2] * tone * np.cos(2 * np.pi * F2 * time - 1.1)
-                  + GAINS[2 * F1 - F2] * low
-                  * np.cos(2 * np.pi * (2 * F1 - F2) * time + 2.0)
-                  + GAINS[2 * F2 - F1] * high
-                  * np.cos(2 * np.pi * (2 * F2 - F1) * time - 0.4))
-        np.savetxt(folder / f"sweep_{level:.0f}dbm.txt",
-                   np.column_stack([time, signal]), fmt="%.10e")
-        if level == LEVELS[0]:
-            np.savetxt(folder / f"sweep_{level:.0f}dbm_half.txt",
-                       np.column_stack([time, signal]), fmt="%.10e")
+        write_level(folder / f"sweep_{level:.0f}dbm.txt", time,
+                    synthetic_output(time, level, iip3_low, iip3_high, slope))
+    check_time = fixed_steps(check_step)
+    write_level(folder / f"sweep_{LEVELS[0]:.0f}dbm_half.txt", check_time,
+                synthetic_output(check_time, LEVELS[0], iip3_low, iip3_high,
+                                 slope, check_scale))
 
 
 def run_post(folder, monkeypatch, capsys):
@@ -202,7 +245,9 @@ def test_record_keeps_a_refused_sweep(tmp_path):
     assert "`make sweep`" in lines[0]
     assert lines[0].endswith("extracted lna_core, typical")
     assert "refused" in lines[2]
-    rows = [line.split(",") for line in lines[4:]]
+    assert "rerun at 7.1 ps" in lines[3]
+    rows = [line.split(",") for line in lines[lines.index(
+        ",".join(sweep_record.COLUMNS)) + 1:]]
     assert [float(row[0]) for row in rows] == list(LEVELS)
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert b"tEXt" in png.read_bytes() and b"sweep_record" in png.read_bytes()
@@ -224,10 +269,41 @@ def test_record_refuses_a_schematic_core(tmp_path):
 
 def test_level_deck_applies_its_own_level():
     from zamterm import sweepbench
-    deck = sweepbench.level_deck("header.spice", "cells.spice", -40)
+    deck = sweepbench.level_deck("header.spice", "cells.spice", -40, 7.1e-12,
+                                 "_half")
     assert "10**(-40/10)" in deck
-    assert "wrdata sweep_-40dbm.txt v(out)" in deck
+    assert "wrdata sweep_-40dbm_half.txt v(out)" in deck
+    assert "tran 7.1e-12 2.53e-6 0 7.1e-12" in deck
     assert "879.3e+06" in deck or "8.793e+08" in deck
+
+
+def test_level_deck_keeps_the_step_control_of_the_header():
+    print("reltol times trtol in the level deck against 1e-4 times 7")
+    from zamterm import sweepbench
+    deck = sweepbench.level_deck("header.spice", "cells.spice", -45, 14.2e-12)
+    options = {}
+    for line in deck.splitlines():
+        if line.startswith(".options"):
+            options.update(word.split("=") for word in line.split()[1:]
+                           if "=" in word)
+    assert float(options["reltol"]) < 1e-4
+    assert float(options["reltol"]) * float(options["trtol"]) == \
+        pytest.approx(7e-4)
+
+
+@pytest.mark.parametrize("environ,step", [
+    ({}, 14.2e-12), ({"SIGNOFF_STEP": "7.1p"}, 7.1e-12),
+    ({"SIGNOFF_STEP": "2.84e-11"}, 28.4e-12)])
+def test_level_step_from_signoff(environ, step):
+    from zamterm import sweepbench
+    assert sweepbench.level_step(environ) == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["fast", "100p", "0.5p", ""])
+def test_level_step_refuses_a_garbled_setting(text):
+    from zamterm import sweepbench
+    with pytest.raises(MeasureError):
+        sweepbench.level_step({"SIGNOFF_STEP": text})
 
 
 def test_sweep_bench_fails_without_its_netlist(tmp_path, monkeypatch):
@@ -242,16 +318,72 @@ def test_sweep_bench_fails_without_its_netlist(tmp_path, monkeypatch):
 def test_sweep_refuses_a_step_sensitive_lowest_level(tmp_path, monkeypatch,
                                                       capsys):
     print("lowest level whose IM3 moves by a third at half the step")
-    write_run(tmp_path, 2.0, 2.0)
-    path = tmp_path / "sweep_-45dbm_half.txt"
-    time, signal = np.loadtxt(path, unpack=True)
-    low = measure.source_peak_from_dbm(im3_line(-45.0, 2.0)) / 2
-    signal += GAINS[2 * F1 - F2] * low / 3 * np.cos(
-        2 * np.pi * (2 * F1 - F2) * time + 2.0)
-    np.savetxt(path, np.column_stack([time, signal]), fmt="%.10e")
-    status, _, err = run_post(tmp_path, monkeypatch, capsys)
+    write_run(tmp_path, 2.0, 2.0, check_scale=(4 / 3, 1.0))
+    status, figures, err = run_post(tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "halving the step" in err
+    assert figures["step_change_low_db"] == pytest.approx(
+        -10 * np.log10(4 / 3), abs=0.005)
+
+
+@pytest.mark.parametrize("low_scale,high_scale,worse", [
+    (1.05, 0.98, "low"), (0.98, 1.05, "high"), (0.95, 1.02, "low")])
+def test_sweep_prints_the_step_change_of_each_side(
+        tmp_path, monkeypatch, capsys, low_scale, high_scale, worse):
+    print(f"IM3 at half the step scaled by {low_scale} (low side) and "
+          f"{high_scale} (high side)")
+    write_run(tmp_path, 2.0, 2.0, check_scale=(low_scale, high_scale))
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    # IIP3 falls by half of the IM3 rise in dB. The resampling floor of the
+    # 14.2 ps run (near -150 dBc) leaves about 0.006 dB.
+    expected = {"low": -10 * np.log10(low_scale),
+                "high": -10 * np.log10(high_scale)}
+    print(f"step changes {figures['step_change_low_db']:.4f} and "
+          f"{figures['step_change_high_db']:.4f} dB")
+    assert figures["step_change_low_db"] == pytest.approx(expected["low"],
+                                                          abs=0.01)
+    assert figures["step_change_high_db"] == pytest.approx(expected["high"],
+                                                           abs=0.01)
+    assert figures["step_change_db"] == pytest.approx(expected[worse],
+                                                      abs=0.01)
+    assert figures["step_ps"] == pytest.approx(14.2, abs=1e-6)
+    assert figures["check_step_ps"] == pytest.approx(7.1, abs=1e-6)
+
+
+def test_sweep_refuses_a_check_run_at_the_same_step(tmp_path, monkeypatch,
+                                                     capsys):
+    print("check run at the levels' own step")
+    write_run(tmp_path, 2.0, 2.0, check_step=STEP)
+    status, figures, err = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "not half" in err
+    assert "step_floor_dbc" not in figures
+
+
+def test_sweep_refuses_free_steps(tmp_path, monkeypatch, capsys):
+    print("the -35 dBm run on jittered steps")
+    write_run(tmp_path, 2.0, 2.0)
+    rng = np.random.default_rng(1)
+    time = np.concatenate([[0.0], np.cumsum(
+        STEP * rng.uniform(0.5, 1.0, 200_000))])
+    time = time[time <= 2.53e-6]
+    write_level(tmp_path / "sweep_-35dbm.txt", time,
+                synthetic_output(time, -35.0, 2.0, 2.0))
+    status, _, err = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "not fixed" in err
+
+
+def test_sweep_refuses_levels_at_other_steps(tmp_path, monkeypatch, capsys):
+    print("the -25 dBm run at half the step of the others")
+    write_run(tmp_path, 2.0, 2.0)
+    time = fixed_steps(STEP / 2)
+    write_level(tmp_path / "sweep_-25dbm.txt", time,
+                synthetic_output(time, -25.0, 2.0, 2.0))
+    status, _, err = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "other steps" in err
 
 
 def test_sweep_fails_without_its_half_step_run(tmp_path, monkeypatch, capsys):

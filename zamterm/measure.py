@@ -162,6 +162,24 @@ def step_floor_dbc(run, half_step_run, f1, f2, start, period):
     return 20 * np.log10(max(change, 1e-15 * reference) / reference)
 
 
+def fixed_step(time, start, stop, tolerance=1e-3):
+    """The simulator's step over [start, stop], refused unless every step
+    there lies within tolerance of it."""
+    time = np.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 8:
+        raise MeasureError(f"too few time points from {start:.4g} to "
+                           f"{stop:.4g} s")
+    steps = np.diff(inside)
+    step = float(np.median(steps))
+    worst = float(np.max(np.abs(steps - step)))
+    if step <= 0 or worst > tolerance * step:
+        raise MeasureError(
+            f"the steps from {start:.4g} to {stop:.4g} s are not fixed: "
+            f"{np.min(steps):.4g} to {np.max(steps):.4g} s")
+    return step
+
+
 def im3_dbc(time, signal, f1, f2, start, period):
     """Each IM3 product against the smaller fundamental, in dBc, at the
     output, as (lower, upper)."""

@@ -158,6 +158,7 @@ def sweep_level(folder, level, gains):
     """Tones and products of one level, from the last window of its run."""
     time, (out,) = measure.read_wrdata(folder / f"sweep_{level}dbm.txt", 1)
     windows_end, period = beat_windows(NEAR)
+    step = measure.fixed_step(time, windows_end - 2 * period, windows_end)
     last, before = (measure.two_tone_iip3(time, out, *NEAR, gains,
                                           windows_end - k * period, period)
                     for k in (1, 2))
@@ -174,7 +175,8 @@ def sweep_level(folder, level, gains):
     # output power into the mixer input, mean of both tones
     out_db = [fund + 10 * np.log10(abs(gains[f]) ** 2 * 50 / MIXER_OHM)
               for fund, f in zip((fund_1, fund_2), NEAR)]
-    return {"power_dbm": float(level), "fund_in_dbm": (fund_1, fund_2),
+    return {"power_dbm": float(level), "step_s": step,
+            "fund_in_dbm": (fund_1, fund_2),
             "fund_out_dbm": float(np.mean(out_db)),
             "im3_low_dbm": im3_low, "im3_high_dbm": im3_high,
             "iip3_low_dbm": last["iip3_low_dbm"],
@@ -206,15 +208,8 @@ def sweep_results(folder):
     neighbours = np.concatenate([fit["neighbour_slopes"]
                                  for fit in fits.values()])
 
-    # rerun of the lowest level at half the step
-    lowest = SWEEP_DBM[0]
-    windows_end, period = beat_windows(NEAR)
-    runs = [measure.read_wrdata(folder / name, 1) for name in
-            (f"sweep_{lowest}dbm.txt", f"sweep_{lowest}dbm_half.txt")]
-    step_floor = measure.step_floor_dbc(
-        *[(time, out) for time, (out,) in runs], *NEAR,
-        windows_end - period, period)
-    return {"levels": levels, "fits": fits, "step_floor_dbc": step_floor,
+    check = step_check(folder, levels, gains)
+    return {"levels": levels, "fits": fits, **check,
             "iip3_dbm": min(fit["iip3_dbm"] for fit in fits.values()),
             "slope": max((fit["slope"] for fit in fits.values()),
                          key=lambda slope: abs(slope - 3)),
@@ -222,6 +217,41 @@ def sweep_results(folder):
             "slope_max": float(np.max(neighbours)),
             "window_change_db": max(row["window_change_db"]
                                     for row in levels)}
+
+
+def step_check(folder, levels, gains):
+    """The lowest level against its rerun at half the step: the change of
+    its IM3 phasors and of the IIP3 of each side."""
+    steps = [row["step_s"] for row in levels]
+    if max(steps) - min(steps) > 1e-3 * min(steps):
+        raise MeasureError("the levels ran at other steps: " + ", ".join(
+            f"{step * 1e12:.4g}" for step in steps) + " ps")
+    lowest = SWEEP_DBM[0]
+    windows_end, period = beat_windows(NEAR)
+    runs = [(time, out) for time, (out,) in
+            (measure.read_wrdata(folder / name, 1) for name in
+             (f"sweep_{lowest}dbm.txt", f"sweep_{lowest}dbm_half.txt"))]
+
+    # A check run at the level's own step would pass at any step.
+    half_step = measure.fixed_step(runs[1][0], windows_end - 2 * period,
+                                   windows_end)
+    if abs(2 * half_step - steps[0]) > 1e-3 * steps[0]:
+        raise MeasureError(
+            f"the check run of {lowest} dBm ran at {half_step * 1e12:.4g} ps,"
+            f" not half of {steps[0] * 1e12:.4g} ps")
+
+    start = windows_end - period
+    step_floor = measure.step_floor_dbc(*runs, *NEAR, start, period)
+    full, half = (measure.two_tone_iip3(time, out, *NEAR, gains, start,
+                                        period)
+                  for time, out in runs)
+    change = {side: half[f"iip3_{side}_dbm"] - full[f"iip3_{side}_dbm"]
+              for side in ("low", "high")}
+    return {"step_s": steps[0], "check_step_s": half_step,
+            "step_floor_dbc": step_floor,
+            "step_change_low_db": change["low"],
+            "step_change_high_db": change["high"],
+            "step_change_db": max(change.values(), key=abs)}
 
 
 def sweep_faults(results):
@@ -255,7 +285,10 @@ def sweep(folder):
     for side, fit in results["fits"].items():
         report(f"iip3_{side}_dbm", fit["iip3_dbm"])
         report(f"slope_{side}", fit["slope"])
-    for name in ("step_floor_dbc", "iip3_dbm", "slope", "slope_min",
+    report("step_ps", results["step_s"] * 1e12)
+    report("check_step_ps", results["check_step_s"] * 1e12)
+    for name in ("step_floor_dbc", "step_change_low_db", "step_change_high_db",
+                 "step_change_db", "iip3_dbm", "slope", "slope_min",
                  "slope_max", "window_change_db"):
         report(name, results[name])
 

@@ -55,12 +55,23 @@ def fit_line(results, faults):
                "3:1 within 0.2 dB/dB"))
 
 
+def step_line(results):
+    lowest = results["levels"][0]["power_dbm"]
+    return (f"fixed steps of {results['step_s'] * 1e12:.4g} ps; the "
+            f"{lowest:g} dBm level rerun at "
+            f"{results['check_step_s'] * 1e12:.4g} ps changes its IM3 phasors "
+            f"by {results['step_floor_dbc']:.1f} dBc and its IIP3 by "
+            f"{results['step_change_low_db']:+.3f} dB (low side) and "
+            f"{results['step_change_high_db']:+.3f} dB (high side)")
+
+
 def write_csv(path, results, first_line, faults):
     lines = [f"# {first_line}",
              "# output power into the mixer input's 1 kohm; input powers "
              "are available tone powers, and IM3 is referred to the input "
              "through the small-signal gain at its own frequency",
              f"# {fit_line(results, faults)}",
+             f"# {step_line(results)}",
              ",".join(COLUMNS)]
     for row in results["levels"]:
         values = (row["power_dbm"], np.mean(row["fund_in_dbm"]),
@@ -103,8 +114,9 @@ def write_plot(path, results, first_line, faults):
     verdict = (f"slope {results['slope']:.2f}, neighbours "
                f"{results['slope_min']:.2f} to {results['slope_max']:.2f}: "
                + ("REFUSED" if faults else "within 3 +/- 0.2"))
-    axes.set_title("Level sweep at 900 kHz spacing, extracted lna_core, "
-                   "typical\n" + verdict, fontsize=9)
+    axes.set_title("Level sweep at 900 kHz spacing, "
+                   f"{results['step_s'] * 1e12:.4g} ps steps, extracted "
+                   "lna_core, typical\n" + verdict, fontsize=9)
     axes.set_xlabel("available power of each tone (dBm)")
     axes.set_ylabel("output referred to the input (dBm)")
     axes.set_xlim(span)
@@ -146,6 +158,7 @@ def main(argv=None):
     print(f"wrote {args.png}")
 
     print(fit_line(results, faults))
+    print(step_line(results))
     for fault in faults:
         print(f"refused: {fault}", file=sys.stderr)
     return 1 if faults else 0
