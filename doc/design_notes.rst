@@ -311,27 +311,192 @@ simulated ratio.
 Two-tone floor of the level sweep
 ---------------------------------
 
-The sweep bench steps the iip3 bench's 900 kHz pair from -45 to -25 dBm. At
--45 dBm the IM3 lies near -90 dBc, 20 dB under the iip3 bench's and only
-17 dB over the floor that the port-model test reads. On the port model into
-50 ohm with 28.4 ps steps, the first beat window after the 0.3 us settling
-time read -101 dBc at -45 dBm (-107 dBc at -35 dBm), because the port's own
-settling is still in it, while the second window read -139 dBc. Every sweep
-figure comes from the second window, as in the iip3 bench, and
-``tests/test_sweep.py`` holds that window's floor below -119 dBc at -45 dBm,
-25 dB under the IM3 of an IIP3 of +2 dBm.
+The sweep bench steps the iip3 bench's 900 kHz pair over -45, -40, -35, -30
+and -25 dBm, one ngspice run a level, side by side. Every level runs at fixed
+trapezoidal steps of 14.2 ps, and the -45 dBm level runs again at 7.1 ps as
+its check. The level decks set ``reltol=1e-7`` and ``trtol=7000`` in place
+of the header's ``reltol=1e-4``. The gain run and the six level runs take
+about 6 minutes of wall time and 1400 s of CPU at typ, one thread a run.
 
-The sweep deck selects KLU to shorten its 12.7 us of transient. A copy of
-the deck cut to two levels of 0.4 us, run by ``signoff sim`` at typ once with
-KLU and once with Sparse 1.3, gave the same output within 0.3 nV and the same
-.ac gains within 3 nV. KLU took 58 s against 63 s.
+Besides the half-bin floor and the 3:1 slope checks, the bench prints these
+figures of its check run:
 
-In the run of ``make sweep`` (typical, extracted lna_core) the IIP3 of each
-level rises from +0.15 dBm at -45 dBm to +0.56 dBm at -25 dBm, and the IM3
-slope from -30 to -25 dBm is 2.88 to 2.89 dB/dB on the two sides, against
-2.96 to 2.99 dB/dB between the lower levels. The fitted IIP3 is +0.34 dBm,
-and the -35 dBm level reads +0.24 dBm, the iip3 bench's figure. The run took
-940 s on one core.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``step_ps``, ``check_step_ps``
+     - Step of every level and of the check run, read from the time points
+       of the windows. A run whose steps there are not fixed, levels at
+       unequal steps, or a check run at other than half the step fail.
+   * - ``step_floor_dbc``
+     - Change of the -45 dBm IM3 phasors between the two runs, against the
+       smaller tone. IM3 at -45 dBm must lie 20 dB or more above it.
+   * - ``step_change_low_db``, ``step_change_high_db``
+     - IIP3 of each IM3 side of the -45 dBm check run less that of the
+       level's own run.
+   * - ``step_change_db``
+     - The larger of the two in magnitude, with its sign.
+
+A two-tone figure stands only where a smaller step moves it by less than
+0.1 dB. The bench cannot show that for its fitted IIP3 on every run, so it is
+shown by a run of the whole sweep at half the step, which you make by
+passing the step to the bench:
+``signoff sim signoff/zamterm.toml sweep --corner typ -j 1 --samples 0 --at step=7.1p --out DIR``.
+
+At -45 dBm the IM3 at ``out`` is about 140 nV on 0.6 V, under the Newton
+tolerance that ``reltol=1e-4`` allows. The error that it leaves is periodic,
+so the half bins cannot see it, and it changes erratically with the step.
+Taken against the cube of the tones, the -45 dBm IM3 phase read 108 degrees at 14.2 ps and
+60 degrees at 7.1 ps, against 116 degrees at -40 and -35 dBm. This, and not
+the step, set the step floor of the first two attempts below.
+
+Single -45 dBm runs (copies of the bench's level deck, run with
+``ngspice -b`` in the run folder's start-up settings) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - Options in the level deck
+     - Step (ps)
+     - IIP3 low / high (dBm)
+     - CPU (s)
+   * - ``reltol=1e-4`` (header)
+     - 28.4
+     - +4.24 / +4.46
+     - 74
+   * - ``reltol=1e-6``, steps left to the truncation-error control
+     - 28.4
+     - -9.67 / -9.68
+     - 296
+   * - ``reltol=1e-5 trtol=70``
+     - 28.4
+     - +4.60 / +4.82
+     - 81
+   * - ``reltol=1e-6 trtol=700``
+     - 28.4
+     - +4.65 / +4.88
+     - 75
+   * - ``reltol=1e-7 trtol=7000``
+     - 28.4
+     - +4.64 / +4.84
+     - 93
+   * - ``reltol=1e-7 trtol=7000``
+     - 14.2
+     - +4.40 / +4.54
+     - 172
+   * - ``reltol=1e-8 trtol=70000``
+     - 14.2
+     - +4.42 / +4.56
+     - 166
+   * - ``reltol=1e-9 trtol=700000``
+     - 14.2
+     - +4.40 / +4.54
+     - 221
+
+ngspice's truncation-error control scales with trtol times reltol, so trtol
+must rise by the factor that reltol falls. Otherwise the control cuts the
+step (median 8.9 ps) and IIP3 reads 14 dB low, like the free-step run near
+the 2w null. With the product held at 7e-4 every step stays at tmax.
+From ``reltol=1e-6`` down, the -45 dBm IM3 reads 116 to 119 degrees at every
+step. A residue of a few hundredths of a dB remains that moves with reltol
+(at 7.1 ps, 1e-7, 1e-8 and 1e-9 read +4.26, +4.30 and +4.35 dBm), with IM3
+phasor changes of -124 to -141 dBc. The decks use ``reltol=1e-7``, ten times
+under the value from which the tolerance stopped mattering, at up to 25%
+more CPU than 1e-6.
+
+At -35 dBm with ``reltol=1e-7`` the step converges as its square. IIP3 of
+the low side read +4.695, +4.448, +4.387 and +4.370 dBm at 28.4, 14.2, 7.1
+and 3.55 ps, changes of -0.247, -0.061 and -0.017 dB. At -45 dBm the same
+steps read +4.639, +4.399, +4.259 and +4.169 dBm, because the residue above
+adds to the square-law part.
+
+Every attempt is a run of
+``signoff sim signoff/zamterm.toml sweep --corner typ -j 1 --samples 0 --out DIR``
+(with ``--at step=7.1p`` for the check), at typ on the extracted lna_core
+with the 10 pF port, alone on the 8 cores. IIP3 figures are the low side,
+which is the lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 11 11
+
+   * - Run
+     - IM3 at -45 dBm / step floor (dBc)
+     - Margin (dB)
+     - IIP3 by level, -45 to -25 dBm
+     - Fitted IIP3 (dBm), slopes
+     - Wall (min)
+     - CPU (s)
+   * - 28.4 ps, check 14.2 ps, ``reltol=1e-4`` (before)
+     - -98.5 / -110.6
+     - 12.1, refused
+     - +4.24, +4.62, +4.72, +4.84, +5.20
+     - +4.75, 2.85 to 2.96
+     - 2.6
+     - 557
+   * - 14.2 ps, check 7.1 ps, ``reltol=1e-4``
+     - -97.0 / -98.9
+     - 1.9, refused
+     - +3.51, +4.25, +4.42, +4.56, +4.91
+     - +4.34, 2.68 to 2.94 (refused)
+     - 4.9
+     - 1127
+   * - 14.2 ps, check 7.1 ps, ``reltol=1e-7`` (chosen)
+     - -98.8 / -127.1
+     - 28.3
+     - +4.40, +4.42, +4.45, +4.56, +4.90
+     - +4.56, 2.86 to 3.00
+     - 6.1
+     - 1380
+   * - 7.1 ps, check 3.55 ps, ``reltol=1e-7``
+     - -98.5 / -131.6
+     - 33.1
+     - +4.26, +4.35, +4.39, +4.50, +4.84
+     - +4.47, 2.86 to 2.98
+     - 13.1
+     - 2766
+
+In the chosen run the -45 dBm check moves IIP3 by -0.140 dB (low side) and
+-0.164 dB (high side). The run at 7.1 ps moves the fitted IIP3 from +4.555
+to +4.471 dBm on the low side (-0.084 dB) and from +4.689 to +4.599 dBm on
+the high side (-0.090 dB), under 0.1 dB. The levels from -40 to -25 dBm move
+by -0.06 to -0.075 dB and the -45 dBm level by -0.14 dB. The lowest level's
+own change is above 0.1 dB, so you cannot take a single level's IIP3 at
+-45 dBm to 0.1 dB from this bench. The fitted figure is the one that stands.
+At -45 and -35 dBm, 28.4 ps overstates IIP3 by about 0.25 dB against
+14.2 ps because of the frequency warp near the 2w resonance, so only 14.2 ps
+or less can meet the 0.1 dB rule.
+
+The 7.1 ps sweep would also meet both rules, but its 3.55 ps check alone
+takes over 10 minutes, so it stays a check outside CI. The levels stay at
+-45 to -25 dBm, because the margin to the step floor is 28 dB at the bottom
+and the neighbour slopes from -30 to -25 dBm are 2.86, inside 3 +/- 0.2.
+Extrapolation of h and h/2 to zero step was not needed and was not run.
+
+The run of ``make sweep`` gave the figures of the chosen row, and
+``doc/sweep.csv`` lists each level and the check. It took 6.5 minutes of
+wall time and 1460 s of CPU.
+
+The two-tone measurement resamples a window onto as many points as the run
+has steps in it, at a spacing a little off the step, so the spline's own
+error is modulated slowly and lands beside the tones. On ideal tones at
+fixed steps it reads -129 dBc in the IM3 bins at 28.4 ps, -151 dBc at
+14.2 ps and -175 dBc at 7.1 ps. That is the -128 dBc half-bin floor and most
+of the 0.13 dB window change of the sweep at 28.4 ps. At 14.2 ps it lies
+more than 50 dB under every IM3 of the sweep. The synthetic runs of
+``tests/test_sweep.py`` therefore use fixed 14.2 ps steps, and their check
+runs 7.1 ps.
+
+The deck selects KLU to shorten its transients. A copy of the deck cut to
+two levels of 0.4 us, run once with KLU and once with Sparse 1.3, gave the
+same output within 0.3 nV and the same .ac gains within 3 nV.
+``tests/test_sweep.py`` holds the floor of the port model into 50 ohm below
+-119 dBc at -45 dBm in the second window after the 0.3 us settling time,
+from which every figure is taken.
 
 Two-tone floors of the circuit
 ------------------------------
@@ -349,9 +514,8 @@ pessimistic by about 6 dB for a drift. A run fails when the IM3 of the side
 that sets its figure lies less than 20 dB above it. The iip3, lgiip3,
 resbias, sweep and model benches print ``im3_*_dbc`` and ``floor_*_dbc``.
 
-The level sweep also runs its lowest level again at half the step
-(14.2 ps), and the change of the IM3 phasors between the two runs is its
-``step_floor_dbc``. It catches the error that the steps make in the periodic
+The level sweep also runs its lowest level again at half its step, and the
+change of the IM3 phasors between the two runs is its ``step_floor_dbc``. It catches the error that the steps make in the periodic
 part of the response, which the half bins cannot see.
 
 Before the second-harmonic network, at typ with the 10 pF port
@@ -395,8 +559,9 @@ up.
 
 The sweep now runs each level as an ngspice run of its own, side by side,
 with the half-step run beside them. The single deck of five levels took
-940 s on one core; the six runs take about 150 s of wall time and 520 s of
-CPU at typ.
+940 s on one core. At 28.4 ps the six runs took about 150 s of wall time and
+520 s of CPU at typ, and at today's 14.2 ps with the tighter tolerance
+(see the section above) about 6 minutes and 1400 s.
 
 Crossings of the corner ranges
 ------------------------------

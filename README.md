@@ -201,12 +201,18 @@ with `signoff sim signoff/zamterm.toml second --corner typ --at cport=10p
 with the `second_model` bench in about 20 s.
 
 `make sweep` runs the sweep bench at typical on the extracted core (about
-16 minutes on one core) and writes `doc/sweep.csv` and `doc/sweep.png` from
-that run. It refuses the sweep, after writing both records, when IM3 leaves
-its 3:1 slope by more than 0.2 dB/dB, over all five levels or between any
-two neighbours, or when a level's last two windows differ by more than
-0.3 dB. The whole sign-off run also runs the sweep, at typical only, for the
-stretch row.
+6.5 minutes on seven cores) and writes `doc/sweep.csv` and `doc/sweep.png`
+from that run. Every level runs at fixed 14.2 ps steps with `reltol=1e-7`,
+and the lowest again at 7.1 ps as its step check. It refuses the sweep,
+after writing both records, when IM3 leaves its 3:1 slope by more than
+0.2 dB/dB, over all five levels or between any two neighbours, when a
+level's last two windows differ by more than 0.3 dB, or when an IM3 lies
+less than 20 dB above its half-bin floor or the lowest level's IM3 less
+than 20 dB above the change that the step check makes. `--at step=7.1p`
+runs the whole sweep at half the step, which is how the fitted figure was
+shown to move by less than 0.1 dB (design notes, two-tone floor of the
+level sweep). The whole sign-off run also runs the sweep, at typical only,
+for the stretch row.
 
 ## Macro pins
 
@@ -288,7 +294,7 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `noise` | NF | .noise at 880 MHz |
 | `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread | two tones of -35 dBm, trapezoidal steps of 28.4 ps, DFT over two whole beats |
 | `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 14.2 ps steps |
-| `sweep` | IIP3 from a fitted level sweep, IM3 slopes | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
+| `sweep` | IIP3 from a fitted level sweep, IM3 slopes, step check | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps at 14.2 ps, the lowest again at 7.1 ps, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
 | `resbias` | advantage over a 10 kohm bias | the same two-tone on the macro and on the core biased through 10 kohm and the choke |
 | `stress` | collector peak | two tones of -25 dBm at 857.5 and 902.5 MHz |
 | `loop` | phase margin over every crossing, crossover, gain margin | Tian's method at the replica base, both modes |
