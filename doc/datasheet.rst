@@ -240,18 +240,20 @@ Electrical characteristics
 ==========================
 
 Every row of the specification is met at every corner, with the extracted
-lna_core and the other blocks as schematics, in the whole sign-off run that
-``.ci/run`` made on a clean clone of commit 26223e1 on 2026-12-23 (run A of
-the README), which ends in SIGNOFF PASS. The binding figures are gain of
-14.58 dB (slow_hot), NF of 2.75 dB (slow_hot), S11 of -18.7 dB over the
-typical mismatch samples and -14.8 dB worst corner, IIP3 at 900 kHz of
--2.31 dBm (fast_cold, 8 pF), a spread of 0.94 dB against 45 MHz, an
-advantage of 5.04 dB over a 10 kohm bias, and 10.93 mW at typical. Over
-10 typical mismatch samples IIP3 at 900 kHz has a sigma of 0.11 dB, so the
-worst corner less three sigmas is -2.63 dBm. The stretch row of +2 dBm at
-typical is missed at +0.24 dBm (10 pF) and -0.00 dBm (8 pF); the level
-sweep's stretch row is met at +0.34 dBm. The table below gives every row at
-every corner.
+lna_core and the other blocks as schematics and the drawn buses' resistance
+in every bench, in the whole sign-off run that ``.ci/run`` made on a clean
+clone of commit 014ccef on 2026-12-23 (run A of the README), which ends in
+SIGNOFF PASS. The binding figures are gain of 15.17 dB (slow_hot), NF of
+2.41 dB (slow_hot), S11 of -23.9 dB over the typical mismatch samples and
+-16.0 dB worst corner, IIP3 at 900 kHz of -0.06 dBm (fast_cold, 8 pF), a
+spread of 1.05 dB against 45 MHz, an advantage of 8.17 dB over a 10 kohm
+bias, and 11.03 mW at typical. Over 10 typical mismatch samples IIP3 at
+900 kHz has a sigma of 0.05 dB, so the worst corner less three sigmas is
+-0.21 dBm. The stretch rows are met: +3.70 dBm (8 pF) and +4.72 dBm (10 pF)
+at typical against +2 dBm, and +4.56 dBm from the level sweep. The IIP3
+figures of the iip3 and resbias benches are taken at 28.4 ps steps and can
+be up to about 0.5 dB high (see Limitations). The table below gives every
+row at every corner.
 
 .. include:: characteristics.rst
 
@@ -293,8 +295,8 @@ the runs.
 
    Fundamental and IM3 against the available tone power at 900 kHz
    spacing, typical, extracted lna_core, both referred to the input, with
-   the fitted 1:1 and 3:1 lines meeting at +0.34 dBm, drawn by
-   ``make sweep`` from its run of 2026-12-23.
+   the fitted 1:1 and 3:1 lines meeting at +4.56 dBm, at fixed steps of
+   14.2 ps, drawn by ``make sweep`` from its run of 2026-12-23.
 
 The loop's lowest phase margin over both modes lies in low gain, where Cbig
 alone is the dominant pole, and is the one that the characteristics give.
@@ -352,7 +354,7 @@ model solves the stage in that three-port by nodal analysis, with Cx
 outside rB and rE and the base-collector capacitance Cmu from the intrinsic
 base to the collector. With Cmu left out and a diagonal three-port this is
 Table I exactly. Table I as printed, with Cx across the intrinsic junction
-and no Cmu, reads 1.9 to 3.8 dB low at every corner (``table1_iip3_dbm``),
+and no Cmu, reads 1.7 to 3.6 dB low at every corner (``table1_iip3_dbm``),
 because the current in Cx does not cross rB and rE, and Cmu sees the
 collector swing. Each tone and product is evaluated at its own frequency,
 which matters at 45 MHz spacing.
@@ -371,45 +373,45 @@ Run A of the README gives, from the model bench with the 10 pF port:
      - Model NF
      - .noise NF
    * - typ
-     - 6.65 mA
-     - +0.12 dBm
-     - +0.24 dBm
-     - 0.13 dB
-     - -2.55 dBm
-     - 1.56 dB
-     - 1.71 dB
+     - 6.54 mA
+     - +4.34 dBm
+     - +4.72 dBm
+     - 0.38 dB
+     - +0.78 dBm
+     - 1.39 dB
+     - 1.49 dB
    * - slow_cold
-     - 5.12 mA
-     - -1.49 dBm
-     - -1.34 dBm
-     - 0.15 dB
-     - -5.10 dBm
-     - 1.44 dB
-     - 1.72 dB
+     - 5.06 mA
+     - +2.08 dBm
+     - +2.43 dBm
+     - 0.34 dB
+     - +0.28 dBm
+     - 1.25 dB
+     - 1.43 dB
    * - slow_hot
-     - 8.40 mA
-     - +2.61 dBm
-     - +1.68 dBm
-     - 0.93 dB
-     - -0.21 dBm
-     - 2.51 dB
-     - 2.75 dB
+     - 8.60 mA
+     - +7.14 dBm
+     - +5.65 dBm
+     - 1.49 dB
+     - +5.45 dBm
+     - 2.25 dB
+     - 2.41 dB
    * - fast_cold
-     - 5.24 mA
-     - -2.73 dBm
-     - -2.19 dBm
-     - 0.54 dB
-     - -4.77 dBm
-     - 1.01 dB
-     - 1.09 dB
-   * - fast_hot
-     - 8.99 mA
-     - +2.07 dBm
-     - +2.50 dBm
+     - 5.09 mA
+     - +0.15 dBm
+     - +0.58 dBm
      - 0.43 dB
-     - +0.43 dBm
-     - 1.75 dB
-     - 1.83 dB
+     - -2.91 dBm
+     - 0.93 dB
+     - 0.98 dB
+   * - fast_hot
+     - 8.76 mA
+     - +5.04 dBm
+     - +5.47 dBm
+     - 0.44 dB
+     - +2.41 dBm
+     - 1.62 dB
+     - 1.67 dB
 
 The model meets its 2 dB agreement at every corner, and its own IIP3 meets
 -4 dBm at every corner (rows ``model_agreement`` and ``model_iip3``). At

@@ -72,8 +72,8 @@ listed in ``signoff/pending`` and is not in this table.
      - IIP3 at -35 dBm a tone; the stress bench alone uses -25 dBm.
      - ``tests/test_measure.py`` shows the two-tone floor below -100 dBc.
        The ``sweep`` bench holds IM3 to its 3:1 slope within 0.2 dB/dB from
-       -45 to -25 dBm at typical; in the whole sign-off run of 2026-12-23
-       the neighbour slopes read 2.88 to 2.99 dB/dB.
+       -45 to -25 dBm at typical; in run A the neighbour slopes read 2.86
+       to 3.00 dB/dB.
    * - R7
      - The model's open-base avalanche limit is 1.50 V at fast_hot, below a
        1.55 V collector budget.
