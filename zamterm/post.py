@@ -242,10 +242,8 @@ def step_check(folder, levels, gains):
 
     start = windows_end - period
     step_floor = measure.step_floor_dbc(*runs, *NEAR, start, period)
-    full, half = (measure.two_tone_iip3(time, out, *NEAR, gains, start,
-                                        period)
-                  for time, out in runs)
-    change = {side: half[f"iip3_{side}_dbm"] - full[f"iip3_{side}_dbm"]
+    half = measure.two_tone_iip3(*runs[1], *NEAR, gains, start, period)
+    change = {side: half[f"iip3_{side}_dbm"] - levels[0][f"iip3_{side}_dbm"]
               for side in ("low", "high")}
     return {"step_s": steps[0], "check_step_s": half_step,
             "step_floor_dbc": step_floor,
