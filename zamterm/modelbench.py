@@ -133,20 +133,27 @@ def spice_number(text):
         raise MeasureError(f"not a SPICE number: {text!r}") from error
 
 
+def setting(environ, name, default, low, high, what):
+    """A --at setting that signoff passes as SIGNOFF_NAME, else default; a
+    value that is set must read as a SPICE number from low to high."""
+    key = f"SIGNOFF_{name.upper()}"
+    text = environ.get(key)
+    if text is None:
+        return default
+    value = spice_number(text)
+    if not low <= value <= high:
+        raise MeasureError(f"{key}={text!r} is not {what}")
+    return value
+
+
 def port_capacitance(environ=os.environ):
     """The port capacitance that signoff passes, else the decks' 10 pF.
 
     Rows without a cport setting give the decks their own default, so an
-    unset SIGNOFF_CPORT means 10 pF here too; a value that is set must read
-    as a capacitance of the port's range.
+    unset SIGNOFF_CPORT means 10 pF here too.
     """
-    text = environ.get("SIGNOFF_CPORT")
-    if text is None:
-        return 10e-12
-    value = spice_number(text)
-    if not 1e-12 <= value <= 100e-12:
-        raise MeasureError(f"SIGNOFF_CPORT={text!r} is not a port capacitance")
-    return value
+    return setting(environ, "cport", 10e-12, 1e-12, 100e-12,
+                   "a port capacitance")
 
 
 def preamble(title, header, netlist, testbed=True, extra=""):

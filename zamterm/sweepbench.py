@@ -20,14 +20,8 @@ TRTOL = 7 * 1e-4 / RELTOL
 
 def level_step(environ=os.environ):
     """Fixed step of every level: --at step=... if given, else STEP."""
-    text = environ.get("SIGNOFF_STEP")
-    if text is None:
-        return STEP
-    step = modelbench.spice_number(text)
-    if not 1e-12 <= step <= 30e-12:
-        raise MeasureError(f"SIGNOFF_STEP={text!r} is not a step of 1 to "
-                           "30 ps")
-    return step
+    return modelbench.setting(environ, "step", STEP, 1e-12, 30e-12,
+                              "a step of 1 to 30 ps")
 
 
 def gain_deck(header, netlist):
