@@ -230,8 +230,9 @@ headroom, which 1.08 V at -40 C does not leave. zamterm closes an NMOS-input
 amplifier around the replica instead and holds rep_c at 0.625 vcc
 (0.675 V at 1.08 V, 0.75 V at 1.2 V), set by an rppd divider of 30 and
 50 kohm. That point keeps the replica out of saturation and the
-amplifier's tail in saturation at the cold, low-supply corner. Read from
-the node voltages of run A's startup deck after it settles, the replica's
+amplifier's tail in saturation at the cold, low-supply corner. In a copy
+of run A's startup deck that measures the node voltages at 2.4 us, after
+the loop settles, the replica's
 Vbc is +0.18 V at slow_cold and +0.03 V at slow_hot, the tail's drain sits
 at 0.19 and 0.17 V, and the Irep cascode keeps 0.28 and 0.20 V (design
 notes, section Irep cascode headroom at slow_hot). Ic1 tracks 24/8 times
