@@ -23,6 +23,7 @@ Xlch bias base_pad coil l={lch_coil}
 Xle emit_pad 0 coil l={le_coil}
 Xbuses base_pad base emit_pad emit core_buses
 Xld vcc coll coil l={ld_coil}
+Xpads vcc 0 base_pad bias emit_pad coll zamterm_pads
 Xmixer out vmix mixer_input
 Vmix vmix 0 0.6
 Xref iref reference

@@ -26,6 +26,7 @@ Vbias_r supply_r 0 dc 0.9
 Xle_r emit_pad_r 0 coil l={le_coil}
 Xbuses_r base_pad_r base_r emit_pad_r emit_r core_buses
 Xld_r vcc coll_r coil l={ld_coil}
+Xpads_r vcc 0 base_pad_r bias_r emit_pad_r coll_r zamterm_pads
 Xcore_r vcc 0 base_r emit_r coll_r out_r 0 vcc lna_core
 Xbypass_r vcc 0 base_r emit_r coll_r vcc bypass
 Xmixer_r out_r vmix mixer_input
