@@ -7,6 +7,10 @@ zamterm iip3
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
 .options method=trap klu
 
+* fixed transient step, --at tstep=... for a step check
+.param tstep=28.4p
+.csparam tstep={tstep}
+
 * two tones of -35 dBm available, one pair at a time
 .param ptone=-35
 .param vtone={sqrt(8*50*1e-3*10**(ptone/10))}
@@ -30,14 +34,14 @@ end
 unset appendwrite
 
 * 900 kHz spacing: 0.3 us to settle, then two windows of one beat
-tran 28.4e-12 2.53e-6 0 28.4e-12
+tran $&tstep 2.53e-6 0 $&tstep
 wrdata iip3_900k.txt v(out)
 
 * 45 MHz spacing: two windows of 400 ns
 alterparam near=0
 alterparam far=1
 reset
-tran 28.4e-12 1.11e-6 0 28.4e-12
+tran $&tstep 1.11e-6 0 $&tstep
 wrdata iip3_45m.txt v(out)
 .endc
 .end

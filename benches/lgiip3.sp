@@ -7,6 +7,10 @@ zamterm low-gain iip3
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
 .options method=trap klu
 
+* fixed transient step, --at tstep=... for a step check
+.param tstep=14.2p
+.csparam tstep={tstep}
+
 * two tones of -20 dBm available, one pair at a time, low gain
 .param ptone=-20
 .param vtone={sqrt(8*50*1e-3*10**(ptone/10))}
@@ -32,14 +36,14 @@ unset appendwrite
 * 900 kHz spacing: 0.3 us to settle, then two windows of one beat
 * Steps are half the iip3 bench's, because low-gain IM3 lies near -120 dBc,
 * below the floor that 28.4 ps steps leave.
-tran 14.2e-12 2.53e-6 0 14.2e-12
+tran $&tstep 2.53e-6 0 $&tstep
 wrdata lgiip3_900k.txt v(out)
 
 * 45 MHz spacing: two windows of 400 ns
 alterparam near=0
 alterparam far=1
 reset
-tran 14.2e-12 1.11e-6 0 14.2e-12
+tran $&tstep 1.11e-6 0 $&tstep
 wrdata lgiip3_45m.txt v(out)
 .endc
 .end

@@ -7,6 +7,10 @@ zamterm resbias
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
 .options method=trap klu
 
+* fixed transient step, --at tstep=... for a step check
+.param tstep=28.4p
+.csparam tstep={tstep}
+
 * looped macro, two tones of -35 dBm at 900 kHz spacing
 .param vtone={sqrt(8*50*1e-3*10**(-35/10))}
 Vdd vcc 0 {vdd}
@@ -55,7 +59,7 @@ end
 unset appendwrite
 
 * both stages in one transient
-tran 28.4e-12 2.53e-6 0 28.4e-12
+tran $&tstep 2.53e-6 0 $&tstep
 wrdata resbias_tran.txt v(out) v(out_r)
 .endc
 .end
