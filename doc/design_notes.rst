@@ -151,15 +151,64 @@ with the 10 pF port).
 Collector peak against its budget
 ---------------------------------
 
-The design budget for v(coll) - v(emit) was 1.45 V at the fast corners. The
+The design budget for v(coll) - v(emit) was 1.45 V at the fast corners, set
+against the model's open-base avalanche limit of 1.50 V at fast_hot. The
 core reaches about 1.55 V there with two tones of -25 dBm. Only capacitors
 and resistors lie between the collector and out, and out is loaded by the
 mixer, so the collector swing is at least the output swing. A gain of
 14.5 dB or more at 1.32 V then gives a peak of about 1.51 V or more, and
-1.45 V would need the gain below the specification's 13 dB. The
-specification's row of 1.6 V is held. The base is driven from a low
-impedance, so the open-base avalanche limit of the review is pessimistic for
-this stage.
+1.45 V would need the gain below the specification's 13 dB. The budget is
+withdrawn, and the specification's row of 1.6 V is held.
+
+The open-base limit is the collector voltage at which the avalanche current
+equals the base current that Q1 would draw without it, so that the base
+current reverses. Q1's base is not open. The loop feeds it through Lch from
+about 89 ohm at DC, so the avalanche current leaves through the loop
+instead of turning Q1 further on. Avalanche is taken as negligible while it
+moves Ic1 by less than 1% (a fifth of the bias-tracking band) and stays
+below a quarter of the avalanche-free base current.
+
+The stress bench prints Q1's DC base current through Lch and Ic1, averaged
+over the settled window with the tones and again without them. The same
+decks were run by hand with ``altermod <unit>:npn13g2_nx_vbic avc1=0`` on
+Q1's 24 units, which turns the model's avalanche off, so the rise in base
+current is Q1's avalanche current. The bench cannot do this itself, because
+altermod needs each unit's instance name and the extraction names the units
+differently from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_cold
+     - fast_hot
+   * - Collector peak
+     - 1.549 to 1.550 V
+     - 1.540 to 1.541 V
+   * - Base current, idle / tones
+     - 1.622 / 1.839 uA
+     - 9.681 / 9.723 uA
+   * - Base current without avalanche, idle / tones
+     - 1.862 / 2.105 uA
+     - 10.647 / 11.191 uA
+   * - Avalanche current, idle / tones
+     - 0.240 / 0.266 uA
+     - 0.966 / 1.469 uA
+   * - Share of the avalanche-free base current, idle / tones
+     - 12.9 / 12.6 %
+     - 9.1 / 13.1 %
+   * - Rise in Ic1 from avalanche, idle / tones
+     - 0.08 / 0.07 %
+     - 0.19 / 0.25 %
+
+The tones add 0.50 uA of avalanche current at fast_hot and 0.03 uA at
+fast_cold. The rest flows at the idle bias, where Vce is about 1.31 V, and
+is already in every bench's operating point. Neither the port nor the base
+capacitance moves a figure by more than 0.6 mV or 0.005 uA. These figures
+were taken with the pads in and the 0.75 pF Csh, by
+``signoff sim signoff/zamterm.toml stress --corner fast_cold,fast_hot
+--samples 0 --at cport=8p,10p --at cbase=20f,80f,140f`` and its decks run by
+hand with avalanche off.
 
 Low-gain input match and load
 -----------------------------

@@ -76,10 +76,16 @@ listed in ``signoff/pending`` and is not in this table.
        to 3.00 dB/dB.
    * - R7
      - The model's open-base avalanche limit is 1.50 V at fast_hot, below a
-       1.55 V collector budget.
+       collector peak of about 1.55 V at the fast corners.
      - high
-     - Collector budget 1.45 V at the fast corners, with the low load of R1.
-     - ``stress`` (vce_peak_v) at fast_cold and fast_hot.
+     - The peak is held by the gain row, and the base's termination keeps
+       avalanche negligible. With two tones of -25 dBm Q1's avalanche
+       current is at most 13% of its avalanche-free base current and raises
+       Ic1 by at most 0.25%, because the loop feeds the base from about
+       89 ohm. The 1.45 V budget is withdrawn (E3).
+     - ``stress`` (vce_peak_v, ib_tones_ua, ib_idle_ua, ic1_tones_ma,
+       ic1_idle_ma) at fast_cold and fast_hot with both ports, and its decks
+       run by hand with avalanche off (design notes, collector peak).
    * - R8
      - Opening the low-gain switch left the amplifier driving 0.25 pF, so the
        loop crossed at about 500 MHz with no margin.
