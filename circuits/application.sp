@@ -1,12 +1,14 @@
 * zamterm application circuit
 
 * coil values
-* Lg matches the base node (Cx and Q1 in series with Le, Csh to ground) at
-* 880 MHz and, with the port, resonates Csh above 1.84 GHz, so the base sees
-* a high inductive impedance at 2w. Its tolerance moves IIP3 at typ by about
-* 0.9 dB for 5%.
+* Lg matches the base node (Cx and Q1 in series with Le, Csh and the base
+* pad to ground) at 880 MHz and, with the port, resonates Csh and the pad
+* just above the 45 MHz pair's products at 1.715 to 1.805 GHz, so the base
+* sees a high inductive impedance at 2w. A larger Lg moves the resonance
+* toward 2w as more base capacitance does.
 * Lch is 553 ohm at 880 MHz against the 50 ohm port.
-* Le sets Re(Zin) near 50 ohm with Csh at the base and stays small for NF.
+* Le sets Re(Zin) near 50 ohm with Csh and the pad at the base and stays
+* small for NF.
 * Ld is the largest in range, so Ct stays near 10 pF.
 .param lg_coil=10n lch_coil=100n le_coil=1.3n ld_coil=3n
 

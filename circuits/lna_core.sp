@@ -60,11 +60,13 @@ XRe_8 rep_e gnd gnd rppd w=40u l=2.04u
 XCx base emit cap_cmim w=40.3u l=40.3u     ; 2.44 pF, with Csh and Lg = 10 nH matches 50 ohm at Le = 1.3 nH
 
 * second-harmonic termination
-* Csh resonates Lg and the port just above the products of the 45 MHz pair,
-* so the base sees a high inductive impedance at 2w. Nearer the resonance
-* the 45 MHz figure rises above the 900 kHz one at slow_hot and the spread
-* row fails (2.16 dB at 0.85 pF).
-XCsh base gnd cap_cmim w=22.31u l=22.31u   ; 0.75 pF
+* Csh, the pad's ESD pair and the base pin's 20 to 140 fF (pad metal and the
+* top's wiring) resonate Lg and the port just above the products of the
+* 45 MHz pair, so the base sees a high inductive impedance at 2w. The upper
+* end of that range moves the resonance toward 2w and splits the two
+* spacings (2.86 dB at typ with 0.75 pF), and the lower end lowers every
+* figure.
+XCsh base gnd cap_cmim w=20.76u l=20.76u   ; 0.65 pF, centres the base pin's 20 to 140 fF
 
 * collector tank
 XRq coll vcc gnd rppd w=10u l=1.86u        ; 55 ohm, Z_coll 42 ohm for 16 dB

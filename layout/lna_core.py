@@ -12,7 +12,7 @@ import klayout.lay as lay
 Q1_UNITS = 24
 REPLICA_UNITS = 8
 CX = (40.3, 40.3)          # w, l of XCx
-CSH = (22.31, 22.31)       # XCsh
+CSH = (20.76, 20.76)       # XCsh
 CT = (58.0, 60.0)          # XCt1, XCt2
 COUT = (58.0, 58.0)        # XCout1, XCout2
 RQ = (10.0, 1.86)          # XRq
