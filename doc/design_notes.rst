@@ -1781,11 +1781,13 @@ at every corner, so 0.75 pF was kept.
 Sensitivity
 '''''''''''
 
-Each run changes one part of the built design. Lg is changed with ``--at
-lg_coil``. Csh and the base capacitance are changed in a copy of the
-extraction (the base-to-ground wiring capacitance raised by 0.1 pF stands in
-for the top level's routes). The corners already move every MIM by 10%
-together. IIP3 is 900 kHz / 45 MHz in dBm.
+Each run changes one part of the design of Attempt 4, on the network's own
+branch before the reworked bias loop was merged (the table's baseline equals
+Attempt 4's figures). Lg is changed with ``--at lg_coil``. Csh and the base
+capacitance are changed in a copy of the extraction (the base-to-ground
+wiring capacitance raised by 0.1 pF stands in for the top level's routes).
+The corners already move every MIM by 10% together. The iip3 deck stepped
+at 28.4 ps. IIP3 is 900 kHz / 45 MHz in dBm.
 
 .. list-table::
    :header-rows: 1
@@ -1819,16 +1821,54 @@ together. IIP3 is 900 kHz / 45 MHz in dBm.
      - +5.97 / +5.88
      -
 
-Over the coil and MIM tolerances and both ports the typical IIP3 stays
-between +2.65 and +5.97 dBm, so the +2 dBm stretch row holds with 0.65 dB to
-spare, and the spread stays under 0.33 dB at typ. IIP3 falls where the
-resonance moves up (Lg or Csh low) and rises where it moves down, toward the
-band. The downward direction is the one that limits. Lg +5%, Csh +10% or
-added base capacitance raise the spread at slow_hot, where the resonance is
-already nearest the band. Those cases were not run at slow_hot. From
-Attempt 3 (0.05 pF of Csh moved that spread by about 0.3 dB), an extra
-0.1 pF on the base would take it near 2 dB, so the top level's base wiring
-must be held well under 0.1 pF, or Csh cut by the same amount.
+IIP3 falls where the resonance moves up (Lg or Csh low) and rises where it
+moves down, toward the band.
+
+The table does not describe the landed circuit, and its row for 0.1 pF more
+on the base does not reproduce there. The landed circuit carries the
+reworked bias loop (Rd 40 ohm, the wider low-gain switch and input pair, Cbig
+55 pF), which holds the base lower at 900 kHz. That raises the 900 kHz figure
+and leaves the 45 MHz one to the 2w term, so the two spacings split once the
+resonance moves toward the band. Both circuits were exported from the
+project's history (commit 589deb7, which recorded this table, and commit
+8400bd5, the last before the bond pads), given the same extracted core, and
+run with ``signoff sim signoff/zamterm.toml iip3 --corner typ --samples 0
+--at cport=10p`` (28.4 ps steps, the deck's only step then). The testbed
+capacitor is a line ``Cpin base 0 0.1p`` in a copy of the testbed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Change
+     - IIP3 (dBm)
+     - Spread (dB)
+   * - before the loop rework
+     - none
+     - +4.40 / +4.53
+     - 0.14
+   * - before the loop rework
+     - wiring capacitance from base to ground +0.1 pF in the extraction
+     - +5.97 / +5.88
+     - 0.08
+   * - landed, before the pads
+     - none
+     - +4.72 / +3.88
+     - 0.84
+   * - landed, before the pads
+     - wiring capacitance from base to ground +0.1 pF in the extraction
+     - +6.73 / +5.04
+     - 1.69
+   * - landed, before the pads
+     - 0.1 pF from the macro's base pin to ground in the testbed
+     - +6.73 / +5.04
+     - 1.69
+
+The extraction edit and the testbed capacitor agree to the last digit, so
+the method of the row was sound and the circuit under it had changed. The
+other rows of the table carry the same caveat. The base capacitance that
+the pads bring is now in every bench, and its range is treated in the note
+on the second-harmonic network with the base pad.
 
 Bench time and convergence
 ''''''''''''''''''''''''''
@@ -2045,3 +2085,383 @@ decks' 10 pF when it is unset, a failure when it cannot be read).
 ``signoff sim signoff/zamterm.toml volterra --corner fast_cold --at
 cport=8p,10p`` gave -3.58 dBm with the 8 pF port and -3.39 dBm with the
 10 pF port.
+
+Second-harmonic network with the base pad
+-----------------------------------------
+
+The base pin reaches the board through a bond pad: the kit's diodevdd_2kv
+and diodevss_2kv pair, about 25 fF each at the base's bias, and the
+capacitance ``cbase`` of the application circuit, which holds the pad's
+30 fF of metal and the top's base wiring and must be met from 20 to 140 fF.
+At 2w this capacitance adds to Csh, so the resonance with Lg and the port
+moves down toward the 45 MHz pair's products at 1715 and 1805 MHz. With Csh
+at 0.75 pF the upper end of the range split the two spacings at typ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Csh 0.75 pF, cbase 140 fF, 10 pF port
+     - IIP3 (dBm)
+     - Spread (dB)
+   * - typ
+     - +8.47 / +5.61
+     - 2.86
+   * - slow_hot
+     - +5.97 / +5.77
+     - 0.20
+
+Command: ``signoff sim CONFIG iip3 --corner typ,slow_hot --samples 0 --at
+cport=10p --at cbase=140f --at tstep=14.2p``, where CONFIG is a copy of
+``signoff/zamterm.toml`` outside the project that names a copy of the
+extraction and the schematic. Every run of this note that changes Csh uses
+such a copy with Csh edited in both, and the final figures use the project's
+own configuration after ``make extract``. Every transistor figure of this
+note is from ``signoff sim`` with the extracted lna_core, the other blocks
+as schematics, the bus estimates in place and ``--samples 0``. IIP3 is
+900 kHz / 45 MHz in dBm.
+
+Csh is now 0.65 pF. The pad range is shunt capacitance at the base like Csh
+itself, so the choice is where to put the 120 fF window: its upper end
+splits the spacings at typ and fast_cold, and its lower end sets the worst
+IIP3 (fast_cold, 8 pF port) and the stretch row at typ with the 8 pF port.
+
+Model search
+''''''''''''
+
+The candidates were first searched with the Volterra model. A scratch
+script ran the model bench's own network runs (gain units left out) with
+Csh left out as well, at the five corners, both ports and both ends of
+cbase, 20 networks in all. The model bench itself does not pass cbase to its
+decks, so the script set it in the network deck. Each candidate was added
+at the base as the admittance of the kit's own devices at that corner (an
+.ac run of the cap_cmim and rppd), and the model bench's stage at each
+corner gave IIP3 at both spacings and NF. The figures are the worst over the
+20 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Csh alone
+     - Worst IIP3
+     - Worst IIP3 at typ
+     - Worst spread (dB)
+     - Worst NF (dB)
+   * - 0.50 pF
+     - -1.95
+     - +1.64
+     - 0.55
+     - 2.22
+   * - 0.55 pF
+     - -1.78
+     - +1.90
+     - 0.68
+     - 2.24
+   * - 0.60 pF
+     - -1.59
+     - +2.19
+     - 0.89
+     - 2.26
+   * - 0.65 pF
+     - -1.36
+     - +2.53
+     - 1.27
+     - 2.28
+   * - 0.70 pF
+     - -1.10
+     - +2.91
+     - 1.73
+     - 2.30
+   * - 0.75 pF
+     - -0.79
+     - +3.36
+     - 2.33
+     - 2.33
+
+The worst IIP3 lies at fast_cold with the 8 pF port and 20 fF in every row,
+and from 0.65 pF up the worst spread lies at typ with the 10 pF port and
+140 fF.
+
+A series rppd de-Qs the resonance and holds the termination flatter over
+1715 to 1805 MHz, as the review expected, but it also puts conductance
+across the base at 880 MHz. A series R-C branch has at most four times the
+conductance at 2w that it has at 880 MHz, so every gain at 2w costs NF.
+MIM from the base, rppd from the MIM to ground:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM, rppd
+     - Worst IIP3
+     - Worst IIP3 at typ
+     - Worst spread (dB)
+     - Worst NF (dB)
+   * - 0.65 pF, 10 ohm
+     - -1.19
+     - +2.62
+     - 1.26
+     - 2.37
+   * - 0.70 pF, 15 ohm
+     - -0.81
+     - +2.98
+     - 1.65
+     - 2.44
+   * - 0.75 pF, 30 ohm
+     - -0.39
+     - +3.08
+     - 1.76
+     - 2.64
+   * - 0.75 pF, 45 ohm
+     - -0.50
+     - +2.43
+     - 1.15
+     - 2.79
+   * - 0.85 pF, 45 ohm
+     - -0.60
+     - +2.36
+     - 1.12
+     - 2.94
+   * - 1.0 pF, 70 ohm
+     - -0.72
+     - +1.75
+     - 0.95
+     - 3.42
+   * - 1.2 pF, 100 ohm
+     - -0.64
+     - +1.71
+     - 0.67
+     - 3.88
+
+The de-Q'd branches gain 0.5 to 1 dB of worst IIP3 over a plain MIM of the
+same spread, for 0.3 to 0.7 dB of NF. The transistors' NF has read about
+0.3 dB above the model's at slow_hot, and the worst NF with the pads is
+2.44 dB (below), so every branch that helps would leave the 3.0 dB row with
+no room or miss it. No resistor was kept. The ``second`` bench was not used
+for this choice: with Csh in place its lossless test element does not settle
+in the two-tone's windows (note above), and the candidates here are real
+networks whose own Z(f) the model takes directly.
+
+Attempt 5, Csh 0.60 and 0.65 pF on the transistors
+''''''''''''''''''''''''''''''''''''''''''''''''''
+
+Three points bound the choice: typ with the 10 pF port and 140 fF for the
+spread, typ with the 8 pF port and 20 fF for the stretch row, and fast_cold
+with the 8 pF port and 20 fF for the worst IIP3. Runs: ``iip3 --corner
+CORNER --at cport=PORT --at cbase=CBASE --at tstep=14.2p`` with Csh edited in
+a copy of the extraction and schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Csh
+     - typ, 10 pF, 140 fF
+     - typ, 8 pF, 20 fF
+     - fast_cold, 8 pF, 20 fF
+   * - 0.60 pF
+     - +5.17 / +4.18, 0.99 dB
+     - +2.66 / +2.24
+     - -0.69 / -1.53
+   * - 0.65 pF
+     - +6.15 / +4.75, 1.40 dB
+     - +3.15 / +2.57
+     - -0.38 / -1.31
+   * - 0.75 pF
+     - +8.47 / +5.61, 2.86 dB
+     -
+     -
+
+The model followed the transistors within 0.45 dB at these points, and it
+put the spread 0.1 dB (0.65 pF) to 0.5 dB (0.75 pF) under theirs at typ
+with 140 fF. 0.65 pF leaves 0.6 dB to the spread row and 1.15 dB to the
+stretch row. 0.60 pF would trade 0.2 to 0.3 dB of the worst IIP3 and half
+of the stretch margin for 0.4 dB more spread margin.
+
+Attempt 6, the built network
+''''''''''''''''''''''''''''
+
+Csh is 0.65 pF (20.76 um square), drawn in ``layout/lna_core.py`` in the
+place of the 0.75 pF MIM, and the extraction's wiring from the base to
+ground is unchanged (47.3 fF). Runs, with the project's configuration after
+``make extract``: ``iip3 --corner CORNER --at cport=PORT --at cbase=CBASE
+--at tstep=14.2p`` at the five corners, both ports and both ends, one run
+each; ``sparam --at cport=8p,10p --at cbase=20f,140f``, ``noise --at
+cbase=20f,140f`` and ``job --at cbase=20f,140f`` at the five corners; all
+with ``--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cbase
+     - IIP3, 8 pF
+     - IIP3, 10 pF
+     - Spread, 8 / 10 pF (dB)
+   * - typ, 20 fF
+     - +3.15 / +2.57
+     - +4.05 / +3.49
+     - 0.58 / 0.57
+   * - typ, 140 fF
+     - +4.75 / +3.58
+     - +6.15 / +4.75
+     - 1.17 / 1.40
+   * - slow_cold, 20 fF
+     - +1.43 / +0.99
+     - +2.03 / +1.47
+     - 0.44 / 0.57
+   * - slow_cold, 140 fF
+     - +2.25 / +1.31
+     - +2.70 / +1.44
+     - 0.93 / 1.25
+   * - slow_hot, 20 fF
+     - +4.94 / +4.79
+     - +5.39 / +5.43
+     - 0.14 / 0.04
+   * - slow_hot, 140 fF
+     - +5.54 / +5.45
+     - +5.89 / +5.92
+     - 0.10 / 0.03
+   * - fast_cold, 20 fF
+     - -0.38 / -1.31
+     - +0.23 / -0.59
+     - 0.93 / 0.82
+   * - fast_cold, 140 fF
+     - +0.75 / -0.53
+     - +1.61 / +0.40
+     - 1.28 / 1.21
+   * - fast_hot, 20 fF
+     - +4.51 / +4.04
+     - +5.19 / +4.87
+     - 0.47 / 0.33
+   * - fast_hot, 140 fF
+     - +5.76 / +4.90
+     - +6.79 / +5.99
+     - 0.87 / 0.80
+
+Every two-tone IM3 lies 62 dB or more above the floor that the bench prints
+beside it. The sparam bench reads the same with both ports, so its figures
+are given once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, cbase
+     - Gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - Low-gain S11 (dB)
+     - Low-gain gain, sparam / job (dB)
+   * - typ, 20 fF
+     - 15.90
+     - 1.49
+     - -24.5
+     - -8.98
+     - -6.37 / -6.36
+   * - typ, 140 fF
+     - 15.89
+     - 1.52
+     - -29.0
+     - -8.59
+     - -6.44 / -6.43
+   * - slow_cold, 20 fF
+     - 15.25
+     - 1.42
+     - -22.7
+     - -7.54
+     - -6.54 / -6.59
+   * - slow_cold, 140 fF
+     - 15.22
+     - 1.46
+     - -22.2
+     - -7.19
+     - -6.63 / -6.69
+   * - slow_hot, 20 fF
+     - 15.10
+     - 2.39
+     - -21.2
+     - -7.41
+     - -6.82 / -6.88
+   * - slow_hot, 140 fF
+     - 15.08
+     - 2.44
+     - -21.1
+     - -7.07
+     - -6.91 / -6.98
+   * - fast_cold, 20 fF
+     - 16.07
+     - 0.98
+     - -15.8
+     - -8.66
+     - -6.94 / -6.86
+   * - fast_cold, 140 fF
+     - 16.08
+     - 0.99
+     - -17.2
+     - -8.50
+     - -6.98 / -6.91
+   * - fast_hot, 20 fF
+     - 15.94
+     - 1.66
+     - -16.4
+     - -8.86
+     - -7.05 / -6.99
+   * - fast_hot, 140 fF
+     - 15.94
+     - 1.69
+     - -18.0
+     - -8.66
+     - -7.10 / -7.04
+
+Every row holds at every corner, both ports and both ends of the range. The
+worst IIP3 is -0.38 / -1.31 dBm (fast_cold, 8 pF, 20 fF), the worst spread
+1.40 dB (typ, 10 pF, 140 fF), the lowest typical 900 kHz figure +3.15 dBm
+(8 pF, 20 fF) against the +2 dBm stretch row, the worst NF 2.44 dB
+(slow_hot, 140 fF), the worst S11 -15.8 dB, the worst low-gain S11 -7.07 dB
+(slow_hot, 140 fF) and the low-gain gain -6.36 to -7.10 dB. The aims gate
+nothing. The +8 dBm aim at typ is missed by 4.85 dB (8 pF, 20 fF) and the
+0 dBm aim at every corner by 0.38 dB (fast_cold, 8 pF, 20 fF). At slow_hot
+the two spacings lie within 0.15 dB at both ends.
+
+The model bench (its own two-tone at 28.4 ps, 10 pF port, cbase at the
+application circuit's 80 fF, which the bench does not change) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (dBm)
+     - Transistors (dBm)
+     - Error (dB)
+   * - typ
+     - +4.85
+     - +5.32
+     - 0.47
+   * - slow_cold
+     - +2.21
+     - +2.57
+     - 0.36
+   * - slow_hot
+     - +7.34
+     - +5.80
+     - 1.55
+   * - fast_cold
+     - +0.63
+     - +1.02
+     - 0.39
+   * - fast_hot
+     - +5.55
+     - +6.13
+     - 0.58
+
+Commands: ``model --corner CORNER`` at the five corners. The agreement row
+(2 dB) holds at every corner, and slow_hot, which missed it by 0.08 dB in
+Attempt 4, is now 1.55 dB.
+
+The whole range of 20 to 140 fF holds. Its limits lie outside it, and the
+following are estimates from the runs above, not runs at those values. Csh
+and the pin's capacitance are both shunt capacitance at the base, so 0.1 pF
+of Csh moves the figures as 0.1 pF of ``cbase`` does, apart from the MIM's
+own corner spread. At typ with the 10 pF port the spread is 1.40 dB at
+140 fF with 0.65 pF and 2.86 dB with 0.75 pF. On a straight line between
+the two it reaches the 2 dB row near 180 fF, and sooner if it rises faster
+toward the resonance, so the upper end has about 40 fF to spare. At typ with
+the 8 pF port the 900 kHz figure at 20 fF is +3.15 dBm with 0.65 pF and
++2.66 dBm with 0.60 pF, about 1 dB for 0.1 pF, so the lower end has about
+0.1 pF to spare against the stretch row.
