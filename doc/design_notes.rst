@@ -2465,3 +2465,31 @@ toward the resonance, so the upper end has about 40 fF to spare. At typ with
 the 8 pF port the 900 kHz figure at 20 fF is +3.15 dBm with 0.65 pF and
 +2.66 dBm with 0.60 pF, about 1 dB for 0.1 pF, so the lower end has about
 0.1 pF to spare against the stretch row.
+
+The step was checked at the two points that bound the choice, with ``iip3
+--corner CORNER --at cport=PORT --at cbase=CBASE --at tstep=7.1p``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 14.2 ps
+     - 7.1 ps
+     - Change (dB)
+   * - fast_cold, 8 pF, 20 fF
+     - -0.38 / -1.31, 0.93 dB
+     - -0.43 / -1.35, 0.92 dB
+     - 0.05 / 0.04
+   * - typ, 10 pF, 140 fF
+     - +6.15 / +4.75, 1.40 dB
+     - +5.97 / +4.63, 1.34 dB
+     - 0.18 / 0.12
+
+The worst IIP3 stands at 14.2 ps. At typ with 140 fF, nearest the
+resonance, 14.2 ps still moves IIP3 by more than 0.1 dB, so the 7.1 ps
+figures are the ones that stand there. The trapezoidal error falls as the
+square of the step, so 3.55 ps would move them by about 0.05 dB. The other
+points at 140 fF with the resonance near 2w (typ with the 8 pF port,
+fast_cold and fast_hot) have not been run at 7.1 ps, and their 14.2 ps
+figures may read up to about 0.2 dB high. Their spread is 1.28 dB or less,
+and the step lowered the spread at typ, so no row depends on them.
