@@ -26,7 +26,7 @@ Block diagram
                     Lch  U  [lna_core]        [bypass]           +--- Cout --- out --> mixer
                          U   Q1: 24 units     switch, 35 ohm,    |
     bias ----------------+   replica: 8 units series MIM --------+
-      |                      Csh 0.75 pF, base to gnd
+      |                      Csh 0.65 pF, base to gnd
       |                      emit ---UUU--- Le --- gnd
       |                        +--- 27.7 pF to gnd, switched on in low gain [bypass]
       Rd, low-gain switch
@@ -97,10 +97,10 @@ as an ideal inductor in series with a constant resistor of 2 pi 880 MHz L / 15
    * - Lg
      - 10 nH
      - 3.69 ohm
-     - matches the base (Cx, Q1 and the on-chip 0.75 pF shunt MIM Csh) to
-       50 ohm at 880 MHz with Le, and with the port resonates Csh above
-       1.84 GHz, so the base sees a high inductive termination at the
-       second harmonic
+     - matches the base (Cx, Q1, the on-chip 0.65 pF shunt MIM Csh and the
+       base pad) to 50 ohm at 880 MHz with Le, and with the port resonates
+       Csh and the pad just above 1.8 GHz, so the base sees a high inductive
+       termination at the second harmonic
    * - Le
      - 1.3 nH
      - 0.48 ohm
@@ -116,13 +116,30 @@ as an ideal inductor in series with a constant resistor of 2 pi 880 MHz L / 15
      - feeds the loop's output to the base, 553 ohm at 880 MHz against the
        50 ohm port
 
-Lg is part of the second-harmonic network. Count every inductance from the
-port to the base pin in it, the bond wire included. A change of 5% in Lg
-moves IIP3 at typical by about 0.9 dB, up for a larger Lg, and extra
-capacitance on the base pin moves the network the same way (design notes,
-second-harmonic termination, sensitivity). The low-gain match depends on
-Le, because the bypass's emitter MIM resonates it. If you change Le, size
-that MIM to about 36 pF nH / Le.
+Each coil value is the whole inductance from the board to the pad, the bond
+wire included. Lg is part of the second-harmonic network, so count every
+inductance from the port to the base pad in it. A larger Lg and extra
+capacitance on the base pin both move the network's resonance down toward
+the second harmonic, which raises the 900 kHz figure faster than the 45 MHz
+one. The low-gain match depends on Le, because the bypass's emitter MIM
+resonates it. If you change Le, size that MIM to about 36 pF nH / Le.
+
+Pads and base capacitance
+-------------------------
+
+Every off-chip pin (base, bias, emit and coll) is bonded from a pad with the
+PDK's 2 kV ESD diode pair (diodevdd_2kv to vcc and diodevss_2kv to gnd),
+about 25 fF each at the base's bias. The PDK's bondpad model is empty, so
+the pad's own capacitance is estimated from its cell, an 80 um octagon of
+TopMetal2 alone. Its 5300 um2 at 3.23 aF/um2 and 265 um of edge at
+31.2 aF/um to the substrate (the PDK's extraction rules) give 25 fF, and the
+strap to the diodes adds about 5 fF, so each pad carries 30 fF of metal.
+
+The base pin's capacitance besides its ESD diodes, the pad's metal and the
+top level's base wiring together, may lie anywhere from 20 to 140 fF. This
+range allows 110 fF for the wiring from the pad to lna_core and to the
+bypass switch. Every row holds at both ends of it, at every corner and with
+both port capacitances. The benches run at 80 fF, its centre.
 
 Every figure in this datasheet was simulated with the surroundings below.
 Match them, or rerun the benches with your own.
@@ -166,14 +183,16 @@ it the duplexer port, which is what raises IIP3 at both the 900 kHz and the
 
 Once the difference frequency is terminated low, the base's termination at
 the second harmonic (about 1.76 GHz) sets IIP3, through the 2w term of
-equation 2 of the paper (section 3). A 0.75 pF MIM (Csh) from the base to
-ground inside the macro resonates Lg and the port just above 1.84 GHz, so
+equation 2 of the paper (section 3). A 0.65 pF MIM (Csh) from the base to
+ground inside the macro, with the base pad's capacitance, resonates Lg and
+the port just above the products of the 45 MHz pair (1715 to 1805 MHz), so
 the base sees a high inductive impedance at 2w instead of the low one that
-Lg and the port give alone. The resonance lies above the products of the
-45 MHz pair (1715 to 1805 MHz), so the two spacings stay within the spread
-row. This is why Lg is 10 nH and why capacitance that you add to the base
-pin, or inductance that you add to Lg, raises the 900 kHz figure and the
-spread together.
+Lg and the port give alone. Csh is sized so that the whole base capacitance
+range of the pads section keeps the resonance above those products. At the
+upper end of the range the resonance moves toward 2w, which raises the
+900 kHz figure and the spread together, and at the lower end every figure
+falls. This is why Lg is 10 nH and why you must keep the base pin's
+capacitance within its range.
 
 Low gain
 --------

@@ -24,7 +24,7 @@ that at 1.32 V.
                  Lch  U  [lna_core]        [bypass]           +--- Cout --- out --> mixer
                       U   Q1: 24 units     switch, 35 ohm,    |
  bias ----------------+   replica: 8 units series MIM --------+
-   |                      Csh 0.75 pF, base to gnd
+   |                      Csh 0.65 pF, base to gnd
    |                      emit ---UUU--- Le --- gnd
    |                        +--- 27.7 pF to gnd, switched on in low gain [bypass]
    Rd, low-gain switch
@@ -256,15 +256,24 @@ bypass ends on the collector through a series MIM.
 
 | Coil | Value | Reason |
 |---|---|---|
-| Lg | 10 nH | matches the base with the on-chip 0.75 pF shunt MIM at 880 MHz and, with the port, resonates that MIM above 1.84 GHz, so the base sees a high inductive impedance at 2w |
+| Lg | 10 nH | matches the base with the on-chip 0.65 pF shunt MIM and the base pad at 880 MHz and, with the port, resonates them just above 1.8 GHz, so the base sees a high inductive impedance at 2w |
 | Le | 1.3 nH | sets Re(Zin) near 50 ohm with the shunt MIM at the base; the low-gain emitter MIM is tuned to it |
 | Ld | 3 nH | largest in range, so the tuning MIM Ct stays near 10 pF |
 | Lch | 100 nH | 553 ohm at 880 MHz against the 50 ohm port |
 
 Each coil is modelled as an ideal inductor in series with 2 pi 880 MHz L / 15
-(`circuits/application.sp`). The low-gain match depends on Le: if you change
-it, size the bypass's emitter MIM to about 36 pF nH / Le, because it
-resonates Le.
+(`circuits/application.sp`), and its value is the whole inductance from the
+board to the pad, the bond wire included. The low-gain match depends on Le:
+if you change it, size the bypass's emitter MIM to about 36 pF nH / Le,
+because it resonates Le.
+
+Each off-chip pin (base, bias, emit, coll) is bonded from a pad with the
+PDK's diodevdd_2kv and diodevss_2kv ESD pair and 30 fF of pad metal,
+estimated from the PDK's 80 um TopMetal2 pad cell because its bondpad model
+is empty. The base pin's capacitance besides its diodes (pad metal and the
+top level's base wiring) may lie from 20 to 140 fF, and the benches run at
+80 fF (`cbase`, set with `--at cbase=...`). The datasheet gives the basis
+and the runs at both ends of the range.
 
 ## Blocks
 
