@@ -7,7 +7,8 @@ comma = ,
 space = $(empty) $(empty)
 SWEEP = signoff sim $(CONFIG) sweep --corner typ -j 1 --samples 0 --out build/signoff/sweep
 
-.PHONY: deps test typ sweep touchstone model datasheet signoff pending layout extract
+.PHONY: deps test typ sweep touchstone model datasheet signoff pending layout extract \
+	stepcheck stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -66,6 +67,33 @@ sweep: deps build/layout/lna_core.spice
 	$(SWEEP) || status=1; \
 	$(PYTHON) -m zamterm.sweep_record build/signoff/sweep --command "$(SWEEP)" || status=1; \
 	exit $$status
+
+# Step check of the two-tone benches (design review E1), run by hand and not
+# in CI: every signed-off two-tone figure at the decks' step, half of it and a
+# quarter of it, at typ and at the worst corner. It fails if a figure at the
+# decks' step lies 0.1 dB or more from the quarter step's. Record every run
+# even when one fails; the table then shows what is missing and fails.
+# make -j 2 stepcheck runs two of the four sim commands at once.
+STEP_DECK = 14.2p
+STEP_RUNS = $(STEP_DECK),7.1p,3.55p
+STEP_WORST = fast_cold
+STEP_LG_WORST = slow_hot
+STEP_SIM = signoff sim $(CONFIG)
+STEP_OPTIONS = --at tstep=$(STEP_RUNS) -j 3 --samples 0
+stepcheck: stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3
+	$(PYTHON) -m zamterm.stepcheck build/stepcheck --step $(STEP_DECK) --decks benches \
+		--record build/stepcheck/stepcheck.txt \
+		--expect iip3:typ:8p --expect iip3:typ:10p --expect iip3:$(STEP_WORST):8p \
+		--expect resbias:typ --expect lgiip3:typ --expect lgiip3:$(STEP_LG_WORST)
+
+stepcheck-iip3-typ: deps build/layout/lna_core.spice
+	-$(STEP_SIM) iip3 --corner typ --at cport=8p,10p $(STEP_OPTIONS) --out build/stepcheck/iip3-typ
+stepcheck-iip3-worst: deps build/layout/lna_core.spice
+	-$(STEP_SIM) iip3 --corner $(STEP_WORST) --at cport=8p $(STEP_OPTIONS) --out build/stepcheck/iip3-worst
+stepcheck-resbias: deps build/layout/lna_core.spice
+	-$(STEP_SIM) resbias --corner typ $(STEP_OPTIONS) --out build/stepcheck/resbias
+stepcheck-lgiip3: deps build/layout/lna_core.spice
+	-$(STEP_SIM) lgiip3 --corner typ,$(STEP_LG_WORST) $(STEP_OPTIONS) --out build/stepcheck/lgiip3
 
 signoff: deps extract
 	for config in signoff/*.toml; do \

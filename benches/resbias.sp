@@ -5,10 +5,15 @@ zamterm resbias
 .include $ROOT/benches/lib/testbed.sp
 .param cport=10p
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
-.options method=trap klu
+* reltol=1e-7 replaces the header's 1e-4, whose Newton error is periodic
+* and lands on the IM3 bins; trtol rises by the same factor, so that the
+* truncation-error control keeps every step at tstep.
+.options method=trap klu reltol=1e-7 trtol=7000
 
-* fixed transient step, --at tstep=... for a step check
-.param tstep=28.4p
+* Fixed transient step; make stepcheck runs it at a half and a quarter
+* (--at tstep=...) and shows that IIP3 moves by less than 0.1 dB.
+* At 28.4 ps the iip3 bench read IIP3 0.3 dB high near the 2w resonance.
+.param tstep=14.2p
 .csparam tstep={tstep}
 
 * looped macro, two tones of -35 dBm at 900 kHz spacing

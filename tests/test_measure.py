@@ -323,13 +323,18 @@ def test_s11_rejects_nan():
 
 # Low-gain two-tone figures
 
-def write_two_tone_run(path, f1, f2, stop, gain, iip3_dbm):
-    """An output with tones of -20 dBm referred through gain and IM3 for iip3_dbm."""
+def write_two_tone_run(path, f1, f2, stop, gain, iip3_dbm, step=14.2e-12,
+                       jitter=False):
+    """An output with tones of -20 dBm referred through gain and IM3 for
+    iip3_dbm, at fixed steps as the decks run, or jittered ones."""
     tone_dbm = -20.0
     im3_dbm = 3 * tone_dbm - 2 * iip3_dbm
     tone = gain * measure.source_peak_from_dbm(tone_dbm) / 2
     im3 = gain * measure.source_peak_from_dbm(im3_dbm) / 2
-    time = jittered_time(stop, 28e-12)
+    if jitter:
+        time = jittered_time(stop, step)
+    else:
+        time = step * np.arange(int(round(stop / step)) + 1)
     signal = (tone * np.cos(2 * np.pi * f1 * time + 0.3)
               + tone * np.cos(2 * np.pi * f2 * time - 1.1)
               + im3 * np.cos(2 * np.pi * (2 * f1 - f2) * time + 2.0)
@@ -361,6 +366,34 @@ def test_low_gain_iip3_reports_the_lower_spacing(tmp_path, monkeypatch,
                                                               abs=0.01)
     assert float(figures["lg_iip3_dbm"]) == pytest.approx(
         min(near_dbm, far_dbm), abs=0.01)
+    assert float(figures["step_ps"]) == pytest.approx(14.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("jittered", ["900k", "45m"])
+def test_low_gain_iip3_refuses_steps_that_are_not_fixed(tmp_path, monkeypatch,
+                                                        jittered):
+    print(f"low-gain two-tone whose {jittered} run has cut steps")
+    from zamterm import post
+    gain = 0.5
+    freqs = [878.4e6, 879.3e6, 880.2e6, 881.1e6,
+             812.5e6, 857.5e6, 902.5e6, 947.5e6]
+    np.savetxt(tmp_path / "lgiip3_gain.txt",
+               [[f, gain, 0.0] for f in freqs])
+    write_two_tone_run(tmp_path / "lgiip3_900k.txt", F1, F2, 2.53e-6, gain,
+                       12.0, jitter=jittered == "900k")
+    write_two_tone_run(tmp_path / "lgiip3_45m.txt", 857.5e6, 902.5e6,
+                       1.11e-6, gain, 12.0, jitter=jittered == "45m")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lgiip3"]) == 1
+
+
+def test_two_tone_runs_at_other_steps_are_refused():
+    print("a bench whose two pairs ran at 14.2 and 7.1 ps")
+    from zamterm import post
+    with pytest.raises(MeasureError):
+        post.same_step({"step_s": 14.2e-12}, {"step_s": 7.1e-12})
+    assert post.same_step({"step_s": 14.2e-12},
+                          {"step_s": 14.2e-12}) == pytest.approx(14.2)
 
 
 @pytest.mark.parametrize("freq,expected", [(880e6, 20 * np.log10(5.0)),

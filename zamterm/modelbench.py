@@ -31,6 +31,13 @@ FIT_DEGREE = 7
 TAU_HALF_V = 0.01
 NGSPICE_MINUTES = 20
 
+# The transistor two-tone runs at the iip3 bench's fixed step and options.
+# Near the 2w resonance 28.4 ps read IIP3 0.3 dB high, and the header's
+# reltol of 1e-4 leaves a periodic Newton error on the IM3 bins. trtol rises
+# by the factor that reltol falls, so that every step stays at tmax.
+TWO_TONE_STEP = 14.2e-12
+TWO_TONE_OPTIONS = "method=trap klu reltol=1e-7 trtol=7000"
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -154,6 +161,13 @@ def port_capacitance(environ=os.environ):
     """
     return setting(environ, "cport", 10e-12, 1e-12, 100e-12,
                    "a port capacitance")
+
+
+def two_tone_step(environ=os.environ):
+    """The two-tone's fixed step: --at tstep=... if given, else
+    TWO_TONE_STEP."""
+    return setting(environ, "tstep", TWO_TONE_STEP, 1e-12, 30e-12,
+                   "a step of 1 to 30 ps")
 
 
 def preamble(title, header, netlist, testbed=True, extra=""):
@@ -397,8 +411,9 @@ def noise_run(folder, header, netlist):
 def two_tone_run(folder, header, netlist):
     f1, f2 = post.NEAR
     gains = " ".join(f"{f:.6g}" for f in post.products(f1, f2))
+    step = two_tone_step()
     deck = preamble("two tones at 900 kHz", header, netlist) + "\n".join([
-        ".options method=trap klu",
+        f".options {TWO_TONE_OPTIONS}",
         ".param ptone=-35",
         ".param vtone={sqrt(8*50*1e-3*10**(ptone/10))}",
         f"Vt1 src n1 dc 0 ac 2 sin(0 {{vtone}} {f1:.6g})",
@@ -411,7 +426,7 @@ def two_tone_run(folder, header, netlist):
         "  wrdata model_gain.txt v(out)",
         "end",
         "unset appendwrite",
-        "tran 28.4e-12 2.53e-6 0 28.4e-12",
+        f"tran {step:.4g} 2.53e-6 0 {step:.4g}",
         "wrdata model_900k.txt v(out)",
         ".endc", ".end"]) + "\n"
     run_ngspice(folder, "model_twotone", deck)
@@ -593,6 +608,7 @@ def main(argv=None):
         return
     report("sim_nf_db", nf_sim)
     report("window_change_db", two_tone["window_change_db"])
+    report("step_ps", 1e12 * two_tone["step_s"])
     post.floors(two_tone, "900k")
     report("sim_iip3_dbm", sim_iip3)
     report("error_db", abs(result["iip3_dbm"] - sim_iip3))

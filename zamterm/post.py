@@ -104,10 +104,23 @@ def beat_windows(pair):
 def two_tone(folder, name, gains, pair, column=0, columns=1):
     time, signals = measure.read_wrdata(folder / name, columns)
     windows_end, period = beat_windows(pair)
+    # A run whose steps the truncation-error control cut is not at the step
+    # that make stepcheck proved.
+    step = measure.fixed_step(time, windows_end - 2 * period, windows_end)
     result = measure.converged_iip3(time, signals[column], *pair,
                                     nearest_keys(gains, products(*pair)),
                                     windows_end, period)
+    result["step_s"] = step
     return result
+
+
+def same_step(*results):
+    """The one fixed step of several two-tone results, in ps."""
+    steps = [result["step_s"] for result in results]
+    if max(steps) - min(steps) > 1e-3 * min(steps):
+        raise MeasureError("the two-tone runs ran at other steps: " + ", ".join(
+            f"{step * 1e12:.4g}" for step in steps) + " ps")
+    return steps[0] * 1e12
 
 
 def both_spacings(folder, prefix):
@@ -117,6 +130,7 @@ def both_spacings(folder, prefix):
     far = two_tone(folder, f"{prefix}_45m.txt", gains, FAR)
     report("window_change_db", max(near["window_change_db"],
                                    far["window_change_db"]))
+    report("step_ps", same_step(near, far))
     floors(near, "900k")
     floors(far, "45m")
     return near["iip3_dbm"], far["iip3_dbm"]
@@ -147,6 +161,7 @@ def resbias(folder):
     looped_gains, resistor_gains = gain_table(folder / "resbias_gain.txt", 2)
     looped = two_tone(folder, "resbias_tran.txt", looped_gains, NEAR, 0, 2)
     resistor = two_tone(folder, "resbias_tran.txt", resistor_gains, NEAR, 1, 2)
+    report("step_ps", same_step(looped, resistor))
     report("iip3_loop_dbm", looped["iip3_dbm"])
     report("iip3_resistor_dbm", resistor["iip3_dbm"])
     floors(looped, "loop")

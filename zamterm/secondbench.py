@@ -27,10 +27,11 @@ TRAP_HENRY = {"near": 2e-9, "band": 50e-9}
 SERIES_FARAD_BAND = 0.4e-12
 LEAST_SERIES_OHM = 20.0
 
-# Run the two-tone at half the iip3 bench's step. With IM3 near -85 dBc the
-# 28.4 ps runs are not converged: one termination read +9.2 and +3.3 dBm
-# with and without a decoupled probe branch, and 8.8 dBm both ways at 14.2 ps.
-STEP = 14.2e-12
+# The two-tone runs at the iip3 bench's step and options
+# (modelbench.TWO_TONE_STEP, 14.2 ps, and reltol=1e-7). With IM3 near
+# -85 dBc the 28.4 ps runs are not converged: one termination read +9.2 and
+# +3.3 dBm with and without a decoupled probe branch, and 8.8 dBm both ways
+# at 14.2 ps.
 
 # A target whose conductance lies this close below the base's own is taken
 # on the lossless rim, with no resistor in the element.
@@ -185,7 +186,9 @@ def two_tone_runs(folder, header, netlist, extra, pairs):
         gains += post.products(*PAIRS[name])
     # Sparse 1.3, because KLU lost the operating point at fast_cold with
     # some elements
-    lines = [".options method=trap",
+    step = modelbench.two_tone_step()
+    options = modelbench.TWO_TONE_OPTIONS.replace(" klu", "")
+    lines = [f".options {options}",
              ".param ptone=-35",
              ".param vtone={sqrt(8*50*1e-3*10**(ptone/10))}",
              ".param near=1 far=0"]
@@ -202,11 +205,11 @@ def two_tone_runs(folder, header, netlist, extra, pairs):
               "end",
               "unset appendwrite"]
     if "900k" in pairs:
-        lines += [f"tran {STEP:.4g} 2.53e-6 0 {STEP:.4g}",
+        lines += [f"tran {step:.4g} 2.53e-6 0 {step:.4g}",
                   "wrdata second_900k.txt v(out)"]
     if "45m" in pairs:
         lines += ["alterparam near=0", "alterparam far=1", "reset",
-                  f"tran {STEP:.4g} 1.11e-6 0 {STEP:.4g}",
+                  f"tran {step:.4g} 1.11e-6 0 {step:.4g}",
                   "wrdata second_45m.txt v(out)"]
     lines += [".endc", ".end"]
     deck = modelbench.preamble("second-harmonic test element, two tones",
