@@ -5,15 +5,18 @@ zamterm iip3
 .include $ROOT/benches/lib/testbed.sp
 .param cport=10p
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
-* reltol=1e-7 replaces the header's 1e-4, whose Newton error is periodic
-* and lands on the IM3 bins; trtol rises by the same factor, so that the
-* truncation-error control keeps every step at tstep.
-.options method=trap klu reltol=1e-7 trtol=7000
+* reltol=1e-6 replaces the header's 1e-4, whose Newton error is periodic
+* and lands on the IM3 bins. trtol=7000 keeps every step at tmax, where the
+* header's trtol let the control cut steps of the 45 MHz run.
+.options method=trap klu reltol=1e-6 trtol=7000
 
-* Fixed transient step; make stepcheck runs it at a half and a quarter
-* (--at tstep=...) and shows that IIP3 moves by less than 0.1 dB.
-* At 28.4 ps the iip3 bench read IIP3 0.3 dB high near the 2w resonance.
-.param tstep=14.2p
+* Every pair runs at tstep over the settling time and two windows, and again
+* at half of it to the end of the first window. The trapezoidal error falls
+* as the square of the step, so post extrapolates the first windows of the
+* two runs to zero step and moves the last window's figure by their change;
+* 28.4 ps alone read IIP3 0.5 dB high near the 2w resonance. make stepcheck
+* runs this at half and a quarter of tstep (--at tstep=...).
+.param tstep=28.4p
 .csparam tstep={tstep}
 
 * two tones of -35 dBm available, one pair at a time
@@ -29,6 +32,8 @@ Vmode mode_drive 0 {vdd}
 Vpd pd_drive 0 0
 
 .control
+let tfine = tstep/2
+
 * small-signal gain at every tone and product
 set appendwrite
 shell rm -f iip3_gain.txt
@@ -41,6 +46,8 @@ unset appendwrite
 * 900 kHz spacing: 0.3 us to settle, then two windows of one beat
 tran $&tstep 2.53e-6 0 $&tstep
 wrdata iip3_900k.txt v(out)
+tran $&tfine 1.42e-6 0 $&tfine
+wrdata iip3_900k_fine.txt v(out)
 
 * 45 MHz spacing: two windows of 400 ns
 alterparam near=0
@@ -48,5 +55,7 @@ alterparam far=1
 reset
 tran $&tstep 1.11e-6 0 $&tstep
 wrdata iip3_45m.txt v(out)
+tran $&tfine 0.71e-6 0 $&tfine
+wrdata iip3_45m_fine.txt v(out)
 .endc
 .end

@@ -6,13 +6,16 @@ zamterm low-gain iip3
 .param cport=10p
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
 * reltol=1e-7 replaces the header's 1e-4, whose Newton error is periodic
-* and lands on the IM3 bins; trtol rises by the same factor, so that the
-* truncation-error control keeps every step at tstep.
+* and lands on the IM3 bins. Low-gain IM3 lies about 20 dB deeper than the
+* iip3 bench's, so the deck keeps the sweep's tolerance. trtol rises by the
+* same factor, so that the truncation-error control keeps every step at
+* tstep.
 .options method=trap klu reltol=1e-7 trtol=7000
 
-* Fixed transient step; make stepcheck runs it at a half and a quarter
-* (--at tstep=...) and shows that IIP3 moves by less than 0.1 dB.
-* At 28.4 ps the iip3 bench read IIP3 0.3 dB high near the 2w resonance.
+* Fixed transient step, run alone: in low gain a smaller step moves IIP3 by
+* hundredths of a dB, so the deck needs no run at half the step as iip3
+* and resbias do. make stepcheck runs it at a half and a quarter of tstep
+* (--at tstep=...).
 .param tstep=14.2p
 .csparam tstep={tstep}
 
@@ -39,7 +42,8 @@ end
 unset appendwrite
 
 * 900 kHz spacing: 0.3 us to settle, then two windows of one beat
-* Low-gain IM3 lies near -110 dBc, below the floor that 28.4 ps steps leave.
+* Low-gain IM3 lies near -104 dBc at typ, too near the floor that 28.4 ps
+* steps leave.
 tran $&tstep 2.53e-6 0 $&tstep
 wrdata lgiip3_900k.txt v(out)
 

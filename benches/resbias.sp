@@ -5,15 +5,17 @@ zamterm resbias
 .include $ROOT/benches/lib/testbed.sp
 .param cport=10p
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
-* reltol=1e-7 replaces the header's 1e-4, whose Newton error is periodic
-* and lands on the IM3 bins; trtol rises by the same factor, so that the
-* truncation-error control keeps every step at tstep.
-.options method=trap klu reltol=1e-7 trtol=7000
+* reltol=1e-6 replaces the header's 1e-4, whose Newton error is periodic
+* and lands on the IM3 bins. trtol=7000 keeps every step at tmax.
+.options method=trap klu reltol=1e-6 trtol=7000
 
-* Fixed transient step; make stepcheck runs it at a half and a quarter
-* (--at tstep=...) and shows that IIP3 moves by less than 0.1 dB.
-* At 28.4 ps the iip3 bench read IIP3 0.3 dB high near the 2w resonance.
-.param tstep=14.2p
+* The pair runs at tstep over the settling time and two windows, and again
+* at half of it to the end of the first window. The trapezoidal error falls
+* as the square of the step, so post extrapolates the first windows of the
+* two runs to zero step and moves the last window's figure by their change;
+* 28.4 ps alone read the looped IIP3 0.5 dB high near the 2w resonance.
+* make stepcheck runs this at half and a quarter of tstep (--at tstep=...).
+.param tstep=28.4p
 .csparam tstep={tstep}
 
 * looped macro, two tones of -35 dBm at 900 kHz spacing
@@ -41,6 +43,8 @@ Xbypass_r vcc 0 base_r emit_r coll_r vcc bypass
 Xmixer_r out_r vmix mixer_input
 
 .control
+let tfine = tstep/2
+
 * set the resistor bias for the looped base voltage and base current
 op
 let rchoke = @r.xapp.xlch.r1[resistance]
@@ -66,5 +70,7 @@ unset appendwrite
 * both stages in one transient
 tran $&tstep 2.53e-6 0 $&tstep
 wrdata resbias_tran.txt v(out) v(out_r)
+tran $&tfine 1.42e-6 0 $&tfine
+wrdata resbias_fine.txt v(out) v(out_r)
 .endc
 .end

@@ -387,6 +387,88 @@ def test_low_gain_iip3_refuses_steps_that_are_not_fixed(tmp_path, monkeypatch,
     assert post.main(["lgiip3"]) == 1
 
 
+def write_iip3_runs(folder, near_dbm, far_dbm, error_db, fine_step=14.2e-12):
+    """An iip3 bench's files: each pair at 28.4 ps over the whole run,
+    reading IIP3 error_db high, and at fine_step to the end of its first
+    window, reading a quarter of that error, as the trapezoidal rule's
+    square law gives at half the step."""
+    gain = 0.5
+    freqs = [878.4e6, 879.3e6, 880.2e6, 881.1e6,
+             812.5e6, 857.5e6, 902.5e6, 947.5e6]
+    np.savetxt(folder / "iip3_gain.txt", [[f, gain, 0.0] for f in freqs])
+    for name, pair, stop, fine_stop, figure in (
+            ("900k", (F1, F2), 2.53e-6, 1.42e-6, near_dbm),
+            ("45m", (857.5e6, 902.5e6), 1.11e-6, 0.71e-6, far_dbm)):
+        write_two_tone_run(folder / f"iip3_{name}.txt", *pair, stop, gain,
+                           figure + error_db, step=28.4e-12)
+        write_two_tone_run(folder / f"iip3_{name}_fine.txt", *pair, fine_stop,
+                           gain, figure + error_db / 4, step=fine_step)
+
+
+def test_iip3_is_extrapolated_to_zero_step(tmp_path, monkeypatch, capsys):
+    print("IIP3 of +5 and +4 dBm, read 0.4 dB high at 28.4 ps and 0.1 dB "
+          "high at 14.2 ps")
+    from zamterm import post
+    write_iip3_runs(tmp_path, 5.0, 4.0, 0.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["iip3"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in
+                capsys.readouterr().out.splitlines() if " = " in line)}
+    assert figures["iip3_900k_dbm"] == pytest.approx(5.0, abs=0.005)
+    assert figures["iip3_45m_dbm"] == pytest.approx(4.0, abs=0.005)
+    assert figures["spread_db"] == pytest.approx(1.0, abs=0.01)
+    assert figures["step_error_900k_db"] == pytest.approx(0.4, abs=0.005)
+    assert figures["step_error_45m_db"] == pytest.approx(0.4, abs=0.005)
+    assert figures["step_ps"] == pytest.approx(28.4)
+
+
+def test_iip3_refuses_a_fine_run_at_other_than_half_the_step(tmp_path,
+                                                             monkeypatch):
+    print("fine runs at 28.4 ps, the step of the main runs")
+    from zamterm import post
+    write_iip3_runs(tmp_path, 5.0, 4.0, 0.4, fine_step=28.4e-12)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["iip3"]) == 1
+
+
+def two_tone_signal(time, f1, f2, gain, iip3_dbm):
+    """Output of tones of -20 dBm through gain with IM3 for iip3_dbm."""
+    tone = gain * measure.source_peak_from_dbm(-20.0) / 2
+    im3 = gain * measure.source_peak_from_dbm(-60.0 - 2 * iip3_dbm) / 2
+    return (tone * np.cos(2 * np.pi * f1 * time + 0.3)
+            + tone * np.cos(2 * np.pi * f2 * time - 1.1)
+            + im3 * np.cos(2 * np.pi * (2 * f1 - f2) * time + 2.0)
+            + im3 * np.cos(2 * np.pi * (2 * f2 - f1) * time - 0.4))
+
+
+def test_resbias_extrapolates_each_stage(tmp_path, monkeypatch, capsys):
+    print("looped +5 dBm and resistor -3 dBm, read 0.6 and 0.2 dB high at "
+          "28.4 ps and a quarter of that at 14.2 ps")
+    from zamterm import post
+    gains = (0.5, 0.4)
+    rows = [[f, gains[0], 0.0, f, gains[1], 0.0]
+            for f in (878.4e6, 879.3e6, 880.2e6, 881.1e6)]
+    np.savetxt(tmp_path / "resbias_gain.txt", rows)
+    for name, step, stop, share in (("resbias_tran", 28.4e-12, 2.53e-6, 1.0),
+                                    ("resbias_fine", 14.2e-12, 1.42e-6, 0.25)):
+        time = step * np.arange(int(round(stop / step)) + 1)
+        looped = two_tone_signal(time, F1, F2, gains[0], 5.0 + 0.6 * share)
+        resistor = two_tone_signal(time, F1, F2, gains[1], -3.0 + 0.2 * share)
+        np.savetxt(tmp_path / f"{name}.txt",
+                   np.column_stack([time, looped, time, resistor]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["resbias"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in
+                capsys.readouterr().out.splitlines() if " = " in line)}
+    assert figures["iip3_loop_dbm"] == pytest.approx(5.0, abs=0.005)
+    assert figures["iip3_resistor_dbm"] == pytest.approx(-3.0, abs=0.005)
+    assert figures["advantage_db"] == pytest.approx(8.0, abs=0.01)
+    assert figures["step_error_loop_db"] == pytest.approx(0.6, abs=0.005)
+    assert figures["step_error_resistor_db"] == pytest.approx(0.2, abs=0.005)
+
+
 def test_two_tone_runs_at_other_steps_are_refused():
     print("a bench whose two pairs ran at 14.2 and 7.1 ps")
     from zamterm import post

@@ -107,10 +107,22 @@ def test_main_prints_the_table_and_exits_with_the_verdict(tmp_path, capsys):
     print("the command line at 14.2 and 28.4 ps")
 
 
-def test_the_decks_and_the_model_bench_run_at_the_checked_step():
-    print("benches/*.sp and modelbench against 14.2 ps")
+def test_the_decks_and_the_model_bench_steps():
+    print("benches/*.sp and modelbench: iip3 and resbias 28.4 ps, "
+          "lgiip3 14.2 ps")
     from zamterm import modelbench
     steps = stepcheck.deck_steps(ROOT / "benches")
-    assert steps == {bench: pytest.approx(14.2e-12)
-                     for bench in stepcheck.FIGURES}
-    assert modelbench.TWO_TONE_STEP == pytest.approx(14.2e-12)
+    assert steps == {"iip3": pytest.approx(28.4e-12),
+                     "resbias": pytest.approx(28.4e-12),
+                     "lgiip3": pytest.approx(14.2e-12)}
+    assert modelbench.TWO_TONE_STEP == pytest.approx(steps["iip3"])
+
+
+def test_each_bench_is_judged_at_its_own_step():
+    print("iip3 and resbias judged from 28.4 ps, lgiip3 from 14.2 ps")
+    rows, faults = stepcheck.judge(stepcheck.read_runs(CASE), {
+        "iip3": 28.4e-12, "resbias": 28.4e-12, "lgiip3": 14.2e-12})
+    assert len(faults) == 3
+    assert not any("lgiip3" in fault for fault in faults)
+    lg = rows_by_figure(rows)[("lgiip3", "slow_hot", "lg_iip3_dbm")]
+    assert lg["steps"] == pytest.approx((14.2e-12, 7.1e-12, 3.55e-12))

@@ -31,12 +31,13 @@ FIT_DEGREE = 7
 TAU_HALF_V = 0.01
 NGSPICE_MINUTES = 20
 
-# The transistor two-tone runs at the iip3 bench's fixed step and options.
-# Near the 2w resonance 28.4 ps read IIP3 0.3 dB high, and the header's
-# reltol of 1e-4 leaves a periodic Newton error on the IM3 bins. trtol rises
-# by the factor that reltol falls, so that every step stays at tmax.
-TWO_TONE_STEP = 14.2e-12
-TWO_TONE_OPTIONS = "method=trap klu reltol=1e-7 trtol=7000"
+# The transistor two-tone runs as the iip3 bench does: at a fixed step and
+# again at half of it to the end of the first window, and post.extrapolated
+# takes the figure to zero step (near the 2w resonance 28.4 ps alone read
+# IIP3 0.5 dB high). The header's reltol of 1e-4 leaves a periodic Newton
+# error on the IM3 bins, and trtol=7000 keeps every step at tmax.
+TWO_TONE_STEP = 28.4e-12
+TWO_TONE_OPTIONS = "method=trap klu reltol=1e-6 trtol=7000"
 
 
 def log(text):
@@ -428,10 +429,13 @@ def two_tone_run(folder, header, netlist):
         "unset appendwrite",
         f"tran {step:.4g} 2.53e-6 0 {step:.4g}",
         "wrdata model_900k.txt v(out)",
+        f"tran {step / 2:.4g} 1.42e-6 0 {step / 2:.4g}",
+        "wrdata model_900k_fine.txt v(out)",
         ".endc", ".end"]) + "\n"
     run_ngspice(folder, "model_twotone", deck)
     (gain_table,) = post.gain_table(folder / "model_gain.txt")
-    return post.two_tone(folder, "model_900k.txt", gain_table, post.NEAR)
+    return post.extrapolated(folder, "model_900k.txt", "model_900k_fine.txt",
+                             gain_table, post.NEAR)
 
 
 # Parameters
@@ -609,6 +613,7 @@ def main(argv=None):
     report("sim_nf_db", nf_sim)
     report("window_change_db", two_tone["window_change_db"])
     report("step_ps", 1e12 * two_tone["step_s"])
+    report("step_error_db", two_tone["step_error_db"])
     post.floors(two_tone, "900k")
     report("sim_iip3_dbm", sim_iip3)
     report("error_db", abs(result["iip3_dbm"] - sim_iip3))

@@ -114,23 +114,72 @@ def two_tone(folder, name, gains, pair, column=0, columns=1):
     return result
 
 
+def extrapolated(folder, name, fine_name, gains, pair, column=0, columns=1):
+    """Two-tone result of a run at the deck's step, moved to zero step.
+
+    The run at the deck's step (name) covers the settling time and two
+    windows; it gives the figure of its last window and the window and floor
+    checks. A second run at half the step (fine_name) ends with the first
+    window. The trapezoidal error falls as the square of the step, so the
+    first window's figure at zero step is (4 fine - coarse) / 3, and the
+    last window's figure moves by the same 4/3 (fine - coarse), on each IM3
+    side. The change is taken from the first window, so that the fine run
+    need not run the second, and the last window, which is settled, keeps
+    the figure.
+    """
+    coarse = two_tone(folder, name, gains, pair, column, columns)
+    windows_end, period = beat_windows(pair)
+    start = windows_end - 2 * period
+    keyed = nearest_keys(gains, products(*pair))
+    time, signals = measure.read_wrdata(folder / name, columns)
+    fine_time, fine_signals = measure.read_wrdata(folder / fine_name, columns)
+    fine_step = measure.fixed_step(fine_time, start, start + period)
+    if abs(2 * fine_step - coarse["step_s"]) > 1e-3 * coarse["step_s"]:
+        raise MeasureError(
+            f"{fine_name} ran at {fine_step * 1e12:.4g} ps, not half of "
+            f"{coarse['step_s'] * 1e12:.4g} ps")
+    first = measure.two_tone_iip3(time, signals[column], *pair, keyed,
+                                  start, period)
+    first_fine = measure.two_tone_iip3(fine_time, fine_signals[column], *pair,
+                                       keyed, start, period)
+    result = dict(coarse)
+    for side in ("iip3_low_dbm", "iip3_high_dbm"):
+        result[side] = coarse[side] + 4 / 3 * (first_fine[side] - first[side])
+    result["iip3_dbm"] = min(result["iip3_low_dbm"], result["iip3_high_dbm"])
+    result["step_iip3_dbm"] = coarse["iip3_dbm"]
+    result["step_error_db"] = coarse["iip3_dbm"] - result["iip3_dbm"]
+    result["fine_step_s"] = fine_step
+    return result
+
+
 def same_step(*results):
     """The one fixed step of several two-tone results, in ps."""
     steps = [result["step_s"] for result in results]
     if max(steps) - min(steps) > 1e-3 * min(steps):
-        raise MeasureError("the two-tone runs ran at other steps: " + ", ".join(
-            f"{step * 1e12:.4g}" for step in steps) + " ps")
+        raise MeasureError("the two-tone runs ran at other steps: "
+                           + ", ".join(f"{step * 1e12:.4g}" for step in steps)
+                           + " ps")
     return steps[0] * 1e12
 
 
-def both_spacings(folder, prefix):
-    """Two-tone results at 900 kHz and 45 MHz from one bench's files."""
+def both_spacings(folder, prefix, extrapolate=False):
+    """Two-tone results at 900 kHz and 45 MHz from one bench's files, moved
+    to zero step from the runs at half the step if extrapolate."""
     (gains,) = gain_table(folder / f"{prefix}_gain.txt")
-    near = two_tone(folder, f"{prefix}_900k.txt", gains, NEAR)
-    far = two_tone(folder, f"{prefix}_45m.txt", gains, FAR)
+    if extrapolate:
+        near = extrapolated(folder, f"{prefix}_900k.txt",
+                            f"{prefix}_900k_fine.txt", gains, NEAR)
+        far = extrapolated(folder, f"{prefix}_45m.txt",
+                           f"{prefix}_45m_fine.txt", gains, FAR)
+    else:
+        near = two_tone(folder, f"{prefix}_900k.txt", gains, NEAR)
+        far = two_tone(folder, f"{prefix}_45m.txt", gains, FAR)
     report("window_change_db", max(near["window_change_db"],
                                    far["window_change_db"]))
     report("step_ps", same_step(near, far))
+    if extrapolate:
+        report("step_error_900k_db", near["step_error_db"])
+        report("step_error_45m_db", far["step_error_db"])
     floors(near, "900k")
     floors(far, "45m")
     return near["iip3_dbm"], far["iip3_dbm"]
@@ -144,7 +193,7 @@ def floors(result, tag):
 
 
 def iip3(folder):
-    near, far = both_spacings(folder, "iip3")
+    near, far = both_spacings(folder, "iip3", extrapolate=True)
     report("iip3_900k_dbm", near)
     report("iip3_45m_dbm", far)
     report("spread_db", abs(near - far))
@@ -159,9 +208,13 @@ def lgiip3(folder):
 
 def resbias(folder):
     looped_gains, resistor_gains = gain_table(folder / "resbias_gain.txt", 2)
-    looped = two_tone(folder, "resbias_tran.txt", looped_gains, NEAR, 0, 2)
-    resistor = two_tone(folder, "resbias_tran.txt", resistor_gains, NEAR, 1, 2)
+    looped = extrapolated(folder, "resbias_tran.txt", "resbias_fine.txt",
+                          looped_gains, NEAR, 0, 2)
+    resistor = extrapolated(folder, "resbias_tran.txt", "resbias_fine.txt",
+                            resistor_gains, NEAR, 1, 2)
     report("step_ps", same_step(looped, resistor))
+    report("step_error_loop_db", looped["step_error_db"])
+    report("step_error_resistor_db", resistor["step_error_db"])
     report("iip3_loop_dbm", looped["iip3_dbm"])
     report("iip3_resistor_dbm", resistor["iip3_dbm"])
     floors(looped, "loop")

@@ -27,11 +27,12 @@ TRAP_HENRY = {"near": 2e-9, "band": 50e-9}
 SERIES_FARAD_BAND = 0.4e-12
 LEAST_SERIES_OHM = 20.0
 
-# The two-tone runs at the iip3 bench's step and options
-# (modelbench.TWO_TONE_STEP, 14.2 ps, and reltol=1e-7). With IM3 near
-# -85 dBc the 28.4 ps runs are not converged: one termination read +9.2 and
-# +3.3 dBm with and without a decoupled probe branch, and 8.8 dBm both ways
-# at 14.2 ps.
+# The two-tone runs as the iip3 bench does (modelbench.TWO_TONE_STEP and
+# TWO_TONE_OPTIONS): at a fixed step and again at half of it to the end of
+# the first window, extrapolated to zero step by post.extrapolated. Under
+# the header's reltol of 1e-4 and 28.4 ps alone, one termination read +9.2
+# and +3.3 dBm with and without a decoupled probe branch, and 8.8 dBm both
+# ways at 14.2 ps.
 
 # A target whose conductance lies this close below the base's own is taken
 # on the lossless rim, with no resistor in the element.
@@ -204,13 +205,18 @@ def two_tone_runs(folder, header, netlist, extra, pairs):
               "  wrdata second_gain.txt v(out)",
               "end",
               "unset appendwrite"]
+    fine = step / 2
     if "900k" in pairs:
         lines += [f"tran {step:.4g} 2.53e-6 0 {step:.4g}",
-                  "wrdata second_900k.txt v(out)"]
+                  "wrdata second_900k.txt v(out)",
+                  f"tran {fine:.4g} 1.42e-6 0 {fine:.4g}",
+                  "wrdata second_900k_fine.txt v(out)"]
     if "45m" in pairs:
         lines += ["alterparam near=0", "alterparam far=1", "reset",
                   f"tran {step:.4g} 1.11e-6 0 {step:.4g}",
-                  "wrdata second_45m.txt v(out)"]
+                  "wrdata second_45m.txt v(out)",
+                  f"tran {fine:.4g} 0.71e-6 0 {fine:.4g}",
+                  "wrdata second_45m_fine.txt v(out)"]
     lines += [".endc", ".end"]
     deck = modelbench.preamble("second-harmonic test element, two tones",
                                header, netlist, extra=extra)
@@ -219,8 +225,9 @@ def two_tone_runs(folder, header, netlist, extra, pairs):
     (table,) = post.gain_table(folder / "second_gain.txt")
     results = {}
     for name in pairs:
-        result = post.two_tone(folder, f"second_{name}.txt", table,
-                               PAIRS[name])
+        result = post.extrapolated(folder, f"second_{name}.txt",
+                                   f"second_{name}_fine.txt", table,
+                                   PAIRS[name])
         time, (out,) = measure.read_wrdata(folder / f"second_{name}.txt", 1)
         end, period = post.beat_windows(PAIRS[name])
         result["im3_dbc"] = measure.relative_floor_dbc(
@@ -333,7 +340,7 @@ def main(argv=None):
         "model": model, "flat_model": flat,
         "sim": {name: {key: result[key] for key in
                        ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm",
-                        "window_change_db", "im3_dbc")}
+                        "window_change_db", "im3_dbc", "step_error_db")}
                 for name, result in sim.items()},
     }
     (folder / "second.json").write_text(json.dumps(plain(record), indent=1))
@@ -361,6 +368,7 @@ def main(argv=None):
         report(f"sim_{name}_dbm", sim[name]["iip3_dbm"])
         report(f"im3_{name}_dbc", sim[name]["im3_dbc"])
         report(f"window_change_{name}_db", sim[name]["window_change_db"])
+        report(f"step_error_{name}_db", sim[name]["step_error_db"])
         report(f"error_{name}_db",
                abs(model[name]["iip3_dbm"] - sim[name]["iip3_dbm"]))
 

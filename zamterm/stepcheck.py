@@ -111,10 +111,10 @@ def deck_steps(folder):
 def judge(runs, step, expect=(), limit=MOVE_LIMIT_DB):
     """Rows of the table and the faults.
 
-    Each (bench, corner, cport) needs runs at step, step / 2 and step / 4;
+    step is the decks' step, or {bench: its deck's step}. Each (bench,
+    corner, cport) needs runs at that step, half of it and a quarter of it;
     expect lists the ones that must be there, as (bench, corner, cport).
     """
-    steps = (step, step / 2, step / 4)
     groups = {}
     for run in runs:
         key = (run["bench"], run["corner"], run["cport"])
@@ -125,12 +125,15 @@ def judge(runs, step, expect=(), limit=MOVE_LIMIT_DB):
     rows = []
     for key in sorted(groups):
         bench = key[0]
+        default = step[bench] if isinstance(step, dict) else step
+        steps = (default, default / 2, default / 4)
         found = {}
         for wanted in steps:
             near = [run for run in groups[key]
                     if abs(run["tstep"] - wanted) <= 1e-3 * wanted]
             if not near:
-                faults.append(f"{label(key)}: no run at {wanted * 1e12:.4g} ps")
+                faults.append(
+                    f"{label(key)}: no run at {wanted * 1e12:.4g} ps")
                 continue
             run = near[0]
             ran = run["values"].get("step_ps")
@@ -146,7 +149,7 @@ def judge(runs, step, expect=(), limit=MOVE_LIMIT_DB):
         for name in FIGURES[bench]:
             values = [found.get(wanted, {}).get(name) for wanted in steps]
             row = {"bench": bench, "corner": key[1], "cport": key[2],
-                   "figure": name, "values": values,
+                   "figure": name, "steps": steps, "values": values,
                    "changes": [None, None], "zero": None}
             rows.append(row)
             if any(value is None for value in values):
@@ -159,7 +162,7 @@ def judge(runs, step, expect=(), limit=MOVE_LIMIT_DB):
             if not abs(row["changes"][0]) < limit:
                 faults.append(
                     f"{label(key)}: {name} moves {-row['changes'][0]:+.3f} dB "
-                    f"from {step * 1e12:.4g} to {step * 0.25e12:.4g} ps, "
+                    f"from {steps[0] * 1e12:.4g} to {steps[2] * 1e12:.4g} ps, "
                     f"not less than {limit:g} dB")
     return rows, faults
 
@@ -169,13 +172,13 @@ def label(key):
     return f"{bench} at {corner}" + (f" with {cport}" if cport else "")
 
 
-def table(rows, step):
-    """The rows as text: a figure at each step, its change against the
-    quarter step, and the zero-step estimate."""
-    steps = [f"{step * scale * 1e12:.4g} ps" for scale in (1, 0.5, 0.25)]
+def table(rows):
+    """The rows as text: a figure at its deck's step (h), half of it and a
+    quarter of it, its changes against the quarter step, and the zero-step
+    estimate of the two finer runs."""
     head = (f"{'bench':8} {'corner':10} {'cport':5} {'figure':14} "
-            + " ".join(f"{s:>9}" for s in steps)
-            + f" {'d ' + steps[0]:>11} {'d ' + steps[1]:>10} {'zero':>9}")
+            f"{'h (ps)':>6} {'at h':>8} {'at h/2':>8} {'at h/4':>8} "
+            f"{'d h':>7} {'d h/2':>7} {'zero':>8}")
     lines = [head, "-" * len(head)]
 
     def cell(value, width, signed=False):
@@ -186,13 +189,13 @@ def table(rows, step):
     for row in rows:
         lines.append(
             f"{row['bench']:8} {row['corner']:10} {row['cport'] or '-':5} "
-            f"{row['figure']:14} "
-            + " ".join(cell(v, 9) for v in row["values"]) + " "
-            + cell(row["changes"][0], 11, True) + " "
-            + cell(row["changes"][1], 10, True) + " "
-            + cell(row["zero"], 9))
-    lines.append(f"d: the figure less the same figure at {steps[2]}; zero: "
-                 f"(4 f({steps[2]}) - f({steps[1]})) / 3")
+            f"{row['figure']:14} {row['steps'][0] * 1e12:>6.4g} "
+            + " ".join(cell(v, 8) for v in row["values"]) + " "
+            + cell(row["changes"][0], 7, True) + " "
+            + cell(row["changes"][1], 7, True) + " "
+            + cell(row["zero"], 8))
+    lines.append("d: the figure less the same figure at h/4; zero: "
+                 "(4 f(h/4) - f(h/2)) / 3")
     return "\n".join(lines)
 
 
@@ -207,25 +210,32 @@ def expectation(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("root", help="folder of the signoff sim runs")
-    parser.add_argument("--step", required=True,
-                        help="the decks' step, such as 14.2p")
+    parser.add_argument("--decks", help="folder of the bench decks, whose "
+                        "own tstep is each bench's step")
+    parser.add_argument("--step", help="one step for every bench, such as "
+                        "14.2p, in place of the decks'")
     parser.add_argument("--expect", action="append", default=[],
                         type=expectation,
                         help="BENCH:CORNER[:CPORT] that must have been run")
     parser.add_argument("--limit", type=float, default=MOVE_LIMIT_DB,
                         help="largest change allowed, in dB")
-    parser.add_argument("--decks", help="folder of the bench decks, whose "
-                        "default tstep must be --step")
     parser.add_argument("--record", help="file to write the table to")
     args = parser.parse_args(argv)
+    if bool(args.decks) == bool(args.step):
+        parser.error("give --decks or --step")
     try:
-        step = spice_number(args.step)
         runs = read_runs(args.root)
-        decks = deck_steps(args.decks) if args.decks else {}
-        if decks:
-            # the model and second benches' own two-tone runs at this step
+        if args.step:
+            step = spice_number(args.step)
+            faults = []
+        else:
+            step = deck_steps(args.decks)
+            # The model bench's transistor two-tone repeats the iip3 bench's.
             from zamterm import modelbench
-            decks["modelbench.py"] = modelbench.TWO_TONE_STEP
+            faults = [] if abs(modelbench.TWO_TONE_STEP - step["iip3"]) <= \
+                1e-3 * step["iip3"] else [
+                f"modelbench.TWO_TONE_STEP is {modelbench.TWO_TONE_STEP:g} s,"
+                f" not the iip3 deck's {step['iip3']:g} s"]
     except (StepCheckError, OSError) as error:
         print(f"step check failed: {error}", file=sys.stderr)
         return 2
@@ -233,16 +243,13 @@ def main(argv=None):
         print(f"step check failed: no two-tone runs under {args.root}",
               file=sys.stderr)
         return 2
-    rows, faults = judge(runs, step, args.expect, args.limit)
-    faults += [f"{bench} runs at {deck * 1e12:.4g} ps, not the "
-               f"{step * 1e12:.4g} ps that was checked"
-               for bench, deck in decks.items()
-               if abs(deck - step) > 1e-3 * step]
-    text = table(rows, step)
+    rows, found = judge(runs, step, args.expect, args.limit)
+    faults += found
+    text = table(rows)
     verdict = ("step check: FAIL\n" + "\n".join(f"  {f}" for f in faults)
                if faults else
-               f"step check: PASS, every figure at {step * 1e12:.4g} ps lies "
-               f"within {args.limit:g} dB of {step * 0.25e12:.4g} ps")
+               f"step check: PASS, every figure at its deck's step lies "
+               f"within {args.limit:g} dB of a quarter of that step")
     print(text)
     print(verdict)
     if args.record:
