@@ -6,8 +6,12 @@ zamterm resbias
 .param cport=10p
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
 * reltol=1e-6 replaces the header's 1e-4, whose Newton error is periodic
-* and lands on the IM3 bins. trtol=7000 keeps every step at tmax.
-.options method=trap klu reltol=1e-6 trtol=7000
+* and lands on the IM3 bins. trtol is so high that the truncation-error
+* control never cuts a step below tstep (the header's trtol cut steps of
+* the 45 MHz run at 28.4 ps, trtol=7000 steps of this one); the step's own
+* error is taken out by the run at half the step, and post refuses a run
+* whose steps are not fixed.
+.options method=trap klu reltol=1e-6 trtol=1e5
 
 * The pair runs at tstep over the settling time and two windows, and again
 * at half of it to the end of the first window. The trapezoidal error falls

@@ -35,9 +35,10 @@ NGSPICE_MINUTES = 20
 # again at half of it to the end of the first window, and post.extrapolated
 # takes the figure to zero step (near the 2w resonance 28.4 ps alone read
 # IIP3 0.5 dB high). The header's reltol of 1e-4 leaves a periodic Newton
-# error on the IM3 bins, and trtol=7000 keeps every step at tmax.
+# error on the IM3 bins, and trtol is so high that the truncation-error
+# control never cuts a step below the fixed one.
 TWO_TONE_STEP = 28.4e-12
-TWO_TONE_OPTIONS = "method=trap klu reltol=1e-6 trtol=7000"
+TWO_TONE_OPTIONS = "method=trap klu reltol=1e-6 trtol=1e5"
 
 
 def log(text):
