@@ -2542,3 +2542,207 @@ points at 140 fF with the resonance near 2w (typ with the 8 pF port,
 fast_cold and fast_hot) have not been run at 7.1 ps, and their 14.2 ps
 figures may read up to about 0.2 dB high. Their spread is 1.28 dB or less,
 and the step lowered the spread at typ, so no row depends on them.
+
+Step error of the two-tone benches
+----------------------------------
+
+Design review row E1 found that the iip3 deck's IIP3 moved by 0.3 dB from
+28.4 ps to 14.2 ps near the 2w resonance. The trapezoidal rule responds at
+a frequency f as the circuit would at about f (1 + (2 pi f h)^2 / 12). With
+28.4 ps that is 0.8% at 1.76 GHz, and the 2w network's resonance near
+1.84 GHz turns a fraction of a percent into tenths of a decibel. The error is
+periodic, so the half-bin floors cannot see it, and it falls as the square
+of the step.
+
+Single runs at fixed steps, with ``reltol=1e-7 trtol=7000`` in the deck, on
+the circuit with the pads and the 0.75 pF Csh (extracted core), made with
+``signoff sim signoff/zamterm.toml iip3 --corner typ --at cport=8p,10p
+--at tstep=14.2p,7.1p,3.55p -j 3 --samples 0 --out DIR`` and the same at
+fast_cold with the 8 pF port. The 28.4 ps column (typ, 8 pF) is a copy of
+the 14.2 ps run's deck with the step and ``trtol=70000`` changed, run with
+``ngspice -b``.
+
+.. list-table:: IIP3 at 900 kHz / 45 MHz (dBm) and spread (dB)
+   :header-rows: 1
+
+   * - Corner, port
+     - 28.4 ps
+     - 14.2 ps
+     - 7.1 ps
+     - 3.55 ps
+     - 14.2 less 3.55 ps
+   * - typ, 8 pF
+     - +5.879 / +4.245 / 1.635
+     - +5.498 / +4.031 / 1.467
+     - +5.406 / +3.977 / 1.429
+     - +5.380 / +3.963 / 1.417
+     - +0.117 / +0.068 / +0.050
+   * - typ, 10 pF
+     -
+     - +7.123 / +5.326 / 1.797
+     - +7.019 / +5.267 / 1.752
+     - +6.988 / +5.251 / 1.737
+     - +0.135 / +0.075 / +0.060
+   * - fast_cold, 8 pF
+     -
+     - +1.144 / -0.265 / 1.409
+     - +1.082 / -0.311 / 1.392
+     - +1.067 / -0.321 / 1.388
+     - +0.077 / +0.056 / +0.021
+
+Each halving of the step cuts the change by 3.6 to 4.2, the square law. So
+14.2 ps alone leaves the 900 kHz figure 0.12 to 0.14 dB high at typ, against
+the 0.1 dB rule, and 7.1 ps alone would cost about 1.8 times 14.2 ps.
+
+The fix
+'''''''
+
+The iip3 and resbias decks, and the transistor two-tones of the model and
+second benches, run every pair twice: at ``tstep`` (28.4 ps) over the
+settling time and both windows, as before, and at ``tstep/2`` to the end of
+the first window only (1.42 us of 2.53 us at 900 kHz, 0.71 us of 1.11 us at
+45 MHz). On each IM3 side, ``post.extrapolated`` takes the first window's
+figure to zero step as (4 f(h/2) - f(h)) / 3 and moves the last window's
+figure at ``tstep`` by the same change, 4/3 (f(h/2) - f(h)) of the first
+window. The window and floor checks stay those of the run at ``tstep``. The
+benches print the change as ``step_error_900k_db`` and ``step_error_45m_db``
+(iip3), ``step_error_loop_db`` and ``step_error_resistor_db`` (resbias) and
+``step_error_db`` (model): what ``tstep`` alone would have overstated. At
+typ with the 10 pF port it is 0.67 dB at 900 kHz and 0.30 dB at 45 MHz.
+
+lgiip3 keeps 14.2 ps alone, since in low gain a smaller step moves it by
+less than 0.01 dB (table below).
+
+Every two-tone run must now run at fixed steps: ``post.two_tone`` refuses a
+run whose steps over its two windows differ by more than 0.1%, and the fine
+run must be at half the step. That check found two faults of the old decks.
+The header's trtol (7) cut up to 90 steps of the 45 MHz run at 28.4 ps down
+to 18 ps. In the resbias deck it cut 5290 of the 80422 steps to as little as
+8.5 ps, and the looped stage read -4.01 dBm against +6.97 dBm at fixed
+steps: at typ the old deck gave an advantage of 1.74 dB on this circuit,
+against 11.28 dB now. iip3 and resbias run ``reltol=1e-6 trtol=1e5``,
+with trtol so high that the truncation-error control never cuts a step;
+lgiip3 runs ``reltol=1e-7 trtol=7000`` at 14.2 ps, whose steps stay fixed.
+The extrapolation with the same 28.4 ps and 14.2 ps runs, as a copy of the
+deck, reads +5.365 / +3.960 dBm at typ with the 8 pF port, against +5.372 /
++3.959 dBm from 7.1 and 3.55 ps.
+
+Step check
+''''''''''
+
+``make stepcheck`` runs iip3 at typ with both ports and at fast_cold with
+8 pF, resbias at typ, and lgiip3 at typ and slow_hot, each at its deck's
+step, half of it and a quarter of it (``signoff sim ... --at tstep=...
+-j 3 --samples 0 --out build/stepcheck/...``), and tables every signed-off
+figure with ``python3 -m zamterm.stepcheck``. It fails if a figure at the
+deck's step lies 0.1 dB or more from the quarter step's. For iip3 and
+resbias each of the three figures is itself extrapolated, from h and h/2.
+On the circuit with the pads and the 0.75 pF Csh (the typ iip3 runs were made
+with ``trtol=7000`` before the resbias fault raised it to 1e5; at typ with 10 pF the two read +6.9653 and
++6.9638 dBm):
+
+::
+
+   bench    corner     cport figure         h (ps)     at h   at h/2   at h/4     d h   d h/2     zero
+   ---------------------------------------------------------------------------------------------------
+   iip3     fast_cold  8p    iip3_900k_dbm    28.4    1.042    1.062    1.061  -0.019  +0.001    1.061
+   iip3     fast_cold  8p    iip3_45m_dbm     28.4   -0.334   -0.324   -0.325  -0.009  +0.001   -0.325
+   iip3     fast_cold  8p    spread_db        28.4    1.376    1.386    1.387  -0.010  -0.000    1.387
+   iip3     typ        10p   iip3_900k_dbm    28.4    6.965    6.974    6.964  +0.001  +0.010    6.961
+   iip3     typ        10p   iip3_45m_dbm     28.4    5.248    5.246    5.238  +0.010  +0.008    5.235
+   iip3     typ        10p   spread_db        28.4    1.717    1.728    1.727  -0.010  +0.001    1.726
+   iip3     typ        8p    iip3_900k_dbm    28.4    5.365    5.369    5.362  +0.003  +0.007    5.360
+   iip3     typ        8p    iip3_45m_dbm     28.4    3.960    3.958    3.954  +0.006  +0.004    3.952
+   iip3     typ        8p    spread_db        28.4    1.405    1.411    1.409  -0.003  +0.002    1.408
+   lgiip3   slow_hot   -     lg_iip3_dbm      14.2   26.011   26.006   26.004  +0.007  +0.001   26.004
+   lgiip3   typ        -     lg_iip3_dbm      14.2   32.159   32.157   32.156  +0.004  +0.002   32.155
+   resbias  typ        -     advantage_db     28.4   11.280   11.290   11.293  -0.013  -0.003   11.294
+   d: the figure less the same figure at h/4; zero: (4 f(h/4) - f(h/2)) / 3
+   step check: PASS, every figure at its deck's step lies within 0.1 dB of a quarter of that step
+
+Tolerance
+'''''''''
+
+``signoff sim`` puts ``.option seed=1 reltol=1e-4`` in the header of every
+deck; the deck's own ``.options`` comes later in ``run.sp`` and wins. A copy
+of the resbias run's ``run.sp`` (``build/stepcheck/resbias/spec/resbias/
+typ_tstep_28.4p``) whose control section was replaced by ``op``,
+``option`` and ``print tstep tfine``, run with ``ngspice -b`` and the run's
+``.spiceinit``, printed ``reltol = 1e-06``, ``trtol = 100000``, KLU,
+trapezoidal, ``tstep = 2.84e-11`` and ``tfine = 1.42e-11``. Single 14.2 ps
+runs of iip3 at typ with 8 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - IIP3 900 kHz / 45 MHz (dBm), spread (dB)
+     - CPU (s)
+   * - ``reltol=1e-6 trtol=700``
+     - +5.504 / +4.027, 1.477
+     - 270
+   * - ``reltol=1e-7 trtol=7000``
+     - +5.498 / +4.031, 1.467
+     - 322
+   * - ``reltol=1e-8 trtol=70000``
+     - +5.495 / +4.031, 1.465
+     - 330
+
+Extrapolated from 28.4 and 14.2 ps, ``reltol=1e-6`` and ``1e-7`` read
++5.361 and +5.364 dBm at 900 kHz and +3.960 dBm both at 45 MHz. So 1e-6
+holds the extrapolated figures to 0.004 dB at 16% less CPU than 1e-7. For
+lgiip3 (IM3 near -104 dBc at typ), a 14.2 ps run under ``reltol=1e-8
+trtol=70000`` gave the same output within 50 pV and the same figures to
+0.0001 dB as under 1e-7.
+
+Resampling
+''''''''''
+
+The measurement resamples each window at a spacing a little off the step.
+Ideal tones put on the runs' own time points read, in the IM3 bins, -128.1
+dBc at 900 kHz and -160.8 dBc at 45 MHz at 28.4 ps, and -151.4 dBc at
+900 kHz at 14.2 ps (lgiip3 and the fine runs). Exact tones with IM3 of
+-81 dBc, put through ``post.extrapolated`` on the time points of the typ
+runs, come out 0.002 dB high at 900 kHz and 0.001 dB low at 45 MHz. With
+IM3 at -107 dBc the extrapolated figure would be 0.04 dB off, which is why
+lgiip3 stays at 14.2 ps (47 dB from its IM3 at typ).
+
+Run time
+''''''''
+
+CPU of one ngspice run at typ with the 10 pF port, old and new decks run at
+the same time on the shared 8 cores (``signoff sim ... iip3 resbias lgiip3
+--corner typ --at cport=10p -j 3 --samples 0``, and ``model --corner typ``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Old (s)
+     - New (s)
+     - Ratio
+   * - iip3 (28.4 ps, then 28.4 + 14.2 ps)
+     - 156
+     - 313 to 326
+     - 2.1
+   * - resbias
+     - 165
+     - 308
+     - 1.9
+   * - lgiip3 (14.2 ps, reltol 1e-4, then 1e-7)
+     - 272
+     - 311
+     - 1.14
+   * - model, whole bench
+     - 132
+     - 249
+     - 1.9
+
+Single 14.2 ps runs under ``reltol=1e-7`` cost the same as the extrapolated
+pair under 1e-6 (322 s). The last CI run spent about 7500 s of CPU on 1046 s
+of sign-off. Scaling its bench times by these ratios adds about 4400 s of
+CPU, which at the same packing gives 1655 s of sign-off and about 29 minutes
+of CI, and with every core busy about 26 minutes. The ratios were taken at
+typ; ``python3 -m zamterm.runtimes`` in the next CI log gives the real
+figure. On the shared cores the step check took 39 minutes for iip3 at typ,
+19 for iip3 at fast_cold, 20 for resbias and 36 for lgiip3.

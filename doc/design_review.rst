@@ -6,10 +6,11 @@ cases through it at the worst corner with real loads, and the first whole
 circuit was reviewed again block by block from its runs (cases C1 to C4).
 The drawn core, the model and the datasheet were then rerun and read, with
 an ideal test branch at the base that moves only its termination at 2w
-(cases D1 to D8). Each finding below was fixed, and the last column names
-the bench, test or run that now shows the case. Run A is the whole sign-off
-run that the README's results table comes from. A finding whose part is not
-built yet (D9, and E1 to E3 of the review of the second-harmonic network) is
+(cases D1 to D8). The landed network was rerun once more with the base as it
+sits on a chip (cases E1 to E3). Each finding below was fixed, and the last
+column names the bench, test or run that now shows the case. Run A is the
+whole sign-off run before the pads, and run B the one that the README's
+results table comes from. A finding whose part is not built yet (D9) is
 listed in ``signoff/pending`` and is not in this table.
 
 .. list-table::
@@ -282,3 +283,40 @@ listed in ``signoff/pending`` and is not in this table.
        C = 36 pF nH / Le. Every attempt's table in the design notes has the
        low-gain S11 and gain at the five corners.
      - ``low_gain`` and ``low_gain_s11`` at every corner, run A.
+   * - E1
+     - The two-tone step overstates IIP3 near the 2w resonance. The iip3
+       deck at typ with the 10 pF port read +4.72, +4.42 and +4.29 dBm at
+       28.4, 14.2 and 7.1 ps, and the half-bin floors cannot see it,
+       because the error is periodic.
+     - high
+     - iip3 and resbias, and the transistor two-tones of the model and
+       second benches, run each pair again at half the step to the end of
+       the first window and extrapolate to zero step. They run at fixed
+       steps under reltol=1e-6, and post refuses a run whose steps are not
+       fixed. lgiip3 runs at 14.2 ps under reltol=1e-7. Every such bench
+       prints what its step alone would have overstated.
+     - ``make stepcheck`` at typ (both ports) and fast_cold (8 pF), at the
+       step, half and a quarter of it (design notes, step error of the
+       two-tone benches); ``step_error_*`` in run B.
+   * - E2
+     - The base pin's pad, ESD diodes and bond wire were in no bench, and
+       0.2 pF from the base pin to ground took the spread at typ with the
+       10 pF port to 3.93 dB.
+     - high
+     - Every off-chip pin carries the PDK's 2 kV ESD pair and 30 fF of pad
+       metal in every bench, the coils count the bond wire, and the base
+       pin's capacitance besides its diodes is stated as 20 to 140 fF. Csh
+       was cut to 0.65 pF so that the whole range holds the spread and
+       stretch rows.
+     - Run B at 80 fF, and iip3, sparam and job at 20 and 140 fF at every
+       corner with both ports (design notes, second-harmonic network with
+       the base pad).
+   * - E3
+     - The collector peak of 1.541 V (fast_hot) and 1.550 V (fast_cold)
+       lies above the 1.45 V budget that R7 recorded.
+     - medium
+     - The budget is withdrawn, and R7 now rests on avalanche being
+       negligible with the base's real termination (R7).
+     - ``stress`` (ib_tones_ua, ib_idle_ua, ic1_tones_ma, ic1_idle_ma) at
+       fast_cold and fast_hot in run B, and its decks run by hand with
+       avalanche off (design notes, collector peak against its budget).

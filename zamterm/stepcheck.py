@@ -1,17 +1,4 @@
-"""Step check of the two-tone benches: each signed-off figure at the decks'
-step, half of it and a quarter of it.
-
-make stepcheck runs the benches with signoff sim --at tstep=..., each into a
-folder of its own under build/stepcheck, and then this module. It reads the
-figures that each run's post printed (post.log), tables them by bench,
-corner and port, and fails when a figure at the decks' step lies
-MOVE_LIMIT_DB or more from the same figure at a quarter of the step.
-
-The trapezoidal rule's error falls as the square of the step, so the change
-from a quarter of the step to zero is about a fifteenth of the change from
-the decks' step to a quarter; the table also gives the zero-step estimate
-(4 f(h/4) - f(h/2)) / 3 of the two finer runs.
-"""
+"""Step check of the two-tone benches."""
 
 import argparse
 import re
