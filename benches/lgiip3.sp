@@ -11,6 +11,9 @@ zamterm low-gain iip3
 * same factor, so that the truncation-error control keeps every step at
 * tstep.
 .options method=trap klu reltol=1e-7 trtol=7000
+* At this reltol the operating point of some mismatch samples and of
+* slow_cold failed to converge. A 1 pS shunt on every node lets it converge.
+.options rshunt=1e12
 
 * Fixed transient step, run alone: in low gain a smaller step moves IIP3 by
 * hundredths of a dB, so the deck needs no run at half the step as iip3

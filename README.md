@@ -220,6 +220,13 @@ with `signoff sim signoff/zamterm.toml second --corner typ --at cport=10p
 --at band=0 --at r2w=500 --at x2w=100`, or the model alone at that point
 with the `second_model` bench in about 20 s.
 
+`make -j 2 stepcheck` runs the iip3 bench at typical (both ports) and at
+fast_cold (8 pF), resbias at typical and lgiip3 at typical and slow_hot,
+each at its deck's step, half of it and a quarter of it (`--at tstep=...`),
+in about an hour on eight cores. It tables every signed-off two-tone figure
+into `build/stepcheck/stepcheck.txt` and fails if a figure at the deck's
+step lies 0.1 dB or more from the figure at a quarter of it.
+
 `make sweep` runs the sweep bench at typical on the extracted core (about
 6.5 minutes on seven cores) and writes `doc/sweep.csv` and `doc/sweep.png`
 from that run. Every level runs at fixed 14.2 ps steps with `reltol=1e-7`,
@@ -321,11 +328,11 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 |---|---|---|
 | `sparam` | gain, S11, collector impedance, low-gain gain and S11, DC at out | .ac in both modes |
 | `noise` | NF | .noise at 880 MHz |
-| `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread | two tones of -35 dBm, trapezoidal steps of 28.4 ps, DFT over two whole beats |
+| `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread, step error | two tones of -35 dBm, fixed trapezoidal steps of 28.4 ps and again at 14.2 ps to the end of the first window, extrapolated to zero step, DFT over two whole beats |
 | `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 14.2 ps steps |
 | `sweep` | IIP3 from a fitted level sweep, IM3 slopes, step check | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps at 14.2 ps, the lowest again at 7.1 ps, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
-| `resbias` | advantage over a 10 kohm bias | the same two-tone on the macro and on the core biased through 10 kohm and the choke |
-| `stress` | collector peak | two tones of -25 dBm at 857.5 and 902.5 MHz |
+| `resbias` | advantage over a 10 kohm bias | the same extrapolated two-tone on the macro and on the core biased through 10 kohm and the choke |
+| `stress` | collector peak, Q1's DC base current and Ic1 with and without tones | two tones of -25 dBm at 857.5 and 902.5 MHz |
 | `loop` | phase margin over every crossing, crossover, gain margin | Tian's method at the replica base, both modes |
 | `startup` | settling of Ic1 | supply up, then power-down and release |
 | `job` | gain in both modes, switch time | the whole circuit in transient with a -30 dBm tone, mode high, low, high |
