@@ -261,20 +261,20 @@ Electrical characteristics
 ==========================
 
 Every row of the specification is met at every corner, with the extracted
-lna_core and the other blocks as schematics and the drawn buses' resistance
-in every bench, in the whole sign-off run that ``.ci/run`` made on a clean
-clone of commit 014ccef on 2026-12-23 (run A of the README), which ends in
-SIGNOFF PASS. The binding figures are gain of 15.17 dB (slow_hot), NF of
-2.41 dB (slow_hot), S11 of -23.9 dB over the typical mismatch samples and
--16.0 dB worst corner, IIP3 at 900 kHz of -0.06 dBm (fast_cold, 8 pF), a
-spread of 1.05 dB against 45 MHz, an advantage of 8.17 dB over a 10 kohm
-bias, and 11.03 mW at typical. Over 10 typical mismatch samples IIP3 at
-900 kHz has a sigma of 0.05 dB, so the worst corner less three sigmas is
--0.21 dBm. The stretch rows are met: +3.70 dBm (8 pF) and +4.72 dBm (10 pF)
-at typical against +2 dBm, and +4.56 dBm from the level sweep. The IIP3
-figures of the iip3 and resbias benches are taken at 28.4 ps steps and can
-be up to about 0.5 dB high (see Limitations). The table below gives every
-row at every corner.
+lna_core and the other blocks as schematics, the pads, the drawn buses'
+resistance and a base pin capacitance of 80 fF in every bench, in the whole
+sign-off run of 2026-12-23 (run B of the README). The binding figures are
+gain of 15.09 dB (slow_hot), NF of 2.42 dB (slow_hot), S11 of -24.7 dB over
+the typical mismatch samples and -16.5 dB worst corner, IIP3 at 900 kHz of
++0.06 dBm (fast_cold, 8 pF), a spread of 1.07 dB against 45 MHz, an
+advantage of 9.23 dB over a 10 kohm bias, and 11.03 mW at typical. The
+stretch rows are met: +3.80 dBm (8 pF) and +4.91 dBm (10 pF) at typical
+against +2 dBm, and +5.13 dBm from the level sweep. The IIP3 figures are
+extrapolated to zero step, and a quarter of the benches' step moves none of
+them by 0.1 dB or more. At both ends of the base capacitance range (20 and
+140 fF) every row still holds: the lowest IIP3 is -0.42 dBm (fast_cold,
+8 pF, 20 fF) and the largest spread 1.33 dB (typ, 10 pF, 140 fF). The table
+below gives every row at every corner.
 
 .. include:: characteristics.rst
 
@@ -380,7 +380,8 @@ because the current in Cx does not cross rB and rE, and Cmu sees the
 collector swing. Each tone and product is evaluated at its own frequency,
 which matters at 45 MHz spacing.
 
-Run A of the README gives, from the model bench with the 10 pF port:
+Run B of the README gives, from the model bench with the 10 pF port (Ic1
+from its power bench):
 
 .. list-table::
    :header-rows: 1
@@ -395,43 +396,43 @@ Run A of the README gives, from the model bench with the 10 pF port:
      - .noise NF
    * - typ
      - 6.54 mA
-     - +4.34 dBm
-     - +4.72 dBm
-     - 0.38 dB
-     - +0.78 dBm
-     - 1.39 dB
-     - 1.49 dB
+     - +4.85 dBm
+     - +4.91 dBm
+     - 0.06 dB
+     - +1.18 dBm
+     - 1.40 dB
+     - 1.50 dB
    * - slow_cold
      - 5.06 mA
-     - +2.08 dBm
-     - +2.43 dBm
-     - 0.34 dB
-     - +0.28 dBm
+     - +2.21 dBm
+     - +2.41 dBm
+     - 0.20 dB
+     - +0.76 dBm
      - 1.25 dB
-     - 1.43 dB
+     - 1.44 dB
    * - slow_hot
      - 8.60 mA
-     - +7.14 dBm
-     - +5.65 dBm
-     - 1.49 dB
-     - +5.45 dBm
-     - 2.25 dB
-     - 2.41 dB
+     - +7.34 dBm
+     - +5.69 dBm
+     - 1.65 dB
+     - +6.05 dBm
+     - 2.26 dB
+     - 2.42 dB
    * - fast_cold
      - 5.09 mA
-     - +0.15 dBm
-     - +0.58 dBm
-     - 0.43 dB
-     - -2.91 dBm
-     - 0.93 dB
-     - 0.98 dB
+     - +0.63 dBm
+     - +0.78 dBm
+     - 0.15 dB
+     - -2.65 dBm
+     - 0.94 dB
+     - 0.99 dB
    * - fast_hot
      - 8.76 mA
-     - +5.04 dBm
-     - +5.47 dBm
-     - 0.44 dB
-     - +2.41 dBm
-     - 1.62 dB
+     - +5.55 dBm
+     - +5.86 dBm
+     - 0.31 dB
+     - +2.71 dBm
+     - 1.63 dB
      - 1.67 dB
 
 The model meets its 2 dB agreement at every corner, and its own IIP3 meets
@@ -449,7 +450,10 @@ termination and spacing figures come from its run of 2026-12-23 on the
 circuit with the second-harmonic network, with the transistor points of its
 own iip3 and resbias runs. The two figures of the 2w termination come from
 its earlier run of that day on the circuit before the network (Lg 6.8 nH,
-no Csh), the map from which the network was chosen.
+no Csh), the map from which the network was chosen. ``make model`` has not
+been run again with the pads and the 0.65 pF Csh, so every curve below is
+from the circuit before them, and its transistor points were taken at
+28.4 ps without the extrapolation to zero step.
 
 .. figure:: model_termination.png
 

@@ -2543,6 +2543,64 @@ fast_cold and fast_hot) have not been run at 7.1 ps, and their 14.2 ps
 figures may read up to about 0.2 dB high. Their spread is 1.28 dB or less,
 and the step lowered the spread at typ, so no row depends on them.
 
+With the extrapolating iip3 bench on the built circuit, both ends of the
+range read as below (run E of the README, ``signoff sim
+signoff/zamterm.toml iip3 --corner typ,slow_cold,slow_hot,fast_cold,fast_hot
+--at cport=8p,10p --at cbase=20f,140f -j 4 --samples 0``). Every IM3 lies at
+least 43 dB above its floor.
+
+.. list-table:: IIP3 at 900 kHz / 45 MHz (dBm) and spread (dB), extrapolated to zero step
+   :header-rows: 1
+
+   * - Corner, cbase
+     - 8 pF
+     - 10 pF
+   * - typ, 20 fF
+     - +3.10 / +2.54 / 0.56
+     - +4.00 / +3.47 / 0.53
+   * - typ, 140 fF
+     - +4.66 / +3.54 / 1.12
+     - +6.05 / +4.72 / 1.33
+   * - slow_cold, 20 fF
+     - +1.41 / +0.97 / 0.44
+     - +2.02 / +1.45 / 0.57
+   * - slow_cold, 140 fF
+     - +2.23 / +1.31 / 0.91
+     - +2.70 / +1.46 / 1.24
+   * - slow_hot, 20 fF
+     - +4.95 / +4.77 / 0.17
+     - +5.41 / +5.41 / 0.00
+   * - slow_hot, 140 fF
+     - +5.56 / +5.43 / 0.13
+     - +5.92 / +5.90 / 0.02
+   * - fast_cold, 20 fF
+     - -0.42 / -1.35 / 0.92
+     - +0.18 / -0.64 / 0.81
+   * - fast_cold, 140 fF
+     - +0.67 / -0.58 / 1.26
+     - +1.53 / +0.34 / 1.18
+   * - fast_hot, 20 fF
+     - +4.49 / +4.02 / 0.47
+     - +5.17 / +4.84 / 0.33
+   * - fast_hot, 140 fF
+     - +5.72 / +4.86 / 0.86
+     - +6.74 / +5.94 / 0.80
+
+Every row holds at both ends. The lowest IIP3 is -0.42 dBm (fast_cold,
+8 pF, 20 fF), the largest spread 1.33 dB (typ, 10 pF, 140 fF) and the
+lowest typical figure +3.10 dBm (8 pF, 20 fF), against the +2 dBm stretch
+row.
+
+The sparam, noise and job benches at both ends and every corner (``signoff
+sim signoff/zamterm.toml sparam job noise --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot --at cbase=20f,140f -j 4
+--samples 0``) read a worst gain of 15.08 dB and NF of 2.44 dB (slow_hot,
+140 fF), a worst S11 of -15.8 dB (fast_cold, 20 fF), a worst low-gain S11
+of -7.07 dB (slow_hot, 140 fF) and a low-gain gain from -6.36 to -7.10 dB.
+The loop, power, startup and stress benches were run at both ends with the
+0.75 pF Csh, and no figure moved by more than 0.1 deg, 0.01 mW or 1 mV
+between the ends.
+
 Step error of the two-tone benches
 ----------------------------------
 

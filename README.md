@@ -38,110 +38,118 @@ The coils (U) are lumped models with Q 15 outside the drawn circuit.
 
 ## Results
 
-The figures below come from three runs on 2026-12-23, on the circuits,
+The figures below come from these runs on 2026-12-23, on the circuits,
 layout, benches and model committed with this table:
 
-- A: the whole `signoff run signoff/zamterm.toml` that `.ci/run` made on a
-  clean clone of commit 014ccef with an empty HOME, in which every bench
-  simulates the extracted lna_core and the other blocks as schematics with
-  junction areas and estimated wire loads, and carries the drawn buses'
-  resistance (spec/table.md and values.csv of that run). It ends in SIGNOFF
-  PASS, with 26 of 26 items and 2 of 2 faults, in 1046 s.
-- C: `signoff run signoff/lna_core.toml` in the same `.ci/run`, the drawn
-  core alone, which ends in SIGNOFF PASS with no DRC error and an LVS
-  match.
-- X: the crossings of the corner ranges, run once outside CI on the same
-  circuit (design notes, crossings of the corner ranges).
+- B: the whole `signoff run signoff/zamterm.toml` of commit d92e3fa, in
+  which every bench simulates the extracted lna_core and the other blocks as
+  schematics with junction areas and estimated wire loads, and carries the
+  pads, the drawn buses' resistance and a base pin capacitance of 80 fF
+  (spec/table.md and values.csv of that run). Two of its runs failed to
+  find an operating point at the two-tone benches' tight tolerance (iip3
+  typical mismatch sample 6 and lgiip3 at slow_cold), so it ended in
+  SIGNOFF FAIL. A 1 pS shunt on every node of those decks fixed both, and
+  the two rows that they feed are given from run D.
+- C: `signoff run signoff/lna_core.toml`, the drawn core alone, which ends
+  in SIGNOFF PASS with no DRC error and an LVS match.
+- D: the `.ci/run` of the commit that adds the shunt, on a clean clone with
+  an empty HOME.
+- E: `signoff sim signoff/zamterm.toml iip3 --corner
+  typ,slow_cold,slow_hot,fast_cold,fast_hot --at cport=8p,10p --at
+  cbase=20f,140f --samples 0`, both ends of the base pin's capacitance range.
+- X: the crossings of the corner ranges, run once outside CI on the circuit
+  before the pads and the 0.65 pF Csh (design notes, crossings of the
+  corner ranges).
 
-signoff marks every row of run A as met on the schematic, because only
+signoff marks every row of run B as met on the schematic, because only
 lna_core is extracted. The typical column is the nominal typical run with a
 10 pF port. The worst columns cover the five corners, both port
 capacitances and, for the rows with samples, the typical mismatch samples.
 signoff judges a row that has samples on the typical samples alone, so the
 project adds an S11 row without samples that holds every corner. The model
 column gives the Volterra model's figure at typical and, after the slash,
-at its worst corner, from the model bench of run A (10 pF port).
+at its worst corner, from the model bench of run B (10 pF port).
 
-Every two-tone figure of run A lies at least 29 dB above the floor that its
-bench prints beside it. The iip3 and resbias benches step at 28.4 ps and
-lgiip3 at 14.2 ps, and near the second-harmonic resonance a smaller step
-lowers IIP3: the iip3 deck at typ with the 10 pF port read +4.72 dBm at
-28.4 ps, +4.42 dBm at 14.2 ps and +4.29 dBm at 7.1 ps. So the IIP3, spread
-and advantage figures of this table do not yet stand to 0.1 dB under a
-smaller step, and can be up to about 0.5 dB high. `signoff/pending` lists
-this as `design_review_E1`. The level sweep's figure does stand: it runs at
-14.2 ps, and the whole sweep at 7.1 ps moved it by -0.08 dB.
+The iip3 and resbias benches run each tone pair at fixed 28.4 ps steps and
+again at 14.2 ps to the end of the first window, and extrapolate the figure
+to zero step. `make stepcheck` showed that a quarter of that step moves no
+figure by 0.1 dB or more, at typical and at fast_cold (design notes, step
+error of the two-tone benches). Every two-tone figure of run B lies at
+least 43 dB above the floor that its bench prints beside it.
 
-| Row | Limit | Typical (A) | Worst (A) | Where (A) | Model | Status |
+| Row | Limit | Typical (B) | Worst (B) | Where (B) | Model | Status |
 |---|---|---|---|---|---|---|
-| Gain at 880 MHz | >= 13 dB | 15.94 dB | 15.17 dB | slow_hot | | met, extracted core |
-| NF at 880 MHz | <= 3.0 dB | 1.49 dB | 2.41 dB | slow_hot | 1.39 / 2.25 dB | met, extracted core |
-| S11, 860 to 900 MHz | <= -9 dB | -25.8 dB | -23.9 dB | typ sample 9 | | met, extracted core |
-| IIP3, 900 kHz spacing, 28.4 ps | >= -4 dBm | +4.72 dBm | -0.06 dBm | fast_cold, 8 pF | +4.34 / +0.15 dBm | met, extracted core |
-| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.84 dB | 1.05 dB | fast_cold, 8 pF | | met, extracted core |
-| Advantage over 10 kohm bias | >= 4 dB | 8.17 dB | | typ only | | met, extracted core |
+| Gain at 880 MHz | >= 13 dB | 15.90 dB | 15.09 dB | slow_hot | | met, extracted core |
+| NF at 880 MHz | <= 3.0 dB | 1.50 dB | 2.42 dB | slow_hot | | met, extracted core |
+| S11, 860 to 900 MHz | <= -9 dB | -26.7 dB | -24.7 dB | typ sample 9 | | met, extracted core |
+| IIP3, 900 kHz spacing | >= -4 dBm | +4.91 dBm | +0.06 dBm | fast_cold, 8 pF | +4.85 / +0.63 dBm | met, extracted core |
+| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.87 dB | 1.07 dB | fast_cold, 8 pF | | met, extracted core |
+| Advantage over 10 kohm bias | >= 4 dB | 9.23 dB | | typ only | | met, extracted core |
 | Power | <= 12.5 mW | 11.03 mW | 11.50 mW | typ sample 9 | | met |
-| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.41 V | 1.55 V | fast_cold, 10 pF | | met, extracted core |
+| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.41 V | 1.55 V | fast_cold, 8 pF | | met, extracted core |
 | Loop phase margin | >= 45 deg | 65.2 deg | 62.9 deg | fast_cold | | met, extracted core |
 | Start-up | <= 5 us | 0.63 us | 0.74 us | slow_cold | | met, extracted core |
-| Function, transient gain | >= 13 dB | 15.88 dB | 15.05 dB | slow_hot | | met, extracted core |
-| Model agreement, 900 kHz, 10 pF | <= 2 dB | 0.38 dB | 1.49 dB | slow_hot | | met, extracted core |
-| IIP3 at typical (stretch) | >= +2 dBm | +4.72 dBm | +3.70 dBm | typ, 8 pF | +4.34 dBm | met, extracted core |
-| IIP3 from the level sweep (stretch) | >= -4 dBm | +4.56 dBm | | typ only | | met, extracted core |
+| Function, transient gain | >= 13 dB | 15.83 dB | 14.97 dB | slow_hot | | met, extracted core |
+| Model agreement, 900 kHz, 10 pF | <= 2 dB | 0.06 dB | 1.65 dB | slow_hot | | met, extracted core |
+| IIP3 at typical (stretch) | >= +2 dBm | +4.91 dBm | +3.80 dBm | typ, 8 pF | +4.85 dBm | met, extracted core |
+| IIP3 from the level sweep (stretch) | >= -4 dBm | +5.13 dBm | | typ only | | met, extracted core |
 
-IIP3 at 900 kHz by corner and port (run A, 28.4 ps), with the spread
-against 45 MHz:
+IIP3 at 900 kHz by corner and port (run B), with the spread against 45 MHz:
 
 | Corner | 8 pF | 10 pF | Spread, 8 / 10 pF |
 |---|---|---|---|
-| typ | +3.70 dBm | +4.72 dBm | 0.79 / 0.84 dB |
-| slow_cold | +1.88 dBm | +2.43 dBm | 0.69 / 0.93 dB |
-| slow_hot | +5.24 dBm | +5.65 dBm | 0.18 / 0.04 dB |
-| fast_cold | -0.06 dBm | +0.58 dBm | 1.05 / 0.94 dB |
-| fast_hot | +4.77 dBm | +5.47 dBm | 0.62 / 0.50 dB |
+| typ | +3.80 dBm | +4.91 dBm | 0.79 / 0.87 dB |
+| slow_cold | +1.84 dBm | +2.41 dBm | 0.61 / 0.86 dB |
+| slow_hot | +5.26 dBm | +5.69 dBm | 0.13 / 0.03 dB |
+| fast_cold | +0.06 dBm | +0.78 dBm | 1.07 / 0.98 dB |
+| fast_hot | +5.03 dBm | +5.86 dBm | 0.64 / 0.53 dB |
 
-Over the 10 typical mismatch samples of run A, IIP3 at 900 kHz spans +4.62
-to +4.78 dBm with a sigma of 0.05 dB, so the worst corner less three
-typical sigmas is -0.21 dBm. The crossings of run X held every row. Their
-lowest IIP3 at 900 kHz is -0.44 dBm (slow HBTs and MOS with fast passives,
-1.08 V, -40 C, 8 pF port), below every sign-off corner.
+At both ends of the base pin's capacitance range (run E) every row still
+holds. The lowest IIP3 at 900 kHz is -0.42 dBm (fast_cold, 8 pF, 20 fF),
+the largest spread 1.33 dB (typ, 10 pF, 140 fF), and the lowest typical
+figure +3.10 dBm (8 pF, 20 fF). The datasheet gives the whole table.
 
-The level sweep of run A fits IM3 over -45 to -25 dBm a tone at 14.2 ps,
-and its IM3 follows the 3:1 line within 2.86 to 3.00 dB/dB between
-neighbouring levels. At -45 dBm IM3 lies 28.7 dB above the change that its
-7.1 ps check makes. `make sweep` ran the same bench earlier that day and
-recorded the same figures, level by level, in `doc/sweep.csv` and
-`doc/sweep.png`.
+Over the typical mismatch samples of run B that ran, IIP3 at 900 kHz spans
++4.77 to +4.99 dBm. Sample 6 gave no figure in run B, so the row is judged
+in run D. The crossings of run X held every row, on the circuit before the
+pads. They have not been run again, and `signoff/pending` lists them.
+
+The level sweep of run B fits IM3 over -45 to -25 dBm a tone at 14.2 ps,
+and its IM3 follows the 3:1 line within 2.84 to 3.00 dB/dB between
+neighbouring levels. Its 7.1 ps check of the lowest level moved that
+level's IIP3 by -0.18 dB, so with the pads in, its fitted figure does not
+stand to 0.1 dB. `signoff/pending` lists this. The stretch row holds by
+9 dB either way.
 
 The project's aims print how far the macro is from them and gate nothing:
-IIP3 at typical reads +3.70 dBm (8 pF) and +4.72 dBm (10 pF) against
-+8 dBm, and IIP3 at every corner misses 0 dBm only at fast_cold with the
-8 pF port (-0.06 dBm).
+IIP3 at typical reads +3.80 dBm (8 pF) and +4.91 dBm (10 pF) against
++8 dBm. IIP3 at every corner is above 0 dBm in run B, and at the lower end
+of the base capacitance range it misses 0 dBm at fast_cold with the 8 pF
+port (-0.42 dBm, run E).
 
 Rows that the project adds:
 
-| Row | Limit | Typical (A) | Worst (A) | Where (A) | Status |
+| Row | Limit | Typical (B) | Worst (B) | Where (B) | Status |
 |---|---|---|---|---|---|
-| S11 at every corner | <= -9 dB | -25.8 dB | -16.0 dB | fast_cold | met |
+| S11 at every corner | <= -9 dB | -26.7 dB | -16.5 dB | fast_cold | met |
 | Ic1 over 24/8 times the replica's current | 0.95 to 1.05 | 0.994 | 0.990 | fast_cold | met |
-| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.967 to 1.043, sigma 2.4% | typ samples | met |
-| IIP3 over 10 typical mismatch samples, 10 pF | >= -4 dBm | | +4.62 to +4.78 dBm, sigma 0.05 dB | typ samples | met |
+| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.967 to 1.043 | typ samples | met |
+| IIP3 over 10 typical mismatch samples, 10 pF | >= -4 dBm | | +4.77 to +4.99 dBm over 9 samples | typ samples | run D |
 | Loop gain margin | >= 10 dB | 24.5 dB | 23.2 dB | fast_hot | met |
-| Low-gain gain, transient | -8 to -2 dB | -6.37 dB | -7.02 dB | fast_hot | met |
-| Low-gain S11 | <= -6 dB | -8.9 dB | -7.3 dB | slow_hot | met |
-| Low-gain IIP3, two tones of -20 dBm | >= +10 dBm | +32.4 dBm | +26.1 dBm | slow_hot | met |
+| Low-gain gain, transient | -8 to -2 dB | -6.40 dB | -7.02 dB | fast_hot | met |
+| Low-gain S11 | <= -6 dB | -8.8 dB | -7.2 dB | slow_hot | met |
+| Low-gain IIP3, two tones of -20 dBm | >= +10 dBm | +32.1 dBm | +25.9 dBm | slow_hot, slow_cold in run D | run D |
 | Mode switch time | <= 1 us | 0.05 us | 0.09 us | slow_cold | met |
-| Power-down current, reference on | <= 5 uA | 0.02 uA | 3.09 uA | fast_hot | met |
+| Power-down current, reference on | <= 5 uA | 0.02 uA | 3.11 uA | fast_hot | met |
 | DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | met |
-| Gain of the drawn core alone (run C) | >= 13 dB | | 14.84 dB | slow_hot | met |
-| Model IIP3, 900 kHz, 10 pF, every corner | >= -4 dBm | +4.34 dBm | +0.15 dBm | fast_cold | met, model |
+| Gain of the drawn core alone (run C) | >= 13 dB | 16.25 dB | 14.71 dB | slow_hot | met |
+| Model IIP3, 900 kHz, 10 pF, every corner | >= -4 dBm | +4.85 dBm | +0.63 dBm | fast_cold | met, model |
 
-The planted faults are caught in run A: leaving out Cz, which sets Rx's
-zero, drops the loop phase margin to 19.7 degrees (fast_cold, 8 pF), and
-drawing the Irep source with half its fingers halves Ic1 and drops the
-model's IIP3 to -7.12 dBm at fast_cold, below its -4 dBm row. In run C, Rq
-drawn at half its length drops the core's gain to 11.22 dB at slow_hot and
-below 13 dB at four of the five corners.
+The planted faults are caught in run B: leaving out Cz, which sets Rx's
+zero, drops the loop phase margin below 45 degrees, and drawing the Irep
+source with half its fingers halves Ic1 and drops the model's IIP3 below
+its -4 dBm row. In run C, Rq drawn at half its length drops the core's gain
+below 13 dB.
 
 Every row that is not met, and every part that is not built, is listed with
 its reason in `signoff/pending`, which CI prints.
