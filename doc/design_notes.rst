@@ -2718,6 +2718,34 @@ with ``trtol=7000`` before the resbias fault raised it to 1e5; at typ with 10 pF
    d: the figure less the same figure at h/4; zero: (4 f(h/4) - f(h/2)) / 3
    step check: PASS, every figure at its deck's step lies within 0.1 dB of a quarter of that step
 
+On the built circuit (0.65 pF Csh, pads, 80 fF base pin capacitance), the
+same iip3 and resbias runs were made with ``make -j 3 stepcheck-iip3-typ
+stepcheck-iip3-worst stepcheck-resbias``. Their 7.1 ps runs ran past the
+default time-out on the loaded cores, so they and the 14.2 ps run at typ
+with 10 pF were run again alone (``signoff sim ... --at tstep=7.1p -j 2
+--samples 0 --out build/stepcheck/rerun-*``), and the table was made with
+``python3 -m zamterm.stepcheck build/stepcheck --decks benches``. These
+decks did not yet carry the 1 pS node shunt, and their figures at 28.4 ps
+equal run B's to the printed digit. lgiip3 was not run again on this
+circuit.
+
+::
+
+   bench    corner     cport figure         h (ps)     at h   at h/2   at h/4     d h   d h/2     zero
+   ---------------------------------------------------------------------------------------------------
+   iip3     fast_cold  8p    iip3_900k_dbm    28.4    0.065    0.075    0.075  -0.010  +0.000    0.074
+   iip3     fast_cold  8p    iip3_45m_dbm     28.4   -1.004   -0.997   -0.997  -0.006  +0.001   -0.997
+   iip3     fast_cold  8p    spread_db        28.4    1.068    1.072    1.072  -0.003  -0.000    1.072
+   iip3     typ        10p   iip3_900k_dbm    28.4    4.909    4.911    4.905  +0.004  +0.006    4.903
+   iip3     typ        10p   iip3_45m_dbm     28.4    4.043    4.043    4.037  +0.006  +0.006    4.035
+   iip3     typ        10p   spread_db        28.4    0.866    0.868    0.868  -0.003  +0.000    0.868
+   iip3     typ        8p    iip3_900k_dbm    28.4    3.798    3.802    3.797  +0.001  +0.005    3.796
+   iip3     typ        8p    iip3_45m_dbm     28.4    3.004    3.004    2.999  +0.005  +0.004    2.998
+   iip3     typ        8p    spread_db        28.4    0.794    0.798    0.798  -0.004  +0.000    0.798
+   resbias  typ        -     advantage_db     28.4    9.229    9.234    9.236  -0.007  -0.002    9.236
+   d: the figure less the same figure at h/4; zero: (4 f(h/4) - f(h/2)) / 3
+   step check: PASS, every figure at its deck's step lies within 0.1 dB of a quarter of that step
+
 Tolerance
 '''''''''
 

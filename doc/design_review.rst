@@ -11,7 +11,8 @@ sits on a chip (cases E1 to E3). Each finding below was fixed, and the last
 column names the bench, test or run that now shows the case. Run A is the
 whole sign-off run before the pads, and run B the one that the README's
 results table comes from. A finding whose part is not built yet (D9) is
-listed in ``signoff/pending`` and is not in this table.
+listed in ``signoff/pending`` and is not in this table, and so is the
+level sweep's part of E1.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +298,8 @@ listed in ``signoff/pending`` and is not in this table.
        prints what its step alone would have overstated.
      - ``make stepcheck`` at typ (both ports) and fast_cold (8 pF), at the
        step, half and a quarter of it (design notes, step error of the
-       two-tone benches); ``step_error_*`` in run B.
+       two-tone benches); ``step_error_*`` in run B. The level sweep still
+       runs at 14.2 ps alone and stays in ``signoff/pending``.
    * - E2
      - The base pin's pad, ESD diodes and bond wire were in no bench, and
        0.2 pF from the base pin to ground took the spread at typ with the

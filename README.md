@@ -75,7 +75,8 @@ again at 14.2 ps to the end of the first window, and extrapolate the figure
 to zero step. `make stepcheck` showed that a quarter of that step moves no
 figure by 0.1 dB or more, at typical and at fast_cold (design notes, step
 error of the two-tone benches). Every two-tone figure of run B lies at
-least 43 dB above the floor that its bench prints beside it.
+least 30 dB above the floor that its bench prints beside it (lgiip3 at
+fast_cold), and every high-gain one at least 45 dB.
 
 | Row | Limit | Typical (B) | Worst (B) | Where (B) | Model | Status |
 |---|---|---|---|---|---|---|
@@ -118,7 +119,7 @@ The level sweep of run B fits IM3 over -45 to -25 dBm a tone at 14.2 ps,
 and its IM3 follows the 3:1 line within 2.84 to 3.00 dB/dB between
 neighbouring levels. Its 7.1 ps check of the lowest level moved that
 level's IIP3 by -0.18 dB, so with the pads in, its fitted figure does not
-stand to 0.1 dB. `signoff/pending` lists this. The stretch row holds by
+stand to 0.1 dB. `signoff/pending` lists this under design_review_E1. The stretch row holds by
 9 dB either way.
 
 The project's aims print how far the macro is from them and gate nothing:
