@@ -12,8 +12,8 @@ zamterm low-gain iip3
 * tstep.
 .options method=trap klu reltol=1e-7 trtol=7000
 * At this reltol the operating point of some mismatch samples and of
-* slow_cold failed to converge. A 1 pS shunt on every node lets it converge.
-.options rshunt=1e12
+* slow_cold failed to converge. A 0.1 pS shunt on every node lets it converge; 1e12 ohm failed at slow_hot.
+.options rshunt=1e13
 
 * Fixed transient step, run alone: in low gain a smaller step moves IIP3 by
 * hundredths of a dB, so the deck needs no run at half the step as iip3

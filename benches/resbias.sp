@@ -13,8 +13,8 @@ zamterm resbias
 * whose steps are not fixed.
 .options method=trap klu reltol=1e-6 trtol=1e5
 * At this reltol the operating point of some mismatch samples and of
-* slow_cold failed to converge. A 1 pS shunt on every node lets it converge.
-.options rshunt=1e12
+* slow_cold failed to converge. A 0.1 pS shunt on every node lets it converge; 1e12 ohm failed at slow_hot.
+.options rshunt=1e13
 
 * The pair runs at tstep over the settling time and two windows, and again
 * at half of it to the end of the first window. The trapezoidal error falls

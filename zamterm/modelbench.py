@@ -38,7 +38,7 @@ NGSPICE_MINUTES = 20
 # error on the IM3 bins, and trtol is so high that the truncation-error
 # control never cuts a step below the fixed one.
 TWO_TONE_STEP = 28.4e-12
-TWO_TONE_OPTIONS = "method=trap klu reltol=1e-6 trtol=1e5 rshunt=1e12"
+TWO_TONE_OPTIONS = "method=trap klu reltol=1e-6 trtol=1e5 rshunt=1e13"
 
 
 def log(text):

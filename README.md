@@ -50,8 +50,9 @@ layout, benches and model committed with this table:
   typical mismatch sample 6 and lgiip3 at slow_cold), so it ended in
   SIGNOFF FAIL. A 1 pS shunt on every node of those decks fixed both, and
   the two rows that they feed are given from run D.
-- C: `signoff run signoff/lna_core.toml`, the drawn core alone, which ends
-  in SIGNOFF PASS with no DRC error and an LVS match.
+- C: `signoff run signoff/lna_core.toml` in the `.ci/run` of run D, the
+  drawn core alone with its pads, which ends in SIGNOFF PASS with no DRC
+  error and an LVS match.
 - D: the `.ci/run` of the commit that adds the shunt, on a clean clone with
   an empty HOME.
 - E: `signoff sim signoff/zamterm.toml iip3 --corner
@@ -143,7 +144,7 @@ Rows that the project adds:
 | Mode switch time | <= 1 us | 0.05 us | 0.09 us | slow_cold | met |
 | Power-down current, reference on | <= 5 uA | 0.02 uA | 3.11 uA | fast_hot | met |
 | DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | met |
-| Gain of the drawn core alone (run C) | >= 13 dB | 16.25 dB | 14.71 dB | slow_hot | met |
+| Gain of the drawn core alone (run C) | >= 13 dB | 16.26 dB | 14.76 dB | slow_hot | met |
 | Model IIP3, 900 kHz, 10 pF, every corner | >= -4 dBm | +4.85 dBm | +0.63 dBm | fast_cold | met, model |
 
 The planted faults are caught in run B: leaving out Cz, which sets Rx's
