@@ -2832,3 +2832,20 @@ of CI, and with every core busy about 26 minutes. The ratios were taken at
 typ; ``python3 -m zamterm.runtimes`` in the next CI log gives the real
 figure. On the shared cores the step check took 39 minutes for iip3 at typ,
 19 for iip3 at fast_cold, 20 for resbias and 36 for lgiip3.
+
+Operating point at the two-tone tolerance
+-----------------------------------------
+
+With ``reltol=1e-6`` (iip3, resbias, the model's two-tone) and ``1e-7``
+(lgiip3), the whole sign-off run with the pads lost two runs, the iip3
+deck's typical mismatch sample 6 and lgiip3 at slow_cold. Their operating
+point failed in Newton, gmin and source stepping alike, and the same decks
+found it at once under the header's ``reltol=1e-4``. A shunt of 1e12 ohm
+from every node (``.options rshunt``) fixed both, but in the next clean-clone
+run the iip3 deck at slow_hot and the model's two-tone at slow_hot failed in
+the same way. Operating-point runs of every iip3, lgiip3 and resbias deck of
+the sign-off run (five corners, both ports, ten mismatch samples) then
+converged at once with 1e13 and with 1e14 ohm, while the slow_hot deck
+failed again with 1e12 ohm. The decks use 1e13 ohm, 0.1 pS, which moves no
+figure at the printed digits.
+

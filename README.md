@@ -48,8 +48,9 @@ layout, benches and model committed with this table:
   (spec/table.md and values.csv of that run). Two of its runs failed to
   find an operating point at the two-tone benches' tight tolerance (iip3
   typical mismatch sample 6 and lgiip3 at slow_cold), so it ended in
-  SIGNOFF FAIL. A 1 pS shunt on every node of those decks fixed both, and
-  the two rows that they feed are given from run D.
+  SIGNOFF FAIL. A 0.1 pS shunt on every node of those decks fixed both, and
+  the two rows that they feed are given from run D (design notes, operating
+  point at the two-tone tolerance).
 - C: `signoff run signoff/lna_core.toml` in the `.ci/run` of run D, the
   drawn core alone with its pads, which ends in SIGNOFF PASS with no DRC
   error and an LVS match.
