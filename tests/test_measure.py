@@ -342,16 +342,19 @@ def write_two_tone_run(path, f1, f2, stop, gain, iip3_dbm, step=14.2e-12,
     np.savetxt(path, np.column_stack([time, signal]))
 
 
+def write_gain_table(path, gain):
+    freqs = [878.4e6, 879.3e6, 880.2e6, 881.1e6,
+             812.5e6, 857.5e6, 902.5e6, 947.5e6]
+    np.savetxt(path, [[f, gain, 0.0] for f in freqs])
+
+
 @pytest.mark.parametrize("near_dbm,far_dbm", [(14.0, 11.0), (11.0, 14.0)])
 def test_low_gain_iip3_reports_the_lower_spacing(tmp_path, monkeypatch,
                                                  capsys, near_dbm, far_dbm):
     print(f"low-gain IIP3 of {near_dbm} and {far_dbm} dBm at 900 kHz and 45 MHz")
     from zamterm import post
     gain = 0.5
-    freqs = [878.4e6, 879.3e6, 880.2e6, 881.1e6,
-             812.5e6, 857.5e6, 902.5e6, 947.5e6]
-    np.savetxt(tmp_path / "lgiip3_gain.txt",
-               [[f, gain, 0.0] for f in freqs])
+    write_gain_table(tmp_path / "lgiip3_gain.txt", gain)
     write_two_tone_run(tmp_path / "lgiip3_900k.txt", F1, F2, 2.53e-6, gain,
                        near_dbm)
     write_two_tone_run(tmp_path / "lgiip3_45m.txt", 857.5e6, 902.5e6,
@@ -375,10 +378,7 @@ def test_low_gain_iip3_refuses_steps_that_are_not_fixed(tmp_path, monkeypatch,
     print(f"low-gain two-tone whose {jittered} run has cut steps")
     from zamterm import post
     gain = 0.5
-    freqs = [878.4e6, 879.3e6, 880.2e6, 881.1e6,
-             812.5e6, 857.5e6, 902.5e6, 947.5e6]
-    np.savetxt(tmp_path / "lgiip3_gain.txt",
-               [[f, gain, 0.0] for f in freqs])
+    write_gain_table(tmp_path / "lgiip3_gain.txt", gain)
     write_two_tone_run(tmp_path / "lgiip3_900k.txt", F1, F2, 2.53e-6, gain,
                        12.0, jitter=jittered == "900k")
     write_two_tone_run(tmp_path / "lgiip3_45m.txt", 857.5e6, 902.5e6,
