@@ -8,7 +8,8 @@ space = $(empty) $(empty)
 SWEEP = signoff sim $(CONFIG) sweep --corner typ -j 1 --samples 0 --out build/signoff/sweep
 
 .PHONY: deps test typ sweep touchstone model datasheet signoff pending layout extract \
-	stepcheck stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3
+	stepcheck stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3 \
+	stepcheck-sweep
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -71,22 +72,25 @@ sweep: deps build/layout/lna_core.spice
 # Step check of the two-tone benches (design review E1), run by hand and not
 # in CI: every signed-off two-tone figure at its deck's step (tstep), half of
 # it and a quarter of it, at typ and at the worst corner. It fails if a figure
-# at the deck's step lies 0.1 dB or more from the quarter step's. iip3 and
-# resbias extrapolate each run to zero step from a second run at half of
-# tstep; lgiip3 runs at its step alone. Every run is recorded even when one
-# fails; the table then shows what is missing and fails.
-# make -j 2 stepcheck runs two of the four sim commands at once.
+# at the deck's step lies 0.1 dB or more from the quarter step's. iip3,
+# resbias and the sweep extrapolate each run to zero step from a second run
+# at half of tstep; lgiip3 runs at its step alone. Every run is recorded even
+# when one fails; the table then shows what is missing and fails.
+# make -j 2 stepcheck runs two of the five sim commands at once.
 STEP_RUNS = 28.4p,14.2p,7.1p
 STEP_LG_RUNS = 14.2p,7.1p,3.55p
+STEP_SWEEP_RUNS = 14.2p,7.1p,3.55p
 STEP_WORST = fast_cold
 STEP_LG_WORST = slow_hot
 STEP_SIM = signoff sim $(CONFIG)
 STEP_JOBS = -j 3 --samples 0
-stepcheck: stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3
+stepcheck: stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3 \
+		stepcheck-sweep
 	$(PYTHON) -m zamterm.stepcheck build/stepcheck --decks benches \
 		--record build/stepcheck/stepcheck.txt \
 		--expect iip3:typ:8p --expect iip3:typ:10p --expect iip3:$(STEP_WORST):8p \
-		--expect resbias:typ --expect lgiip3:typ --expect lgiip3:$(STEP_LG_WORST)
+		--expect resbias:typ --expect lgiip3:typ --expect lgiip3:$(STEP_LG_WORST) \
+		--expect sweep:typ
 
 stepcheck-iip3-typ: deps build/layout/lna_core.spice
 	-$(STEP_SIM) iip3 --corner typ --at cport=8p,10p --at tstep=$(STEP_RUNS) $(STEP_JOBS) --out build/stepcheck/iip3-typ
@@ -96,6 +100,10 @@ stepcheck-resbias: deps build/layout/lna_core.spice
 	-$(STEP_SIM) resbias --corner typ --at tstep=$(STEP_RUNS) $(STEP_JOBS) --out build/stepcheck/resbias
 stepcheck-lgiip3: deps build/layout/lna_core.spice
 	-$(STEP_SIM) lgiip3 --corner typ,$(STEP_LG_WORST) --at tstep=$(STEP_LG_RUNS) $(STEP_JOBS) --out build/stepcheck/lgiip3
+# The sweep runs at typ alone, as in sign-off. Each point is eleven ngspice
+# runs side by side, so the points run one at a time.
+stepcheck-sweep: deps build/layout/lna_core.spice
+	-$(STEP_SIM) sweep --corner typ --at tstep=$(STEP_SWEEP_RUNS) -j 1 --samples 0 --out build/stepcheck/sweep
 
 signoff: deps extract
 	for config in signoff/*.toml; do \

@@ -361,14 +361,16 @@ Two-tone floor of the level sweep
 ---------------------------------
 
 The sweep bench steps the iip3 bench's 900 kHz pair over -45, -40, -35, -30
-and -25 dBm, one ngspice run a level, side by side. Every level runs at fixed
-trapezoidal steps of 14.2 ps, and the -45 dBm level runs again at 7.1 ps as
-its check. The level decks set ``reltol=1e-7`` and ``trtol=7000`` in place
-of the header's ``reltol=1e-4``. The gain run and the six level runs take
-about 6 minutes of wall time and 1400 s of CPU at typ, one thread a run.
+and -25 dBm, two ngspice runs a level, side by side. Every level runs at
+fixed trapezoidal steps of 14.2 ps over the settling time and both windows,
+and again at 7.1 ps to the end of the first window, and its figures are
+moved to zero step from the two (see "Step error of the two-tone benches",
+the level sweep). Until then the -45 dBm level alone ran again at 7.1 ps, as
+a check, and the attempts below were made that way. The level decks set
+``reltol=1e-7`` and ``trtol=7000`` in place of the header's ``reltol=1e-4``.
 
 Besides the half-bin floor and the 3:1 slope checks, the bench prints these
-figures of its check run:
+figures of its runs at half the step:
 
 .. list-table::
    :header-rows: 1
@@ -377,23 +379,30 @@ figures of its check run:
    * - Figure
      - Meaning
    * - ``step_ps``, ``check_step_ps``
-     - Step of every level and of the check run, read from the time points
-       of the windows. A run whose steps there are not fixed, levels at
-       unequal steps, or a check run at other than half the step fail.
+     - Step of every level and of the runs at half the step, read from the
+       time points of the windows. A run whose steps there are not fixed,
+       levels or half-step runs at unequal steps, or half-step runs at other
+       than half the step fail.
    * - ``step_floor_dbc``
-     - Change of the -45 dBm IM3 phasors between the two runs, against the
-       smaller tone. IM3 at -45 dBm must lie 20 dB or more above it.
+     - Change of the -45 dBm IM3 phasors over the first window between the
+       two runs, against the smaller tone. IM3 at -45 dBm must lie 20 dB or
+       more above it.
    * - ``step_change_low_db``, ``step_change_high_db``
-     - IIP3 of each IM3 side of the -45 dBm check run less that of the
-       level's own run.
+     - IIP3 of each IM3 side of the -45 dBm level over the first window at
+       half the step, less the same at the step.
    * - ``step_change_db``
      - The larger of the two in magnitude, with its sign.
+   * - ``step_error_mNN_db``, ``step_error_db``
+     - What the step alone would have overstated each level's IIP3 by, and
+       the largest of them: the level's figure at the step less its figure
+       at zero step.
 
 A two-tone figure stands only where a smaller step moves it by less than
 0.1 dB. The bench cannot show that for its fitted IIP3 on every run, so it is
-shown by a run of the whole sweep at half the step, which you make by
-passing the step to the bench:
-``signoff sim signoff/zamterm.toml sweep --corner typ -j 1 --samples 0 --at step=7.1p --out DIR``.
+shown by runs of the whole sweep at smaller steps, which you make by passing
+the step to the bench (``--at tstep=7.1p``; the setting was called ``step``
+in the attempts below). ``make stepcheck-sweep`` runs it at 14.2, 7.1 and
+3.55 ps.
 
 At -45 dBm the IM3 at ``out`` is about 140 nV on 0.6 V, under the Newton
 tolerance that ``reltol=1e-4`` allows. The error that it leaves is periodic,
@@ -465,7 +474,7 @@ adds to the square-law part.
 
 Every attempt is a run of
 ``signoff sim signoff/zamterm.toml sweep --corner typ -j 1 --samples 0 --out DIR``
-(with ``--at step=7.1p`` for the check), at typ on the extracted lna_core
+(with ``--at step=7.1p``, today ``tstep``, for the check), at typ on the extracted lna_core
 with the 10 pF port, alone on the 8 cores. IIP3 figures are the low side,
 which is the lower.
 
@@ -526,9 +535,10 @@ takes over 10 minutes, so it stays a check outside CI. The levels stay at
 and the neighbour slopes from -30 to -25 dBm are 2.86, inside 3 +/- 0.2.
 Extrapolation of h and h/2 to zero step was not needed and was not run.
 
-The run of ``make sweep`` gave the figures of the chosen row, and
-``doc/sweep.csv`` lists each level and the check. It took 6.5 minutes of
-wall time and 1460 s of CPU.
+The run of ``make sweep`` of 2026-12-23 gave the figures of the chosen row.
+It took 6.5 minutes of wall time and 1460 s of CPU. ``doc/sweep.csv`` now
+lists each level of the run of 2026-12-24, on the built circuit with every
+level moved to zero step.
 
 The two-tone measurement resamples a window onto as many points as the run
 has steps in it, at a spacing a little off the step, so the spline's own
@@ -620,10 +630,12 @@ the same direction. The specification's ranges (1.08 to 1.32 V, -40 to
 125 C, process) also allow crossings of them, and before the corners count
 as closed the short benches of every block are run once at those crossings,
 outside CI. Slow and cold at 1.08 V is the sign-off corner slow_cold. The
-six other crossings were run on the circuit with the second-harmonic network
-(commit 1cf78af), with the extracted lna_core and the other blocks as
-schematics, as the sign-off configuration simulates them. Every row held at
-every crossing, so none is kept as a corner of its own.
+six other crossings were last run on the built circuit: the pads, the
+0.65 pF Csh and 80 fF on the base pin, with the extracted lna_core and the
+other blocks as schematics, as the sign-off configuration simulates them
+(the working tree of commit 7548774, whose circuits and benches are those of
+run D). Every row held at every crossing, so none is kept as a corner of its
+own.
 
 The crossings are corners in a copy of signoff/zamterm.toml, with the six
 ``[[corner]]`` tables below appended. You must keep such a copy out of
@@ -690,19 +702,246 @@ stage. sparam, noise, power and startup run at the deck's 10 pF port, and
 loop, stress and iip3 at both port capacitances. The commands, from the
 project's root, were::
 
-   signoff sim /tmp/crossings/crossings.toml sparam noise power startup --corner fast_hot_low_supply,slow_mos_fast_passives_cold,slow_mos_fast_passives_hot,fast_mos_slow_passives_cold,fast_mos_slow_passives_hot,slow_hbt_fast_passives_cold -j 2 --samples 0 --out /tmp/crossings/short
+   signoff sim /tmp/crossings2/crossings.toml sparam noise power startup --corner fast_hot_low_supply,slow_mos_fast_passives_cold,slow_mos_fast_passives_hot,fast_mos_slow_passives_cold,fast_mos_slow_passives_hot,slow_hbt_fast_passives_cold -j 4 --samples 0 --out /tmp/crossings2/short
 
-   signoff sim /tmp/crossings/crossings.toml loop stress iip3 --corner fast_hot_low_supply,slow_mos_fast_passives_cold,slow_mos_fast_passives_hot,fast_mos_slow_passives_cold,fast_mos_slow_passives_hot,slow_hbt_fast_passives_cold --at cport=8p,10p -j 2 --samples 0 --out /tmp/crossings/ports
+   signoff sim /tmp/crossings2/crossings.toml loop stress iip3 --corner fast_hot_low_supply,slow_mos_fast_passives_cold,slow_mos_fast_passives_hot,fast_mos_slow_passives_cold,fast_mos_slow_passives_hot,slow_hbt_fast_passives_cold --at cport=8p,10p -j 4 --samples 0 --out /tmp/crossings2/ports
 
-With two ngspice runs at a time, the first took 62 s of wall time and the
-second 14 min 54 s. Both were run twice, the first time with the same corners
-under other names, and every printed figure agreed to the last digit.
+With four ngspice runs at a time, the first took 46 s of wall time and the
+second 22 min 54 s, the latter beside other runs on the 8 cores. Call this
+run X2; run X is the one before the pads, below.
 
-IIP3 is given as 900 kHz / 45 MHz in dBm. The iip3 bench steps at 28.4 ps,
-which overstates IIP3 near the 2w resonance by about 0.3 dB. The crossing
-figures are taken at 28.4 ps as they are printed, with no correction.
+IIP3 is given as 900 kHz / 45 MHz in dBm. The iip3 bench now extrapolates
+each figure to zero step from 28.4 and 14.2 ps (see "Step error of the
+two-tone benches"); it printed step errors of 0.09 to 0.34 dB at 900 kHz,
+what 28.4 ps alone would have overstated.
+
+.. list-table:: Run X2
+   :header-rows: 1
+   :widths: 28 9 9 9 10 10 13 13 9
+
+   * - Crossing
+     - Gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Low-gain gain (dB)
+     - Low-gain S11 (dB)
+     - IIP3, 8 pF
+     - IIP3, 10 pF
+     - Spread, 8 / 10 pF (dB)
+   * - fast_hot_low_supply
+     - 15.91
+     - -17.5
+     - 1.68
+     - -7.17
+     - -8.9
+     - +4.76 / +4.28
+     - +5.68 / +5.28
+     - 0.48 / 0.40
+   * - slow_mos_fast_passives_cold
+     - 16.01
+     - -16.9
+     - 1.00
+     - -7.09
+     - -8.7
+     - -0.06 / -1.02
+     - +0.71 / -0.19
+     - 0.95 / 0.90
+   * - slow_mos_fast_passives_hot
+     - 15.86
+     - -17.7
+     - 1.71
+     - -7.21
+     - -8.8
+     - +4.72 / +4.28
+     - +5.64 / +5.28
+     - 0.44 / 0.36
+   * - fast_mos_slow_passives_cold
+     - 15.30
+     - -23.0
+     - 1.43
+     - -6.28
+     - -7.5
+     - +2.09 / +1.18
+     - +2.70 / +1.48
+     - 0.91 / 1.22
+   * - fast_mos_slow_passives_hot
+     - 15.20
+     - -21.5
+     - 2.39
+     - -6.55
+     - -7.4
+     - +5.77 / +5.65
+     - +6.28 / +6.13
+     - 0.12 / 0.15
+   * - slow_hbt_fast_passives_cold
+     - 15.44
+     - -20.0
+     - 1.22
+     - -7.11
+     - -8.7
+     - -0.34 / -0.78
+     - +0.31 / -0.06
+     - 0.44 / 0.37
+
+The low-gain gain here is the sparam bench's small-signal figure
+(``lg_gain_db``); the low_gain row reads the job bench's transient, which
+was not run at the crossings. The collector peak, phase margin and gain
+margin below are the worse of the two ports. The phase margin is the worse
+gain mode, which is low gain at every crossing, so it does not depend on the
+port.
+
+.. list-table:: Run X2
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 11 11
+
+   * - Crossing
+     - Collector peak (V)
+     - Loop PM (deg)
+     - Loop GM (dB)
+     - Ic1 tracking
+     - Start-up (us)
+     - Power-down (uA)
+     - Power (mW)
+   * - fast_hot_low_supply
+     - 1.300
+     - 66.3
+     - 23.3
+     - 0.981
+     - 0.54
+     - 2.96
+     - 13.17
+   * - slow_mos_fast_passives_cold
+     - 1.308
+     - 65.4
+     - 26.5
+     - 0.981
+     - 0.70
+     - 0.010
+     - 7.48
+   * - slow_mos_fast_passives_hot
+     - 1.299
+     - 66.3
+     - 23.5
+     - 0.980
+     - 0.58
+     - 0.41
+     - 12.86
+   * - fast_mos_slow_passives_cold
+     - 1.511
+     - 63.9
+     - 23.8
+     - 1.008
+     - 0.65
+     - 0.017
+     - 9.55
+   * - fast_mos_slow_passives_hot
+     - 1.502
+     - 65.7
+     - 23.7
+     - 1.010
+     - 0.55
+     - 3.09
+     - 16.64
+   * - slow_hbt_fast_passives_cold
+     - 1.290
+     - 66.1
+     - 27.4
+     - 0.981
+     - 0.70
+     - 0.010
+     - 7.48
+
+The worst figure over the crossings against each row, run X2:
 
 .. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - gain
+     - at least 13 dB
+     - 15.20 dB
+     - fast_mos_slow_passives_hot
+   * - noise_figure
+     - at most 3.0 dB
+     - 2.39 dB
+     - fast_mos_slow_passives_hot
+   * - s11_corners
+     - at most -9 dB
+     - -16.9 dB
+     - slow_mos_fast_passives_cold
+   * - iip3
+     - at least -4 dBm
+     - -0.34 dBm
+     - slow_hbt_fast_passives_cold, 8 pF
+   * - iip3_spread
+     - at most 2 dB
+     - 1.22 dB
+     - fast_mos_slow_passives_cold, 10 pF
+   * - collector_peak
+     - at most 1.6 V
+     - 1.511 V
+     - fast_mos_slow_passives_cold
+   * - loop_phase_margin
+     - at least 45 deg
+     - 63.9 deg
+     - fast_mos_slow_passives_cold
+   * - loop_gain_margin
+     - at least 10 dB
+     - 23.3 dB
+     - fast_hot_low_supply
+   * - startup
+     - at most 5 us
+     - 0.70 us
+     - slow_hbt_fast_passives_cold
+   * - low_gain_s11
+     - at most -6 dB
+     - -7.4 dB
+     - fast_mos_slow_passives_hot
+   * - bias_tracking
+     - 0.95 to 1.05
+     - 0.980 and 1.010
+     - slow_mos_fast_passives_hot, fast_mos_slow_passives_hot
+   * - power_down
+     - at most 5 uA
+     - 3.09 uA
+     - fast_mos_slow_passives_hot
+
+Every row held. The power row is stated at typ only, so the crossings do not
+judge it. It is printed above, and three crossings lie above 12.5 mW
+(fast_hot_low_supply, slow_mos_fast_passives_hot and
+fast_mos_slow_passives_hot, at most 16.64 mW). Because ``--corner`` replaces
+the corners of every row, signoff sim also judges the typical-corner stretch
+rows (iip3_typ_stretch, iip3_aim_typ) at the crossings, and those lines do
+not apply.
+
+The cold crossings with fast passives still give the lowest IIP3 of any
+corner. With the 8 pF port, slow_hbt_fast_passives_cold reads -0.34 dBm at
+900 kHz and slow_mos_fast_passives_cold -1.02 dBm at 45 MHz, where the
+lowest sign-off corner (fast_cold, 8 pF, run B) reads +0.06 and -1.00 dBm.
+That leaves 3.66 dB to the iip3 row at 900 kHz. The project's aim of 0 dBm
+at every corner (iip3_aim_corners, a stretch row that gates nothing) is
+missed at these two crossings with the 8 pF port, at -0.34 and -0.06 dBm.
+At 1.32 V the collector peak of 1.51 V lies under the 1.6 V row, with
+avalanche negligible at the fast sign-off corners (see "Collector peak
+against its budget").
+
+Against run X, the same crossings on the circuit before the pads (commit
+1cf78af, 0.75 pF Csh, iip3 taken at 28.4 ps alone): IIP3 at 900 kHz moved
+by -0.06 to +0.30 dB with the 8 pF port and by -0.03 to +0.45 dB with the
+10 pF port, and the lowest figure rose from -0.44 to -0.34 dBm. Run X's
+figures carried the step error that run X2 takes off (0.09 to 0.34 dB at
+900 kHz), so the pads with the retuned network lifted IIP3 at the crossings
+by more than these differences. The largest spread fell from 1.31 to
+1.22 dB. Gain fell by at most 0.08 dB and NF rose by at most 0.01 dB; S11
+improved by up to 0.6 dB; low-gain S11, the loop margins and the power
+figures moved by at most 0.1 dB, 0.1 deg and 0.03 uA; the collector peak by
+at most 3 mV. Run X read:
+
+.. list-table:: Run X, before the pads
    :header-rows: 1
    :widths: 28 9 9 9 10 13 13 9
 
@@ -763,165 +1002,14 @@ figures are taken at 28.4 ps as they are printed, with no correction.
      - +0.16 / -0.20
      - 0.44 / 0.36
 
-The collector peak, phase margin and gain margin are the worse of the two
-ports. The phase margin is the worse gain mode, which is low gain at every
-crossing, so it does not depend on the port.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 10 10 10 10 10 11 11
-
-   * - Crossing
-     - Collector peak (V)
-     - Loop PM (deg)
-     - Loop GM (dB)
-     - Ic1 tracking
-     - Start-up (us)
-     - Power-down (uA)
-     - Power (mW)
-   * - fast_hot_low_supply
-     - 1.301
-     - 66.3
-     - 23.3
-     - 0.981
-     - 0.54
-     - 2.93
-     - 13.17
-   * - slow_mos_fast_passives_cold
-     - 1.308
-     - 65.4
-     - 26.5
-     - 0.981
-     - 0.70
-     - 0.010
-     - 7.48
-   * - slow_mos_fast_passives_hot
-     - 1.300
-     - 66.3
-     - 23.5
-     - 0.980
-     - 0.58
-     - 0.38
-     - 12.86
-   * - fast_mos_slow_passives_cold
-     - 1.513
-     - 63.9
-     - 23.8
-     - 1.008
-     - 0.65
-     - 0.017
-     - 9.55
-   * - fast_mos_slow_passives_hot
-     - 1.505
-     - 65.7
-     - 23.7
-     - 1.010
-     - 0.55
-     - 3.06
-     - 16.64
-   * - slow_hbt_fast_passives_cold
-     - 1.291
-     - 66.1
-     - 27.4
-     - 0.981
-     - 0.70
-     - 0.010
-     - 7.48
-
-The worst figure over the crossings against each row:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 18 18 34
-
-   * - Row
-     - Limit
-     - Worst
-     - Crossing
-   * - gain
-     - at least 13 dB
-     - 15.28 dB
-     - fast_mos_slow_passives_hot
-   * - noise_figure
-     - at most 3.0 dB
-     - 2.39 dB
-     - fast_mos_slow_passives_hot
-   * - s11_corners
-     - at most -9 dB
-     - -16.4 dB
-     - slow_mos_fast_passives_cold
-   * - iip3
-     - at least -4 dBm
-     - -0.44 dBm
-     - slow_hbt_fast_passives_cold, 8 pF
-   * - iip3_spread
-     - at most 2 dB
-     - 1.31 dB
-     - fast_mos_slow_passives_cold, 10 pF
-   * - collector_peak
-     - at most 1.6 V
-     - 1.513 V
-     - fast_mos_slow_passives_cold
-   * - loop_phase_margin
-     - at least 45 deg
-     - 63.9 deg
-     - fast_mos_slow_passives_cold
-   * - loop_gain_margin
-     - at least 10 dB
-     - 23.3 dB
-     - fast_hot_low_supply
-   * - startup
-     - at most 5 us
-     - 0.70 us
-     - slow_hbt_fast_passives_cold
-   * - low_gain_s11
-     - at most -6 dB
-     - -7.5 dB
-     - fast_mos_slow_passives_hot
-   * - bias_tracking
-     - 0.95 to 1.05
-     - 0.980 and 1.010
-     - slow_mos_fast_passives_hot, fast_mos_slow_passives_hot
-   * - power_down
-     - at most 5 uA
-     - 3.06 uA
-     - fast_mos_slow_passives_hot
-
-Every row held. The power row is stated at typ only, so the crossings do not
-judge it. It is printed above, and three crossings lie above 12.5 mW
-(fast_hot_low_supply, slow_mos_fast_passives_hot and
-fast_mos_slow_passives_hot, at most 16.64 mW). Because ``--corner`` replaces
-the corners of every row, signoff sim also judges the typical-corner stretch
-rows (iip3_typ_stretch, iip3_aim_typ) at the crossings, and those lines do
-not apply.
-
-The cold crossings with fast passives give the lowest IIP3 of any corner.
-With the 8 pF port, slow_hbt_fast_passives_cold reads -0.44 dBm at 900 kHz
-and slow_mos_fast_passives_cold reads -1.15 dBm at 45 MHz, where the lowest
-sign-off corner (fast_cold, 8 pF, in Attempt 4 of "Second-harmonic
-termination") reads +0.07 and -0.79 dBm. That leaves 3.56 dB to the iip3 row
-at 900 kHz, or about 3.3 dB once the step's 0.3 dB is taken off. The
-project's aim of 0 dBm at every corner (iip3_aim_corners, a stretch row that
-gates nothing) is missed at these two crossings with the 8 pF port, at
--0.22 and -0.44 dBm. At 1.32 V the collector peak of 1.51 V lies above the
-1.45 V design budget, as it does at the sign-off fast corners (see
-"Collector peak against its budget"), and under the 1.6 V row.
-
-Against the same crossings before the second-harmonic network, IIP3 at
-900 kHz rose by 2.4 to 3.8 dB at every crossing, and the cold crossings are
-still the lowest (slow MOS with fast passives from -2.62 / -2.48 to
--0.22 / +0.47 dBm for 8 / 10 pF). NF fell at every crossing, by up to
-0.31 dB (2.70 to 2.39 dB with fast MOS and slow passives, hot), and the
-worst low-gain S11 moved from -7.8 to -7.5 dB. On the first whole circuit
-(one replica unit, the first bypass) low-gain S11 had read -4.7 dB with
-fast MOS and slow passives, the case that the low-gain rework fixed.
-
 Not run at the crossings: the job, lgiip3, resbias, model and volterra
 benches, the sweep, second, touchstone and curves benches, mismatch samples
-(``--samples 0``), and the whole ``signoff run``. sparam, noise, power and
-startup ran with the 10 pF port only. The iip3 figures were not checked at a
-halved step. The low-gain gain from the job bench, the low-gain two-tone and
-the model's agreement are therefore known at the five sign-off corners only.
+(``--samples 0``), the ends of the base pin's capacitance range, and the
+whole ``signoff run``. sparam, noise, power and startup ran with the 10 pF
+port only. The iip3 figures were extrapolated to zero step but not checked
+at a smaller step at the crossings. The low-gain gain from the job bench,
+the low-gain two-tone and the model's agreement are therefore known at the
+five sign-off corners only.
 
 Two-port data against the sparam bench
 --------------------------------------
@@ -2723,11 +2811,16 @@ same iip3 and resbias runs were made with ``make -j 3 stepcheck-iip3-typ
 stepcheck-iip3-worst stepcheck-resbias``. Their 7.1 ps runs ran past the
 default time-out on the loaded cores, so they and the 14.2 ps run at typ
 with 10 pF were run again alone (``signoff sim ... --at tstep=7.1p -j 2
---samples 0 --out build/stepcheck/rerun-*``), and the table was made with
-``python3 -m zamterm.stepcheck build/stepcheck --decks benches``. These
-decks did not yet carry the 1 pS node shunt, and their figures at 28.4 ps
-equal run B's to the printed digit. lgiip3 was not run again on this
-circuit.
+--samples 0 --out build/stepcheck/rerun-*``). These decks did not yet carry
+the 0.1 pS node shunt, and their figures at 28.4 ps equal run B's to the
+printed digit. lgiip3 was run with ``make stepcheck-lgiip3`` on the decks
+with the shunt; its 3.55 ps run at typ was killed for memory (see the level
+sweep below) and made again alone (``--out build/stepcheck/lgiip3-rerun``).
+The sweep was run with ``make stepcheck-sweep`` after the fix below. The
+table is that of ``make stepcheck``'s last command, ``python3 -m
+zamterm.stepcheck build/stepcheck --decks benches --record
+build/stepcheck/stepcheck.txt`` with its seven ``--expect`` arguments, run
+on these folders on 2026-12-24:
 
 ::
 
@@ -2742,9 +2835,162 @@ circuit.
    iip3     typ        8p    iip3_900k_dbm    28.4    3.798    3.802    3.797  +0.001  +0.005    3.796
    iip3     typ        8p    iip3_45m_dbm     28.4    3.004    3.004    2.999  +0.005  +0.004    2.998
    iip3     typ        8p    spread_db        28.4    0.794    0.798    0.798  -0.004  +0.000    0.798
+   lgiip3   slow_hot   -     lg_iip3_dbm      14.2   25.888   25.883   25.881  +0.007  +0.001   25.881
+   lgiip3   typ        -     lg_iip3_dbm      14.2   32.094   32.092   32.091  +0.003  +0.002   32.090
    resbias  typ        -     advantage_db     28.4    9.229    9.234    9.236  -0.007  -0.002    9.236
+   sweep    typ        -     iip3_dbm         14.2    5.025    5.026    5.027  -0.001  -0.001    5.027
    d: the figure less the same figure at h/4; zero: (4 f(h/4) - f(h/2)) / 3
    step check: PASS, every figure at its deck's step lies within 0.1 dB of a quarter of that step
+
+The level sweep
+'''''''''''''''
+
+Until this change the sweep ran every level at 14.2 ps alone and the
+-45 dBm level again at 7.1 ps as a check. With the pads in (run B) that
+check moved the -45 dBm level's IIP3 by -0.18 dB, and a single level at
+14.2 ps could not be shown to 0.1 dB.
+
+Each level now runs at 14.2 ps over the settling time and both windows and
+again at 7.1 ps to the end of the first window (1.42 us), ten runs and the
+gain run side by side. ``post.sweep_level`` moves every tone and IM3
+product in dBm, and each side's IIP3, by 4/3 of the change from the first
+window at 14.2 ps to the first window at 7.1 ps, as ``post.extrapolated``
+does, and the 1:1 and 3:1 lines are fitted to the moved levels. The window
+and half-bin checks stay those of the 14.2 ps run. The step floor is now the
+change of the -45 dBm IM3 phasors over the first window between the two
+runs, and IM3 at -45 dBm must still lie 20 dB above it. The bench prints
+``step_error_mNN_db`` for each level.
+
+The levels keep 14.2 ps rather than the iip3 bench's 28.4 ps: the change
+that halving makes grows about four times from 14.2 to 28.4 ps, which
+would take the step floor from 27 dB under IM3 at -45 dBm to about 15 dB,
+under the 20 dB that the bench requires. They keep ``reltol=1e-7``: a
+single -45 dBm run at 14.2 ps under ``reltol=1e-6 trtol=1e5`` read IIP3 of
++4.907 / +5.077 dBm in its last window against +4.958 / +5.127 dBm under
+1e-7, 0.05 dB apart. Alone on the machine that run took 220 s of CPU, and a
+7.1 ps run to 1.42 us under 1e-7 took 231 s.
+
+Attempt 1, the default absolute tolerances
+..........................................
+
+``make stepcheck-sweep`` on the first cut (14.2, 7.1 and 3.55 ps, the
+last two extrapolated from 7.1 / 3.55 and 3.55 / 1.775 ps) gave fitted
+figures of +4.996, +4.982 and +4.916 dBm. The fit moved by 0.080 dB, under
+0.1 dB, but the -45 dBm level alone read +4.730, +4.697 and +4.438 dBm:
+its change at half the step grew from -0.18 dB (14.2 to 7.1 ps) to
+-0.21 dB (3.55 to 1.775 ps), where a truncation error would fall as the
+square of the step. The levels from
+-35 dBm up moved by at most 0.003 dB. The quarter-step point ran out of
+memory at first: ten runs at 3.55 ps side by side kept every vector, about
+2.6 GB each, and the kernel killed runs of the sweep and of lgiip3 beside
+it. The level decks now save ``v(out)`` alone, and the quarter-step point
+and the lgiip3 run were made again.
+
+Cause: Newton's absolute voltage tolerance. ngspice stops iterating when a
+node moves by less than reltol times its value plus vntol, whose default is
+1 uV, and at -45 dBm the IM3 at ``out`` lies under that. A likely reading,
+not shown further: at smaller steps the predictor lands closer, and Newton
+stops within the tolerance with the IM3 part of its error left in. The runs
+below show only that the tolerance, and not the step, moves the -45 dBm
+figure below 14.2 ps. IIP3 of the low side of the -45 dBm level over the
+first window (dBm); the default column comes from the runs of that step
+check, and the others from copies of its -45 dBm decks with the options
+changed and ``.save v(out)`` added, run alone with ``ngspice -b`` and the
+run's start-up file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ps)
+     - Default vntol (1 uV)
+     - vntol=1e-10
+     - vntol=1e-11 abstol=1e-15
+     - vntol=1e-12 abstol=1e-15
+   * - 14.2
+     - +4.966
+     - +4.966
+     - +4.959
+     -
+   * - 7.1
+     - +4.795
+     - +4.904
+     - +4.889
+     - +4.889
+   * - 3.55
+     - +4.718
+     - +4.874
+     -
+     -
+
+The iip3 deck at typ with the 10 pF port under ``vntol=1e-10`` read
++4.904 / +4.043 dBm against +4.909 / +4.043 dBm: at -35 dBm the default
+tolerance does not move the signed-off two-tone figures.
+
+From 1e-11 to 1e-12 the figure moved by less than 0.0001 dB. A run under
+``vntol=1e-12 abstol=1e-16`` had its steps cut down to 0.89 ps by the
+truncation-error control, in which abstol also enters, and is no
+comparison. Fix: the level decks set ``vntol=1e-11 abstol=1e-15``, under
+which the steps stay fixed over the windows.
+
+Attempt 2
+.........
+
+``make stepcheck-sweep`` with the tighter tolerances (run S of the README;
+45 minutes on the 8 cores, with other runs beside it for part of it):
+
+.. list-table:: IIP3 by level, moved to zero step (dBm), and the fit
+   :header-rows: 1
+
+   * - Step (ps)
+     - -45
+     - -40
+     - -35
+     - -30
+     - -25
+     - Fit (dBm)
+     - Slopes
+     - Step floor at -45 dBm (dBc)
+   * - 14.2
+     - +4.864
+     - +4.893
+     - +4.916
+     - +5.032
+     - +5.403
+     - +5.025
+     - 2.85 to 3.00
+     - -134.8
+   * - 7.1
+     - +4.878
+     - +4.880
+     - +4.916
+     - +5.034
+     - +5.403
+     - +5.026
+     - 2.85 to 3.00
+     - -147.9
+   * - 3.55
+     - +4.877
+     - +4.883
+     - +4.916
+     - +5.034
+     - +5.404
+     - +5.027
+     - 2.85 to 3.00
+     - -155.4
+
+The fit moves by 0.001 dB from 14.2 to 3.55 ps and every level by at most
+0.013 dB. IM3 at -45 dBm (-99.9 dBc) lies 34.9 dB above the step floor of
+the 14.2 ps point. At 14.2 ps the bench prints step errors of 0.078 to
+0.099 dB a level: what 14.2 ps alone would have overstated. The fitted
+figure at 14.2 ps, +5.03 dBm, is the sweep's as sign-off runs it, and
+``make sweep`` (2026-12-24) gave the same to the printed digit and drew
+``doc/sweep.png``. Against the first cut, the -45 dBm level rose by
+0.13 dB and the fit by 0.03 dB; against run B (14.2 ps alone, default
+tolerances, +5.13 dBm) the fit is 0.10 dB lower.
+
+``make sweep`` took 705 s of wall time beside other runs and 2640 s of
+user CPU (``time make sweep``), ten level runs and the gain run, against
+1460 s of CPU for the six runs of 2026-12-23.
 
 Tolerance
 '''''''''

@@ -11,8 +11,7 @@ sits on a chip (cases E1 to E3). Each finding below was fixed, and the last
 column names the bench, test or run that now shows the case. Run A is the
 whole sign-off run before the pads, and run B the one that the README's
 results table comes from. A finding whose part is not built yet (D9) is
-listed in ``signoff/pending`` and is not in this table, and so is the
-level sweep's part of E1.
+listed in ``signoff/pending`` and is not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -217,10 +216,10 @@ level sweep's part of E1.
      - Every two-tone bench (iip3, resbias, lgiip3, sweep and the model's
        own two-tone) prints the circuit's own floor from the half bins of
        its last windows beside IM3 and fails a run where IM3 lies less than
-       20 dB above it. The sweep also reruns its lowest level at a smaller
-       step and refuses its figure where the change lies less than 20 dB
-       under IM3 (design notes, two-tone floors of the circuit and of the
-       level sweep).
+       20 dB above it. The sweep also reruns its levels at half the step
+       and refuses its figure where the change of the lowest level lies
+       less than 20 dB under IM3 (design notes, two-tone floors of the
+       circuit and of the level sweep).
      - The printed ``im3_*_dbc`` and ``floor_*_dbc`` of iip3, resbias,
        lgiip3, sweep and model in run A, at every corner that each runs.
    * - D4
@@ -294,12 +293,15 @@ level sweep's part of E1.
        second benches, run each pair again at half the step to the end of
        the first window and extrapolate to zero step. They run at fixed
        steps under reltol=1e-6, and post refuses a run whose steps are not
-       fixed. lgiip3 runs at 14.2 ps under reltol=1e-7. Every such bench
-       prints what its step alone would have overstated.
-     - ``make stepcheck`` at typ (both ports) and fast_cold (8 pF), at the
-       step, half and a quarter of it (design notes, step error of the
-       two-tone benches); ``step_error_*`` in run B. The level sweep still
-       runs at 14.2 ps alone and stays in ``signoff/pending``.
+       fixed. lgiip3 runs at 14.2 ps under reltol=1e-7. The level sweep
+       runs every level at 14.2 ps and again at 7.1 ps to the end of the
+       first window under reltol=1e-7 vntol=1e-11 abstol=1e-15, and fits
+       the levels moved to zero step. Every such
+       bench prints what its step alone would have overstated.
+     - ``make stepcheck`` at the step, half and a quarter of it: iip3 at
+       typ (both ports) and fast_cold (8 pF), resbias at typ, lgiip3 at typ
+       and slow_hot, and the sweep at typ (design notes, step error of the
+       two-tone benches); ``step_error_*`` in run B.
    * - E2
      - The base pin's pad, ESD diodes and bond wire were in no bench, and
        0.2 pF from the base pin to ground took the spread at typ with the

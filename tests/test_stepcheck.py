@@ -34,12 +34,13 @@ def test_run_folder_without_a_step_is_refused():
 
 
 def test_runs_are_read_from_the_signoff_folders():
-    print("twelve post.log files of the case")
+    print("twelve post.log files and three sweep command.log files of the "
+          "case")
     runs = stepcheck.read_runs(CASE)
-    assert len(runs) == 12
+    assert len(runs) == 15
     assert {(run["bench"], run["corner"], run["cport"]) for run in runs} == {
         ("iip3", "typ", "10p"), ("resbias", "typ", ""),
-        ("lgiip3", "slow_hot", "")}
+        ("lgiip3", "slow_hot", ""), ("sweep", "typ", "")}
     iip3 = [run for run in runs if run["bench"] == "iip3"
             and run["tstep"] == pytest.approx(14.2e-12)]
     assert iip3[0]["values"]["iip3_900k_dbm"] == pytest.approx(4.42)
@@ -56,14 +57,18 @@ def test_the_decks_step_passes_within_a_tenth_of_a_decibel():
     assert near["zero"] == pytest.approx((4 * 4.345 - 4.365) / 3)
     advantage = table[("resbias", "typ", "advantage_db")]
     assert advantage["changes"][0] == pytest.approx(0.06)
-    assert len(rows) == 5
+    sweep = table[("sweep", "typ", "iip3_dbm")]
+    assert sweep["values"] == pytest.approx([5.125, 5.098, 5.091])
+    assert sweep["changes"] == pytest.approx([0.034, 0.007])
+    assert len(rows) == 6
 
 
 def test_a_coarser_step_fails_where_a_figure_moves():
     print("28.4 ps against 14.2 and 7.1 ps")
     rows, faults = stepcheck.judge(stepcheck.read_runs(CASE), 28.4e-12)
-    assert len(faults) == 3
-    assert all("28.4 to 7.1 ps" in fault for fault in faults)
+    assert len(faults) == 4
+    assert faults.count("sweep at typ: no run at 28.4 ps") == 1
+    assert sum("28.4 to 7.1 ps" in fault for fault in faults) == 3
     assert not any("lg_iip3_dbm" in fault for fault in faults)
     assert not any("spread_db" in fault for fault in faults)
     table = rows_by_figure(rows)
@@ -78,7 +83,7 @@ def test_missing_runs_and_steps_fail():
                                 expect=[("iip3", "fast_cold", "8p")])
     assert faults == ["no runs of iip3 at fast_cold with 8p"]
     _, faults = stepcheck.judge(runs, 10e-12)
-    assert len(faults) == 9
+    assert len(faults) == 12
 
 
 def test_a_run_at_another_step_or_without_figures_fails(tmp_path):
@@ -109,20 +114,23 @@ def test_main_prints_the_table_and_exits_with_the_verdict(tmp_path, capsys):
 
 def test_the_decks_and_the_model_bench_steps():
     print("benches/*.sp and modelbench: iip3 and resbias 28.4 ps, "
-          "lgiip3 14.2 ps")
+          "lgiip3 14.2 ps; the sweep bench 14.2 ps")
     from zamterm import modelbench
     steps = stepcheck.deck_steps(ROOT / "benches")
     assert steps == {"iip3": pytest.approx(28.4e-12),
                      "resbias": pytest.approx(28.4e-12),
-                     "lgiip3": pytest.approx(14.2e-12)}
+                     "lgiip3": pytest.approx(14.2e-12),
+                     "sweep": pytest.approx(14.2e-12)}
     assert modelbench.TWO_TONE_STEP == pytest.approx(steps["iip3"])
 
 
 def test_each_bench_is_judged_at_its_own_step():
-    print("iip3 and resbias judged from 28.4 ps, lgiip3 from 14.2 ps")
+    print("iip3 and resbias judged from 28.4 ps, lgiip3 and the sweep from "
+          "14.2 ps")
     rows, faults = stepcheck.judge(stepcheck.read_runs(CASE), {
-        "iip3": 28.4e-12, "resbias": 28.4e-12, "lgiip3": 14.2e-12})
+        "iip3": 28.4e-12, "resbias": 28.4e-12, "lgiip3": 14.2e-12,
+        "sweep": 14.2e-12})
     assert len(faults) == 3
-    assert not any("lgiip3" in fault for fault in faults)
+    assert not any("lgiip3" in fault or "sweep" in fault for fault in faults)
     lg = rows_by_figure(rows)[("lgiip3", "slow_hot", "lg_iip3_dbm")]
     assert lg["steps"] == pytest.approx((14.2e-12, 7.1e-12, 3.55e-12))

@@ -147,19 +147,24 @@ def write_level(path, time, signal):
 
 
 def write_run(folder, iip3_low, iip3_high, slope=3.0, step=STEP,
-              check_step=STEP / 2, check_scale=(1.0, 1.0)):
-    """Gain table, one output waveform a level at fixed steps, and the
-    lowest level again at check_step with its IM3 scaled by check_scale."""
+              check_step=STEP / 2, check_scale=(1.0, 1.0), fine_scale=None):
+    """Gain table, one output waveform a level at fixed steps, and each
+    level again at check_step to the end of its first window. The lowest
+    level's rerun has its IM3 scaled by check_scale, and every other rerun by
+    fine_scale (check_scale if None)."""
     np.savetxt(folder / "sweep_gain.txt",
                [[f, gain, 0.0] for f, gain in GAINS.items()])
     time = fixed_steps(step)
+    check_time = fixed_steps(check_step)
+    check_time = check_time[check_time <= 1.42e-6]
     for level in LEVELS:
         write_level(folder / f"sweep_{level:.0f}dbm.txt", time,
                     synthetic_output(time, level, iip3_low, iip3_high, slope))
-    check_time = fixed_steps(check_step)
-    write_level(folder / f"sweep_{LEVELS[0]:.0f}dbm_half.txt", check_time,
-                synthetic_output(check_time, LEVELS[0], iip3_low, iip3_high,
-                                 slope, check_scale))
+        scale = check_scale if level == LEVELS[0] or fine_scale is None \
+            else fine_scale
+        write_level(folder / f"sweep_{level:.0f}dbm_fine.txt", check_time,
+                    synthetic_output(check_time, level, iip3_low, iip3_high,
+                                     slope, scale))
 
 
 def run_post(folder, monkeypatch, capsys):
@@ -270,10 +275,13 @@ def test_record_refuses_a_schematic_core(tmp_path):
 def test_level_deck_applies_its_own_level():
     from zamterm import sweepbench
     deck = sweepbench.level_deck("header.spice", "cells.spice", -40, 7.1e-12,
-                                 "_half")
+                                 "_fine", 1.42e-6)
     assert "10**(-40/10)" in deck
-    assert "wrdata sweep_-40dbm_half.txt v(out)" in deck
-    assert "tran 7.1e-12 2.53e-6 0 7.1e-12" in deck
+    assert "wrdata sweep_-40dbm_fine.txt v(out)" in deck
+    assert "tran 7.1e-12 1.42e-06 0 7.1e-12" in deck
+    assert ".save v(out)" in deck.splitlines()
+    deck = sweepbench.level_deck("header.spice", "cells.spice", -40, 1.42e-11)
+    assert "tran 1.42e-11 2.53e-06 0 1.42e-11" in deck
     assert "879.3e+06" in deck or "8.793e+08" in deck
 
 
@@ -289,11 +297,14 @@ def test_level_deck_keeps_the_step_control_of_the_header():
     assert float(options["reltol"]) < 1e-4
     assert float(options["reltol"]) * float(options["trtol"]) == \
         pytest.approx(7e-4)
+    # IM3 at out of the -45 dBm level lies under the default vntol of 1 uV
+    assert float(options["vntol"]) <= 1e-10
+    assert float(options["abstol"]) < 1e-12
 
 
 @pytest.mark.parametrize("environ,step", [
-    ({}, 14.2e-12), ({"SIGNOFF_STEP": "7.1p"}, 7.1e-12),
-    ({"SIGNOFF_STEP": "2.84e-11"}, 28.4e-12)])
+    ({}, 14.2e-12), ({"SIGNOFF_TSTEP": "7.1p"}, 7.1e-12),
+    ({"SIGNOFF_TSTEP": "2.84e-11"}, 28.4e-12)])
 def test_level_step_from_signoff(environ, step):
     from zamterm import sweepbench
     assert sweepbench.level_step(environ) == pytest.approx(step, rel=1e-9)
@@ -303,7 +314,7 @@ def test_level_step_from_signoff(environ, step):
 def test_level_step_refuses_a_garbled_setting(text):
     from zamterm import sweepbench
     with pytest.raises(MeasureError):
-        sweepbench.level_step({"SIGNOFF_STEP": text})
+        sweepbench.level_step({"SIGNOFF_TSTEP": text})
 
 
 def test_sweep_bench_fails_without_its_netlist(tmp_path, monkeypatch):
@@ -351,6 +362,27 @@ def test_sweep_prints_the_step_change_of_each_side(
     assert figures["check_step_ps"] == pytest.approx(7.1, abs=1e-6)
 
 
+@pytest.mark.parametrize("scale", [1.03, 0.97])
+def test_sweep_moves_every_level_to_zero_step(tmp_path, monkeypatch, capsys,
+                                              scale):
+    print(f"every level's IM3 scaled by {scale} at half the step")
+    write_run(tmp_path, 2.0, 2.0, check_scale=(scale, scale))
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    # Halving moves IIP3 by -10 log(scale); zero step lies 4/3 of that away.
+    change = -10 * np.log10(scale)
+    print(f"fit {figures['iip3_dbm']:.4f} dBm, step error "
+          f"{figures['step_error_db']:.4f} dB")
+    assert figures["step_change_db"] == pytest.approx(change, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(2.0 + 4 / 3 * change,
+                                                abs=0.02)
+    assert figures["iip3_m35_dbm"] == pytest.approx(2.0 + 4 / 3 * change,
+                                                    abs=0.02)
+    assert figures["step_error_db"] == pytest.approx(-4 / 3 * change,
+                                                     abs=0.01)
+    assert figures["slope"] == pytest.approx(3.0, abs=0.01)
+
+
 def test_sweep_refuses_a_check_run_at_the_same_step(tmp_path, monkeypatch,
                                                      capsys):
     print("check run at the levels' own step")
@@ -375,6 +407,21 @@ def test_sweep_refuses_free_steps(tmp_path, monkeypatch, capsys):
     assert "not fixed" in err
 
 
+def test_sweep_refuses_a_cut_step_in_a_check_run(tmp_path, monkeypatch,
+                                                 capsys):
+    print("the -30 dBm rerun with one step cut inside its first window")
+    write_run(tmp_path, 2.0, 2.0)
+    time = fixed_steps(STEP / 2)
+    time = time[time <= 1.42e-6]
+    inside = np.searchsorted(time, 1.0e-6)
+    time = np.insert(time, inside, time[inside - 1] + STEP / 16)
+    write_level(tmp_path / "sweep_-30dbm_fine.txt", time,
+                synthetic_output(time, -30.0, 2.0, 2.0))
+    status, _, err = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "not fixed" in err
+
+
 def test_sweep_refuses_levels_at_other_steps(tmp_path, monkeypatch, capsys):
     print("the -25 dBm run at half the step of the others")
     write_run(tmp_path, 2.0, 2.0)
@@ -388,6 +435,6 @@ def test_sweep_refuses_levels_at_other_steps(tmp_path, monkeypatch, capsys):
 
 def test_sweep_fails_without_its_half_step_run(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, 2.0, 2.0)
-    (tmp_path / "sweep_-45dbm_half.txt").unlink()
+    (tmp_path / "sweep_-45dbm_fine.txt").unlink()
     status, _, err = run_post(tmp_path, monkeypatch, capsys)
     assert status == 1

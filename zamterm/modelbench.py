@@ -91,7 +91,7 @@ def without_units(netlist, units):
 
 # Simulation
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, minutes=NGSPICE_MINUTES):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log(f"model bench: running {deck.name}")
@@ -99,7 +99,7 @@ def run_ngspice(folder, name, text):
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                     stdout=out, stderr=subprocess.STDOUT,
-                                    timeout=NGSPICE_MINUTES * 60)
+                                    timeout=minutes * 60)
         except subprocess.TimeoutExpired as error:
             raise MeasureError(f"{deck.name} timed out") from error
     text = (folder / f"{name}.log").read_text(errors="replace")

@@ -223,16 +223,32 @@ def resbias(folder):
 
 
 def sweep_level(folder, level, gains):
-    """Tones and products of one level, from the last window of its run."""
+    """Tones and products of one level, from the last window of its run at
+    the step, moved to zero step as in extrapolated: by 4/3 of the change
+    from the first window of that run to the first window of the run at half
+    the step. Every figure here is linear in the tones and products in dBm,
+    so each is moved alike."""
     time, (out,) = measure.read_wrdata(folder / f"sweep_{level}dbm.txt", 1)
+    fine_time, (fine_out,) = measure.read_wrdata(
+        folder / f"sweep_{level}dbm_fine.txt", 1)
     windows_end, period = beat_windows(NEAR)
-    step = measure.fixed_step(time, windows_end - 2 * period, windows_end)
-    last, before = (measure.two_tone_iip3(time, out, *NEAR, gains,
-                                          windows_end - k * period, period)
-                    for k in (1, 2))
+    start = windows_end - 2 * period
+    step = measure.fixed_step(time, start, windows_end)
+    fine_step = measure.fixed_step(fine_time, start, start + period)
+    last, first, first_fine = (
+        measure.two_tone_iip3(run_time, signal, *NEAR, gains, begin, period)
+        for run_time, signal, begin in ((time, out, windows_end - period),
+                                        (time, out, start),
+                                        (fine_time, fine_out, start)))
     measure.floor_margin(last, time, out, *NEAR, windows_end, period)
-    fund_1, fund_2 = last["fund_dbm"]
-    im3_low, im3_high = last["im3_dbm"]
+
+    def moved(name):
+        return np.asarray(last[name]) + 4 / 3 * (
+            np.asarray(first_fine[name]) - np.asarray(first[name]))
+
+    fund_1, fund_2 = moved("fund_dbm")
+    im3_low, im3_high = moved("im3_dbm")
+    iip3_low, iip3_high = moved("iip3_low_dbm"), moved("iip3_high_dbm")
 
     # The referred tones must sit at the stepped level, so a level that was
     # never applied cannot pass as a flat slope.
@@ -243,16 +259,23 @@ def sweep_level(folder, level, gains):
     # output power into the mixer input, mean of both tones
     out_db = [fund + 10 * np.log10(abs(gains[f]) ** 2 * 50 / MIXER_OHM)
               for fund, f in zip((fund_1, fund_2), NEAR)]
+    iip3 = float(min(iip3_low, iip3_high))
     return {"power_dbm": float(level), "step_s": step,
-            "fund_in_dbm": (fund_1, fund_2),
+            "fine_step_s": fine_step,
+            "fund_in_dbm": (float(fund_1), float(fund_2)),
             "fund_out_dbm": float(np.mean(out_db)),
-            "im3_low_dbm": im3_low, "im3_high_dbm": im3_high,
-            "iip3_low_dbm": last["iip3_low_dbm"],
-            "iip3_high_dbm": last["iip3_high_dbm"],
-            "iip3_dbm": last["iip3_dbm"],
+            "im3_low_dbm": float(im3_low), "im3_high_dbm": float(im3_high),
+            "iip3_low_dbm": float(iip3_low),
+            "iip3_high_dbm": float(iip3_high),
+            "iip3_dbm": iip3,
+            "step_error_db": last["iip3_dbm"] - iip3,
+            "step_change_low_db":
+                first_fine["iip3_low_dbm"] - first["iip3_low_dbm"],
+            "step_change_high_db":
+                first_fine["iip3_high_dbm"] - first["iip3_high_dbm"],
             "im3_dbc": last["im3_dbc"], "floor_dbc": last["floor_dbc"],
             "window_change_db": max(
-                abs(last[side] - before[side])
+                abs(last[side] - first[side])
                 for side in ("iip3_low_dbm", "iip3_high_dbm"))}
 
 
@@ -288,36 +311,39 @@ def sweep_results(folder):
 
 
 def step_check(folder, levels, gains):
-    """The lowest level against its rerun at half the step: the change of
-    its IM3 phasors and of the IIP3 of each side."""
-    steps = [row["step_s"] for row in levels]
-    if max(steps) - min(steps) > 1e-3 * min(steps):
-        raise MeasureError("the levels ran at other steps: " + ", ".join(
-            f"{step * 1e12:.4g}" for step in steps) + " ps")
+    """One step for every level and half of it for every check run; the
+    change of the lowest level's IM3 phasors between the two, against its
+    IM3; and what the move to zero step did to the fitted figure."""
+    for key, what in (("step_s", "the levels"),
+                      ("fine_step_s", "the runs at half the step")):
+        steps = [row[key] for row in levels]
+        if max(steps) - min(steps) > 1e-3 * min(steps):
+            raise MeasureError(f"{what} ran at other steps: " + ", ".join(
+                f"{step * 1e12:.4g}" for step in steps) + " ps")
+    step, fine_step = levels[0]["step_s"], levels[0]["fine_step_s"]
+
+    # A check run at the level's own step would pass at any step.
+    if abs(2 * fine_step - step) > 1e-3 * step:
+        raise MeasureError(
+            f"the runs at half the step ran at {fine_step * 1e12:.4g} ps,"
+            f" not half of {step * 1e12:.4g} ps")
+
     lowest = SWEEP_DBM[0]
     windows_end, period = beat_windows(NEAR)
     runs = [(time, out) for time, (out,) in
             (measure.read_wrdata(folder / name, 1) for name in
-             (f"sweep_{lowest}dbm.txt", f"sweep_{lowest}dbm_half.txt"))]
-
-    # A check run at the level's own step would pass at any step.
-    half_step = measure.fixed_step(runs[1][0], windows_end - 2 * period,
-                                   windows_end)
-    if abs(2 * half_step - steps[0]) > 1e-3 * steps[0]:
-        raise MeasureError(
-            f"the check run of {lowest} dBm ran at {half_step * 1e12:.4g} ps,"
-            f" not half of {steps[0] * 1e12:.4g} ps")
-
-    start = windows_end - period
-    step_floor = measure.step_floor_dbc(*runs, *NEAR, start, period)
-    half = measure.two_tone_iip3(*runs[1], *NEAR, gains, start, period)
-    change = {side: half[f"iip3_{side}_dbm"] - levels[0][f"iip3_{side}_dbm"]
+             (f"sweep_{lowest}dbm.txt", f"sweep_{lowest}dbm_fine.txt"))]
+    step_floor = measure.step_floor_dbc(*runs, *NEAR,
+                                        windows_end - 2 * period, period)
+    change = {side: levels[0][f"step_change_{side}_db"]
               for side in ("low", "high")}
-    return {"step_s": steps[0], "check_step_s": half_step,
+    return {"step_s": step, "check_step_s": fine_step,
             "step_floor_dbc": step_floor,
             "step_change_low_db": change["low"],
             "step_change_high_db": change["high"],
-            "step_change_db": max(change.values(), key=abs)}
+            "step_change_db": max(change.values(), key=abs),
+            "step_error_db": max((row["step_error_db"] for row in levels),
+                                 key=abs)}
 
 
 def sweep_faults(results):
@@ -346,6 +372,7 @@ def sweep(folder):
         report(f"im3_low_{tag}_dbm", row["im3_low_dbm"])
         report(f"im3_high_{tag}_dbm", row["im3_high_dbm"])
         report(f"iip3_{tag}_dbm", row["iip3_dbm"])
+        report(f"step_error_{tag}_db", row["step_error_db"])
         report(f"im3_{tag}_dbc", row["im3_dbc"])
         report(f"floor_{tag}_dbc", row["floor_dbc"])
     for side, fit in results["fits"].items():
@@ -354,8 +381,8 @@ def sweep(folder):
     report("step_ps", results["step_s"] * 1e12)
     report("check_step_ps", results["check_step_s"] * 1e12)
     for name in ("step_floor_dbc", "step_change_low_db", "step_change_high_db",
-                 "step_change_db", "iip3_dbm", "slope", "slope_min",
-                 "slope_max", "window_change_db"):
+                 "step_change_db", "step_error_db", "iip3_dbm", "slope",
+                 "slope_min", "slope_max", "window_change_db"):
         report(name, results[name])
 
     faults = sweep_faults(results)

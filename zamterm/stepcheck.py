@@ -12,7 +12,12 @@ FIGURES = {
     "iip3": ("iip3_900k_dbm", "iip3_45m_dbm", "spread_db"),
     "resbias": ("advantage_db",),
     "lgiip3": ("lg_iip3_dbm",),
+    "sweep": ("iip3_dbm",),
 }
+
+# The sweep is the project's own command: signoff keeps what it prints in
+# command.log, and its step is sweepbench.STEP, as it has no deck.
+LOGS = {"sweep": "command.log"}
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -73,7 +78,7 @@ def read_runs(root):
             if not folder.is_dir():
                 continue
             corner, settings = point_settings(folder.name)
-            log = folder / "post.log"
+            log = folder / LOGS.get(bench, "post.log")
             values = figures(log.read_text(errors="replace")) \
                 if log.is_file() else {}
             runs.append({"bench": bench, "corner": corner,
@@ -85,8 +90,11 @@ def read_runs(root):
 
 def deck_steps(folder):
     """{bench: the default tstep of its deck} from the decks in folder."""
-    steps = {}
+    from zamterm import sweepbench
+    steps = {"sweep": sweepbench.STEP}
     for bench in FIGURES:
+        if bench in steps:
+            continue
         text = (Path(folder) / f"{bench}.sp").read_text()
         found = re.findall(r"(?im)^\.param\s+tstep\s*=\s*(\S+)", text)
         if len(found) != 1:

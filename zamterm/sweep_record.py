@@ -57,10 +57,12 @@ def fit_line(results, faults):
 
 def step_line(results):
     lowest = results["levels"][0]["power_dbm"]
-    return (f"fixed steps of {results['step_s'] * 1e12:.4g} ps; the "
-            f"{lowest:g} dBm level rerun at "
-            f"{results['check_step_s'] * 1e12:.4g} ps changes its IM3 phasors "
-            f"by {results['step_floor_dbc']:.1f} dBc and its IIP3 by "
+    return (f"fixed steps of {results['step_s'] * 1e12:.4g} ps, each level "
+            f"rerun at {results['check_step_s'] * 1e12:.4g} ps over its first "
+            f"window and moved to zero step, by at most "
+            f"{results['step_error_db']:+.3f} dB of IIP3; halving the step "
+            f"changes the {lowest:g} dBm level's IM3 phasors by "
+            f"{results['step_floor_dbc']:.1f} dBc and its IIP3 by "
             f"{results['step_change_low_db']:+.3f} dB (low side) and "
             f"{results['step_change_high_db']:+.3f} dB (high side)")
 
@@ -115,8 +117,10 @@ def write_plot(path, results, first_line, faults):
                f"{results['slope_min']:.2f} to {results['slope_max']:.2f}: "
                + ("REFUSED" if faults else "within 3 +/- 0.2"))
     axes.set_title("Level sweep at 900 kHz spacing, "
-                   f"{results['step_s'] * 1e12:.4g} ps steps, extracted "
-                   "lna_core, typical\n" + verdict, fontsize=9)
+                   f"{results['step_s'] * 1e12:.4g} and "
+                   f"{results['check_step_s'] * 1e12:.4g} ps steps moved to "
+                   "zero step,\nextracted lna_core, typical; " + verdict,
+                   fontsize=9)
     axes.set_xlabel("available power of each tone (dBm)")
     axes.set_ylabel("output referred to the input (dBm)")
     axes.set_xlim(span)

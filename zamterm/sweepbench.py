@@ -1,4 +1,4 @@
-"""Level sweep bench: one ngspice run a level, run side by side."""
+"""Level sweep bench: two ngspice runs a level, run side by side."""
 
 import os
 import sys
@@ -9,6 +9,12 @@ from zamterm.measure import MeasureError
 
 GAIN_FREQS = post.products(*post.NEAR)
 STEP = 14.2e-12
+
+# The runs at the step cover the settling time and both beat windows, which
+# end at 2.522 us; the runs at half the step end after the first window, at
+# 1.411 us.
+FULL_STOP = 2.53e-6
+FIRST_STOP = 1.42e-6
 RELTOL = 1e-7
 
 # ngspice's truncation-error control scales with trtol times reltol, so trtol
@@ -17,10 +23,17 @@ RELTOL = 1e-7
 # about 14 dB low in this circuit.
 TRTOL = 7 * 1e-4 / RELTOL
 
+# Newton's absolute tolerances. The default vntol of 1 uV lies above the IM3
+# at out of the lowest level, and under it the -45 dBm level read IIP3
+# 0.11 dB low at 7.1 ps and 0.16 dB low at 3.55 ps, against vntol=1e-10.
+# Ten times tighter than these moved it by less than 0.0001 dB.
+VNTOL = 1e-11
+ABSTOL = 1e-15
+
 
 def level_step(environ=os.environ):
-    """Fixed step of every level: --at step=... if given, else STEP."""
-    return modelbench.setting(environ, "step", STEP, 1e-12, 30e-12,
+    """Fixed step of every level: --at tstep=... if given, else STEP."""
+    return modelbench.setting(environ, "tstep", STEP, 1e-12, 30e-12,
                               "a step of 1 to 30 ps")
 
 
@@ -35,19 +48,25 @@ def gain_deck(header, netlist):
             + "\n".join(lines) + "\n")
 
 
-def level_deck(header, netlist, level, step, suffix=""):
-    """Two tones at 900 kHz spacing: 0.3 us to settle, then two beats."""
+def level_deck(header, netlist, level, step, suffix="", stop=FULL_STOP):
+    """Two tones at 900 kHz spacing: 0.3 us to settle, then two beats, or
+    up to stop."""
     f1, f2 = post.NEAR
     lines = [
         # KLU shortens the long transient; the deck runs no .noise.
-        # The header's reltol of 1e-4 leaves Newton errors near the IM3 of
-        # the lowest level, so it is tightened here.
-        f".options method=trap klu reltol={RELTOL:g} trtol={TRTOL:g}",
+        # The header's reltol of 1e-4 and the default vntol and abstol leave
+        # Newton errors near the IM3 of the lowest level, so they are
+        # tightened here.
+        f".options method=trap klu reltol={RELTOL:g} trtol={TRTOL:g} "
+        f"vntol={VNTOL:g} abstol={ABSTOL:g}",
         f".param vtone={{sqrt(8*50*1e-3*10**({level}/10))}}",
         f"Vt1 src n1 dc 0 sin(0 {{vtone}} {f1:.6g})",
         f"Vt2 n1 0 dc 0 sin(0 {{vtone}} {f2:.6g})",
+        # Keep the output alone: every vector of ten runs side by side at a
+        # quarter of the step fills the machine's memory.
+        ".save v(out)",
         ".control",
-        f"tran {step:.4g} 2.53e-6 0 {step:.4g}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"wrdata sweep_{level}dbm{suffix}.txt v(out)",
         ".endc", ".end"]
     return (modelbench.preamble(f"two tones of {level} dBm", header, netlist)
@@ -57,21 +76,27 @@ def level_deck(header, netlist, level, step, suffix=""):
 def main():
     folder, header, netlist = modelbench.signoff_inputs()
     step = level_step()
-    print(f"sweep bench: levels at {step * 1e12:.4g} ps, the lowest again "
-          f"at {step * 0.5e12:.4g} ps", file=sys.stderr)
+    print(f"sweep bench: levels at {step * 1e12:.4g} ps, and again at "
+          f"{step * 0.5e12:.4g} ps to {FIRST_STOP * 1e6:.3g} us",
+          file=sys.stderr)
 
-    # run the gain and every level at once, one thread each
-    decks = [("sweep_gain", gain_deck(header, netlist))]
+    # Each level runs at the step over the settling time and both windows,
+    # and at half the step to the end of the first window, from which post
+    # moves its figures to zero step. The half-step runs are the longest, so
+    # they start first; the gain and every run go at once, one thread each.
+    decks = [(f"sweep_{-level}_fine",
+              level_deck(header, netlist, level, step / 2, "_fine",
+                         FIRST_STOP))
+             for level in post.SWEEP_DBM]
+    decks += [("sweep_gain", gain_deck(header, netlist))]
     decks += [(f"sweep_{-level}", level_deck(header, netlist, level, step))
               for level in post.SWEEP_DBM]
-
-    # Start the half-step run of the lowest level first, since it is the
-    # longest.
-    lowest = post.SWEEP_DBM[0]
-    decks.insert(0, (f"sweep_{-lowest}_half",
-                     level_deck(header, netlist, lowest, step / 2, "_half")))
+    # A run's time grows as the step shrinks; make stepcheck runs a quarter
+    # of the step.
+    minutes = modelbench.NGSPICE_MINUTES * max(1.0, STEP / step)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [pool.submit(modelbench.run_ngspice, folder, name, text)
+        runs = [pool.submit(modelbench.run_ngspice, folder, name, text,
+                            minutes)
                 for name, text in decks]
         for run in runs:
             run.result()
