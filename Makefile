@@ -79,7 +79,7 @@ sweep: deps build/layout/lna_core.spice
 # make -j 2 stepcheck runs two of the five sim commands at once.
 STEP_RUNS = 28.4p,14.2p,7.1p
 STEP_LG_RUNS = 14.2p,7.1p,3.55p
-STEP_SWEEP_RUNS = 14.2p,7.1p,3.55p
+STEP_SWEEP_RUNS = 28.4p,14.2p,7.1p
 STEP_WORST = fast_cold
 STEP_LG_WORST = slow_hot
 STEP_SIM = signoff sim $(CONFIG)

@@ -269,7 +269,7 @@ the typical mismatch samples and -16.5 dB worst corner, IIP3 at 900 kHz of
 +0.06 dBm (fast_cold, 8 pF), a spread of 1.07 dB against 45 MHz, an
 advantage of 9.23 dB over a 10 kohm bias, and 11.03 mW at typical. The
 stretch rows are met: +3.80 dBm (8 pF) and +4.91 dBm (10 pF) at typical
-against +2 dBm, and +5.03 dBm from the level sweep (``make sweep`` of
+against +2 dBm, and +5.00 dBm from the level sweep (``make sweep`` of
 2026-12-24). The IIP3 figures are extrapolated to zero step, and a quarter
 of the benches' step moves none of them by 0.1 dB or more. At both ends of the base capacitance range (20 and
 140 fF) every row still holds: the lowest IIP3 is -0.42 dBm (fast_cold,
@@ -316,8 +316,8 @@ the runs.
 
    Fundamental and IM3 against the available tone power at 900 kHz
    spacing, typical, extracted lna_core with the pads, both referred to the
-   input, with the fitted 1:1 and 3:1 lines meeting at +5.03 dBm, each level
-   moved to zero step from fixed steps of 14.2 and 7.1 ps, drawn by
+   input, with the fitted 1:1 and 3:1 lines meeting at +5.00 dBm, each level
+   moved to zero step from fixed steps of 28.4 and 14.2 ps, drawn by
    ``make sweep`` from its run of 2026-12-24.
 
 The loop's lowest phase margin over both modes lies in low gain, where Cbig

@@ -362,12 +362,13 @@ Two-tone floor of the level sweep
 
 The sweep bench steps the iip3 bench's 900 kHz pair over -45, -40, -35, -30
 and -25 dBm, two ngspice runs a level, side by side. Every level runs at
-fixed trapezoidal steps of 14.2 ps over the settling time and both windows,
-and again at 7.1 ps to the end of the first window, and its figures are
+fixed trapezoidal steps of 28.4 ps over the settling time and both windows,
+and again at 14.2 ps to the end of the first window, and its figures are
 moved to zero step from the two (see "Step error of the two-tone benches",
 the level sweep). Until then the -45 dBm level alone ran again at 7.1 ps, as
-a check, and the attempts below were made that way. The level decks set
-``reltol=1e-7`` and ``trtol=7000`` in place of the header's ``reltol=1e-4``.
+a check, and the attempts below were made that way, with ``reltol=1e-7``
+and ``trtol=7000`` in the level decks in place of the header's
+``reltol=1e-4``. The decks now set ``reltol=1e-7 trtol=1e6 vntol=1e-10``.
 
 Besides the half-bin floor and the 3:1 slope checks, the bench prints these
 figures of its runs at half the step:
@@ -2816,11 +2817,13 @@ the 0.1 pS node shunt, and their figures at 28.4 ps equal run B's to the
 printed digit. lgiip3 was run with ``make stepcheck-lgiip3`` on the decks
 with the shunt; its 3.55 ps run at typ was killed for memory (see the level
 sweep below) and made again alone (``--out build/stepcheck/lgiip3-rerun``).
-The sweep was run with ``make stepcheck-sweep`` after the fix below. The
-table is that of ``make stepcheck``'s last command, ``python3 -m
-zamterm.stepcheck build/stepcheck --decks benches --record
-build/stepcheck/stepcheck.txt`` with its seven ``--expect`` arguments, run
-on these folders on 2026-12-24:
+The sweep's three points (attempt 3 below) were run as three ``signoff sim
+... sweep --corner typ --at tstep=STEP -j 1 --samples 0 --out
+build/stepcheck/sweep-STEP`` commands side by side, the runs that ``make
+stepcheck-sweep`` makes one after another. The table is that of ``make
+stepcheck``'s last command, ``python3 -m zamterm.stepcheck build/stepcheck
+--decks benches --record build/stepcheck/stepcheck.txt`` with its seven
+``--expect`` arguments, run on these folders on 2026-12-24:
 
 ::
 
@@ -2838,7 +2841,7 @@ on these folders on 2026-12-24:
    lgiip3   slow_hot   -     lg_iip3_dbm      14.2   25.888   25.883   25.881  +0.007  +0.001   25.881
    lgiip3   typ        -     lg_iip3_dbm      14.2   32.094   32.092   32.091  +0.003  +0.002   32.090
    resbias  typ        -     advantage_db     28.4    9.229    9.234    9.236  -0.007  -0.002    9.236
-   sweep    typ        -     iip3_dbm         14.2    5.025    5.026    5.027  -0.001  -0.001    5.027
+   sweep    typ        -     iip3_dbm         28.4    5.001    5.024    5.024  -0.023  -0.000    5.024
    d: the figure less the same figure at h/4; zero: (4 f(h/4) - f(h/2)) / 3
    step check: PASS, every figure at its deck's step lies within 0.1 dB of a quarter of that step
 
@@ -2850,25 +2853,28 @@ Until this change the sweep ran every level at 14.2 ps alone and the
 check moved the -45 dBm level's IIP3 by -0.18 dB, and a single level at
 14.2 ps could not be shown to 0.1 dB.
 
-Each level now runs at 14.2 ps over the settling time and both windows and
-again at 7.1 ps to the end of the first window (1.42 us), ten runs and the
-gain run side by side. ``post.sweep_level`` moves every tone and IM3
+Each level now runs at the step over the settling time and both windows
+and again at half of it to the end of the first window (1.42 us), ten runs
+and the gain run side by side. ``post.sweep_level`` moves every tone and IM3
 product in dBm, and each side's IIP3, by 4/3 of the change from the first
-window at 14.2 ps to the first window at 7.1 ps, as ``post.extrapolated``
-does, and the 1:1 and 3:1 lines are fitted to the moved levels. The window
-and half-bin checks stay those of the 14.2 ps run. The step floor is now the
-change of the -45 dBm IM3 phasors over the first window between the two
-runs, and IM3 at -45 dBm must still lie 20 dB above it. The bench prints
-``step_error_mNN_db`` for each level.
+window at the step to the first window at half of it, as
+``post.extrapolated`` does, and the 1:1 and 3:1 lines are fitted to the
+moved levels. The window and half-bin checks stay those of the run at the
+step. The step floor is now the change of the -45 dBm IM3 phasors over the
+first window between the two runs, and IM3 at -45 dBm must still lie 20 dB
+above it. The bench prints ``step_error_mNN_db`` for each level. The step
+was 14.2 ps in attempts 1 and 2 and is 28.4 ps, the iip3 bench's, since
+attempt 3.
 
-The levels keep 14.2 ps rather than the iip3 bench's 28.4 ps: the change
-that halving makes grows about four times from 14.2 to 28.4 ps, which
-would take the step floor from 27 dB under IM3 at -45 dBm to about 15 dB,
-under the 20 dB that the bench requires. They keep ``reltol=1e-7``: a
-single -45 dBm run at 14.2 ps under ``reltol=1e-6 trtol=1e5`` read IIP3 of
-+4.907 / +5.077 dBm in its last window against +4.958 / +5.127 dBm under
-1e-7, 0.05 dB apart. Alone on the machine that run took 220 s of CPU, and a
-7.1 ps run to 1.42 us under 1e-7 took 231 s.
+The first cut kept 14.2 ps because, with the old check's step floor of
+27 dB under IM3 at -45 dBm, the four times larger change from 28.4 to
+14.2 ps would have left about 15 dB, under the 20 dB that the bench
+requires; attempt 1 found that floor set by the Newton tolerance and not by
+the step. The levels keep ``reltol=1e-7``: a single -45 dBm run at 14.2 ps
+under ``reltol=1e-6 trtol=1e5`` read IIP3 of +4.907 / +5.077 dBm in its
+last window against +4.958 / +5.127 dBm under 1e-7, 0.05 dB apart. Alone on
+the machine that run took 220 s of CPU, and a 7.1 ps run to 1.42 us under
+1e-7 took 231 s.
 
 Attempt 1, the default absolute tolerances
 ..........................................
@@ -2935,8 +2941,9 @@ which the steps stay fixed over the windows.
 Attempt 2
 .........
 
-``make stepcheck-sweep`` with the tighter tolerances (run S of the README;
-45 minutes on the 8 cores, with other runs beside it for part of it):
+``make stepcheck-sweep`` with the tighter tolerances, then at 14.2, 7.1 and
+3.55 ps (45 minutes on the 8 cores, with other runs beside it for part of
+it):
 
 .. list-table:: IIP3 by level, moved to zero step (dBm), and the fit
    :header-rows: 1
@@ -2981,16 +2988,97 @@ Attempt 2
 The fit moves by 0.001 dB from 14.2 to 3.55 ps and every level by at most
 0.013 dB. IM3 at -45 dBm (-99.9 dBc) lies 34.9 dB above the step floor of
 the 14.2 ps point. At 14.2 ps the bench prints step errors of 0.078 to
-0.099 dB a level: what 14.2 ps alone would have overstated. The fitted
-figure at 14.2 ps, +5.03 dBm, is the sweep's as sign-off runs it, and
-``make sweep`` (2026-12-24) gave the same to the printed digit and drew
-``doc/sweep.png``. Against the first cut, the -45 dBm level rose by
-0.13 dB and the fit by 0.03 dB; against run B (14.2 ps alone, default
-tolerances, +5.13 dBm) the fit is 0.10 dB lower.
+0.099 dB a level: what 14.2 ps alone would have overstated. ``make sweep``
+gave the same +5.03 dBm at 14.2 ps. Against the first cut, the -45 dBm
+level rose by 0.13 dB and the fit by 0.03 dB; against run B (14.2 ps
+alone, default tolerances, +5.13 dBm) the fit is 0.10 dB lower.
 
 ``make sweep`` took 705 s of wall time beside other runs and 2640 s of
 user CPU (``time make sweep``), ten level runs and the gain run, against
-1460 s of CPU for the six runs of 2026-12-23.
+1460 s of CPU for the six runs of 2026-12-23. The clean-clone ``.ci/run``
+of this commit (a4dbba8, empty HOME) passed, with SIGNOFF PASS for both
+configurations and every test, but took 1964 s, over the 30 minutes that
+CI is allowed: zamterm.toml took 1848 s against 1419 s, its longest iip3
+run 631 s against 401 s and the sweep 675 s against 471 s. The sweep's
+eleven threads beside the other benches' runs overloaded the 8 cores.
+
+Attempt 3, the iip3 bench's step
+................................
+
+With the Newton tolerance fixed, the step floor of the 14.2 ps point lay
+34.9 dB under IM3 at -45 dBm and that of the 7.1 ps point 47.9 dB, falling
+about as the square of the step, so 28.4 ps could be expected near 23 dB,
+over the 20 dB that the bench requires. The levels now run at 28.4 ps and
+again at 14.2 ps, which halves the sweep's CPU. At 28.4 ps the truncation-
+error control under ``trtol=7000`` cut one step of the windows to 28.1 ps
+and post refused the run, so trtol is now 1e6, a product with reltol of
+0.1 as in the iip3 bench. At 14.2 ps, where both hold the steps fixed, the
+fit read +5.021 dBm under 1e6 against +5.025 dBm under 7000.
+
+Under trtol=1e6 the first ``make sweep`` at 28.4 ps was refused too: four
+steps of the -45 dBm run near 0.48 us were cut to as little as 3.55 ps, an
+eighth of the step, which is Newton's step cut and not the truncation
+control. A copy of that deck with ``itl4=50`` was cut alike. A copy under
+``vntol=1e-10`` with the default abstol kept every step fixed, and its step
+floor against the 14.2 ps run of that ``make sweep`` lay 22.1 dB under IM3
+at -45 dBm. So the decks set ``vntol=1e-10`` alone, which at 7.1 ps read
+0.015 dB above ``vntol=1e-11 abstol=1e-15`` (table above).
+
+The three points (run S of the README) took 10, 17 and 24 minutes of wall
+time side by side on the 8 cores:
+
+.. list-table:: IIP3 by level, moved to zero step (dBm), and the fit
+   :header-rows: 1
+
+   * - Step (ps)
+     - -45
+     - -40
+     - -35
+     - -30
+     - -25
+     - Fit (dBm)
+     - Slopes
+     - Step floor at -45 dBm (dBc)
+   * - 28.4
+     - +4.806
+     - +4.854
+     - +4.904
+     - +5.027
+     - +5.397
+     - +5.001
+     - 2.85 to 3.03
+     - -122.3
+   * - 14.2
+     - +4.875
+     - +4.876
+     - +4.914
+     - +5.033
+     - +5.403
+     - +5.024
+     - 2.85 to 3.00
+     - -131.3
+   * - 7.1
+     - +4.868
+     - +4.879
+     - +4.917
+     - +5.034
+     - +5.403
+     - +5.024
+     - 2.85 to 3.00
+     - -132.3
+
+The fit at 28.4 ps lies 0.023 dB under that at 7.1 ps, and the -45 dBm
+level 0.062 dB under, both inside 0.1 dB. IM3 at -45 dBm (-100.5 dBc) lies
+21.8 dB above the step floor of the 28.4 ps point, over the 20 dB that the
+bench requires, and its last two windows differ by 0.106 dB, under 0.3 dB.
+At 28.4 ps the bench prints step errors of 0.40 to 0.42 dB a level. Below
+14.2 ps the step floor no longer falls as the square of the step, which
+puts the remaining Newton error near -132 dBc, 32 dB under IM3 at -45 dBm.
+
+``make sweep`` gave the 28.4 ps point's +5.00 dBm (slopes 2.85 to 3.03) and
+drew ``doc/sweep.png``; it took 7 min 16 s beside the 14.2 and 7.1 ps
+points and 1506 s of user CPU, against 2640 s in attempt 2 and 1460 s for
+the six runs of 2026-12-23.
 
 Tolerance
 '''''''''

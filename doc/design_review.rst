@@ -294,8 +294,8 @@ listed in ``signoff/pending`` and is not in this table.
        the first window and extrapolate to zero step. They run at fixed
        steps under reltol=1e-6, and post refuses a run whose steps are not
        fixed. lgiip3 runs at 14.2 ps under reltol=1e-7. The level sweep
-       runs every level at 14.2 ps and again at 7.1 ps to the end of the
-       first window under reltol=1e-7 vntol=1e-11 abstol=1e-15, and fits
+       runs every level at 28.4 ps and again at 14.2 ps to the end of the
+       first window under reltol=1e-7 vntol=1e-10, and fits
        the levels moved to zero step. Every such
        bench prints what its step alone would have overstated.
      - ``make stepcheck`` at the step, half and a quarter of it: iip3 at

@@ -8,7 +8,9 @@ from zamterm import modelbench, post
 from zamterm.measure import MeasureError
 
 GAIN_FREQS = post.products(*post.NEAR)
-STEP = 14.2e-12
+# The iip3 bench's step; each level is moved to zero step from it and half
+# of it.
+STEP = 28.4e-12
 
 # The runs at the step cover the settling time and both beat windows, which
 # end at 2.522 us; the runs at half the step end after the first window, at
@@ -17,18 +19,18 @@ FULL_STOP = 2.53e-6
 FIRST_STOP = 1.42e-6
 RELTOL = 1e-7
 
-# ngspice's truncation-error control scales with trtol times reltol, so trtol
-# is raised by the factor that reltol comes down from the header's 1e-4.
-# Otherwise the control cuts the step below tmax, and free steps read IIP3
-# about 14 dB low in this circuit.
-TRTOL = 7 * 1e-4 / RELTOL
+# ngspice's truncation-error control scales with trtol times reltol. Free
+# steps read IIP3 about 14 dB low in this circuit, so trtol is so high that
+# the control never cuts a step below tmax: a product of 7e-4 held 14.2 ps
+# but cut one step at 28.4 ps. The iip3 bench uses 0.1 too.
+TRTOL = 0.1 / RELTOL
 
-# Newton's absolute tolerances. The default vntol of 1 uV lies above the IM3
-# at out of the lowest level, and under it the -45 dBm level read IIP3
-# 0.11 dB low at 7.1 ps and 0.16 dB low at 3.55 ps, against vntol=1e-10.
-# Ten times tighter than these moved it by less than 0.0001 dB.
-VNTOL = 1e-11
-ABSTOL = 1e-15
+# Newton's absolute voltage tolerance. The default vntol of 1 uV lies above
+# the IM3 at out of the lowest level, and under it the -45 dBm level read
+# IIP3 0.11 dB low at 7.1 ps and 0.16 dB low at 3.55 ps, against 1e-10.
+# vntol=1e-11 with abstol=1e-15 moved it by 0.015 dB more at 7.1 ps, but at
+# 28.4 ps it cut steps of the -45 dBm run, which post refuses.
+VNTOL = 1e-10
 
 
 def level_step(environ=os.environ):
@@ -54,11 +56,11 @@ def level_deck(header, netlist, level, step, suffix="", stop=FULL_STOP):
     f1, f2 = post.NEAR
     lines = [
         # KLU shortens the long transient; the deck runs no .noise.
-        # The header's reltol of 1e-4 and the default vntol and abstol leave
-        # Newton errors near the IM3 of the lowest level, so they are
-        # tightened here.
+        # The header's reltol of 1e-4 and the default vntol leave Newton
+        # errors near the IM3 of the lowest level, so they are tightened
+        # here.
         f".options method=trap klu reltol={RELTOL:g} trtol={TRTOL:g} "
-        f"vntol={VNTOL:g} abstol={ABSTOL:g}",
+        f"vntol={VNTOL:g}",
         f".param vtone={{sqrt(8*50*1e-3*10**({level}/10))}}",
         f"Vt1 src n1 dc 0 sin(0 {{vtone}} {f1:.6g})",
         f"Vt2 n1 0 dc 0 sin(0 {{vtone}} {f2:.6g})",

@@ -60,9 +60,10 @@ with this table:
 - E: `signoff sim signoff/zamterm.toml iip3 --corner
   typ,slow_cold,slow_hot,fast_cold,fast_hot --at cport=8p,10p --at
   cbase=20f,140f --samples 0`, both ends of the base pin's capacitance range.
-- S: `make stepcheck-sweep`, the sweep bench at typical at 14.2, 7.1 and
-  3.55 ps; its 14.2 ps point is the sweep as sign-off runs it, on the
-  circuits of run D (design notes, step error of the two-tone benches).
+- S: the runs of `make stepcheck-sweep`, the sweep bench at typical at
+  28.4, 14.2 and 7.1 ps; its 28.4 ps point is the sweep as sign-off runs it,
+  on the circuits of run D (design notes, step error of the two-tone
+  benches).
 - X: the crossings of the corner ranges, run once outside CI on the
   circuits of run D, with the pads and the 0.65 pF Csh (run X2 of the
   design notes, crossings of the corner ranges).
@@ -78,7 +79,7 @@ at its worst corner, from the model bench of run B (10 pF port).
 
 The iip3 and resbias benches run each tone pair at fixed 28.4 ps steps and
 again at 14.2 ps to the end of the first window, and extrapolate the figure
-to zero step, and so does the level sweep from 14.2 and 7.1 ps. `make
+to zero step, and so does the level sweep. `make
 stepcheck` showed that a quarter of the step moves no figure by 0.1 dB or
 more: iip3 at typical and fast_cold, resbias at typical, lgiip3 (14.2 ps
 alone) at typical and slow_hot and the sweep at typical (design notes, step
@@ -101,7 +102,7 @@ fast_cold), and every high-gain one at least 45 dB.
 | Function, transient gain | >= 13 dB | 15.83 dB | 14.97 dB | slow_hot | | met, extracted core |
 | Model agreement, 900 kHz, 10 pF | <= 2 dB | 0.06 dB | 1.65 dB | slow_hot | | met, extracted core |
 | IIP3 at typical (stretch) | >= +2 dBm | +4.91 dBm | +3.80 dBm | typ, 8 pF | +4.85 dBm | met, extracted core |
-| IIP3 from the level sweep (stretch) | >= -4 dBm | +5.03 dBm (run S) | | typ only | | met, extracted core |
+| IIP3 from the level sweep (stretch) | >= -4 dBm | +5.00 dBm (run S) | | typ only | | met, extracted core |
 
 IIP3 at 900 kHz by corner and port (run B), with the spread against 45 MHz:
 
@@ -125,10 +126,10 @@ is -0.34 dBm (slow HBT with fast passives, cold, 1.08 V, 8 pF port) and the
 largest spread 1.22 dB.
 
 The level sweep of run S fits IM3 over -45 to -25 dBm a tone, each level
-moved to zero step from 14.2 and 7.1 ps, and reads +5.03 dBm. Its IM3
-follows the 3:1 line within 2.85 to 3.00 dB/dB between neighbouring levels.
-At 7.1 and 3.55 ps (run S) the fit reads +5.03 dBm too, 0.001 dB away, and
-no level moves by more than 0.013 dB. The stretch row holds by 9 dB.
+moved to zero step from 28.4 and 14.2 ps, and reads +5.00 dBm. Its IM3
+follows the 3:1 line within 2.85 to 3.03 dB/dB between neighbouring levels.
+At a quarter of the step the fit reads +5.02 dBm, 0.023 dB higher, and no
+level moves by more than 0.062 dB. The stretch row holds by 9 dB.
 
 The project's aims print how far the macro is from them and gate nothing:
 IIP3 at typical reads +3.80 dBm (8 pF) and +4.91 dBm (10 pF) against
@@ -245,17 +246,17 @@ into `build/stepcheck/stepcheck.txt` and fails if a figure at the deck's
 step lies 0.1 dB or more from the figure at a quarter of it.
 
 `make sweep` runs the sweep bench at typical on the extracted core (about
-12 minutes beside other runs on eight cores) and writes `doc/sweep.csv` and
-`doc/sweep.png` from that run. Every level runs at fixed 14.2 ps steps over
-both windows and again at 7.1 ps to the end of the first, under
-`reltol=1e-7 vntol=1e-11 abstol=1e-15`, and each level is moved to zero
+4 minutes on eight cores) and writes `doc/sweep.csv` and
+`doc/sweep.png` from that run. Every level runs at fixed 28.4 ps steps over
+both windows and again at 14.2 ps to the end of the first, under
+`reltol=1e-7 vntol=1e-10`, and each level is moved to zero
 step before the fit. It refuses the sweep, after writing both records, when
 IM3 leaves its 3:1 slope by more than 0.2 dB/dB, over all five levels or
 between any two neighbours, when a level's last two windows differ by more
 than 0.3 dB, or when an IM3 lies less than 20 dB above its half-bin floor
 or the lowest level's IM3 less than 20 dB above the change that halving the
-step makes. `--at tstep=7.1p` runs the whole sweep at half the step, and
-`make stepcheck-sweep` runs it at 14.2, 7.1 and 3.55 ps for the step check
+step makes. `--at tstep=14.2p` runs the whole sweep at half the step, and
+`make stepcheck-sweep` runs it at 28.4, 14.2 and 7.1 ps for the step check
 (design notes, step error of the two-tone benches). The whole sign-off run
 also runs the sweep, at typical only, for the stretch row.
 
@@ -348,7 +349,7 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `noise` | NF | .noise at 880 MHz |
 | `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread, step error | two tones of -35 dBm, fixed trapezoidal steps of 28.4 ps and again at 14.2 ps to the end of the first window, extrapolated to zero step, DFT over two whole beats |
 | `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 14.2 ps steps |
-| `sweep` | IIP3 from a fitted level sweep, IM3 slopes, step check | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps at 14.2 ps and again at 7.1 ps over the first window, moved to zero step, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
+| `sweep` | IIP3 from a fitted level sweep, IM3 slopes, step check | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps at 28.4 ps and again at 14.2 ps over the first window, moved to zero step, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
 | `resbias` | advantage over a 10 kohm bias | the same extrapolated two-tone on the macro and on the core biased through 10 kohm and the choke |
 | `stress` | collector peak, Q1's DC base current and Ic1 with and without tones | two tones of -25 dBm at 857.5 and 902.5 MHz |
 | `loop` | phase margin over every crossing, crossover, gain margin | Tian's method at the replica base, both modes |
