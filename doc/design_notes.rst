@@ -3080,6 +3080,17 @@ drew ``doc/sweep.png``; it took 7 min 16 s beside the 14.2 and 7.1 ps
 points and 1506 s of user CPU, against 2640 s in attempt 2 and 1460 s for
 the six runs of 2026-12-23.
 
+The clean-clone ``.ci/run`` of this attempt (dc40476, empty HOME) passed,
+with SIGNOFF PASS for both configurations and every test, in 1882 s, still
+over the 30 minutes that CI is allowed. zamterm.toml took 1744 s; the sweep
+took 334 s against 471 s in the CI run of a885198 (1527 s in all), but the
+benches that this change does not touch were slower alike: the summed run
+times of iip3 read 7216 s against 6133 s, model 2130 s against 1563 s,
+lgiip3 1595 s against 1243 s, job 559 s against 433 s and power 253 s
+against 177 s. The machine ran about a fifth slower than in that run, which
+was not run again to compare, so it is not shown whether this commit keeps
+CI under 30 minutes on the machine as it was then.
+
 Tolerance
 '''''''''
 
