@@ -3087,9 +3087,12 @@ took 334 s against 471 s in the CI run of a885198 (1527 s in all), but the
 benches that this change does not touch were slower alike: the summed run
 times of iip3 read 7216 s against 6133 s, model 2130 s against 1563 s,
 lgiip3 1595 s against 1243 s, job 559 s against 433 s and power 253 s
-against 177 s. The machine ran about a fifth slower than in that run, which
-was not run again to compare, so it is not shown whether this commit keeps
-CI under 30 minutes on the machine as it was then.
+against 177 s. Those benches ran about a fifth slower than in that run.
+A single -45 dBm level deck run alone after this CI took 215 s, against
+231 s for the same deck beside four other runs the night before, so one
+core is not slower; why the loaded run was slower is not found. a885198 was
+not run again to compare, so it is not shown whether this commit keeps CI
+under 30 minutes.
 
 Tolerance
 '''''''''
