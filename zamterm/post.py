@@ -114,6 +114,14 @@ def two_tone(folder, name, gains, pair, column=0, columns=1):
     return result
 
 
+def zero_step(value, first, first_fine):
+    """A figure of the last window at the step, moved to zero step by 4/3 of
+    the change of the first window from the step to half of it (the
+    trapezoidal error falls as the square of the step)."""
+    return np.asarray(value) + 4 / 3 * (np.asarray(first_fine)
+                                        - np.asarray(first))
+
+
 def extrapolated(folder, name, fine_name, gains, pair, column=0, columns=1):
     """Two-tone result of a run at the deck's step, moved to zero step.
 
@@ -144,7 +152,8 @@ def extrapolated(folder, name, fine_name, gains, pair, column=0, columns=1):
                                        keyed, start, period)
     result = dict(coarse)
     for side in ("iip3_low_dbm", "iip3_high_dbm"):
-        result[side] = coarse[side] + 4 / 3 * (first_fine[side] - first[side])
+        result[side] = float(zero_step(coarse[side], first[side],
+                                       first_fine[side]))
     result["iip3_dbm"] = min(result["iip3_low_dbm"], result["iip3_high_dbm"])
     result["step_iip3_dbm"] = coarse["iip3_dbm"]
     result["step_error_db"] = coarse["iip3_dbm"] - result["iip3_dbm"]
@@ -243,8 +252,7 @@ def sweep_level(folder, level, gains):
     measure.floor_margin(last, time, out, *NEAR, windows_end, period)
 
     def moved(name):
-        return np.asarray(last[name]) + 4 / 3 * (
-            np.asarray(first_fine[name]) - np.asarray(first[name]))
+        return zero_step(last[name], first[name], first_fine[name])
 
     fund_1, fund_2 = moved("fund_dbm")
     im3_low, im3_high = moved("im3_dbm")
@@ -273,6 +281,8 @@ def sweep_level(folder, level, gains):
                 first_fine["iip3_low_dbm"] - first["iip3_low_dbm"],
             "step_change_high_db":
                 first_fine["iip3_high_dbm"] - first["iip3_high_dbm"],
+            "step_floor_dbc": measure.step_floor_dbc(
+                (time, out), (fine_time, fine_out), *NEAR, start, period),
             "im3_dbc": last["im3_dbc"], "floor_dbc": last["floor_dbc"],
             "window_change_db": max(
                 abs(last[side] - first[side])
@@ -299,7 +309,7 @@ def sweep_results(folder):
     neighbours = np.concatenate([fit["neighbour_slopes"]
                                  for fit in fits.values()])
 
-    check = step_check(folder, levels, gains)
+    check = step_check(levels)
     return {"levels": levels, "fits": fits, **check,
             "iip3_dbm": min(fit["iip3_dbm"] for fit in fits.values()),
             "slope": max((fit["slope"] for fit in fits.values()),
@@ -310,10 +320,10 @@ def sweep_results(folder):
                                     for row in levels)}
 
 
-def step_check(folder, levels, gains):
-    """One step for every level and half of it for every check run; the
-    change of the lowest level's IM3 phasors between the two, against its
-    IM3; and what the move to zero step did to the fitted figure."""
+def step_check(levels):
+    """One step for every level and half of it for every run at half the
+    step; the lowest level's step floor and IIP3 change between the two; and
+    the largest move of a level to zero step."""
     for key, what in (("step_s", "the levels"),
                       ("fine_step_s", "the runs at half the step")):
         steps = [row[key] for row in levels]
@@ -328,17 +338,10 @@ def step_check(folder, levels, gains):
             f"the runs at half the step ran at {fine_step * 1e12:.4g} ps,"
             f" not half of {step * 1e12:.4g} ps")
 
-    lowest = SWEEP_DBM[0]
-    windows_end, period = beat_windows(NEAR)
-    runs = [(time, out) for time, (out,) in
-            (measure.read_wrdata(folder / name, 1) for name in
-             (f"sweep_{lowest}dbm.txt", f"sweep_{lowest}dbm_fine.txt"))]
-    step_floor = measure.step_floor_dbc(*runs, *NEAR,
-                                        windows_end - 2 * period, period)
     change = {side: levels[0][f"step_change_{side}_db"]
               for side in ("low", "high")}
     return {"step_s": step, "check_step_s": fine_step,
-            "step_floor_dbc": step_floor,
+            "step_floor_dbc": levels[0]["step_floor_dbc"],
             "step_change_low_db": change["low"],
             "step_change_high_db": change["high"],
             "step_change_db": max(change.values(), key=abs),
