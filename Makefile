@@ -2,12 +2,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG = signoff/zamterm.toml
+BLOCKS = lna_core bias_amp bypass bias_mirror
+LAYOUTS = $(addprefix layout-,$(BLOCKS))
 CORNERS = typ slow_cold slow_hot fast_cold fast_hot
 comma = ,
 space = $(empty) $(empty)
 SWEEP = signoff sim $(CONFIG) sweep --corner typ -j 1 --samples 0 --out build/signoff/sweep
 
-.PHONY: deps test typ sweep touchstone model datasheet signoff pending layout extract \
+.PHONY: deps test typ sweep touchstone model datasheet signoff pending layout $(LAYOUTS) extract \
 	stepcheck stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias stepcheck-lgiip3 \
 	stepcheck-sweep
 
@@ -17,10 +19,10 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# Run every bench that a row reads, at typ, in one call on every core.
+TYP_BENCHES = job sparam noise iip3 lgiip3 resbias stress loop startup power model volterra
 typ: deps extract
-	@for bench in job sparam noise iip3 lgiip3 resbias stress loop startup power model volterra; do \
-		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
-	done
+	signoff sim $(CONFIG) $(TYP_BENCHES) --corner typ -j $(shell nproc) --out build/signoff/typ
 
 # Extract only when the core has no netlist or its sources are newer, since
 # the two-port runs take seconds.
@@ -111,8 +113,10 @@ signoff: deps extract
 		signoff run $$config || exit 1; \
 	done
 
-layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/lna_core.py
+layout: $(LAYOUTS)
+
+$(LAYOUTS): layout-%:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$*.py
 
 # Add the self-heating switch to Magic's extraction, so that the loop bench
 # can run the extracted core with selft=0. Name the replica units as in the
@@ -121,12 +125,28 @@ layout:
 # gnd: they carry no current and load no net, and they cost a third of each
 # transient's run time. Nominal runs are unchanged, but the mismatch samples
 # draw other values, because the dummies no longer take draws.
+# Merge the MOS blocks' fingers, which Magic writes one a device: with the
+# bypass's 222 fingers apart the job bench ran 3.5 times slower.
+# The bypass's straps are estimates from its drawn geometry, because the
+# extraction is capacitance only: 0.49 ohm on the series arm from the base
+# pin through the switch, the arm's feet and the stack into Xcs, lumped at
+# the switch's base side; 0.1 ohm on the emitter branch from the emit pin
+# through the MIMs' plates and the tune bus to the tuning switch's ground,
+# lumped at its source. Each is the squares of every strip and bus times
+# its metal's sheet resistance plus the via arrays.
+BYPASS_STRAPS = --series gseries:base:0.49 --series gtune:gnd:0.1
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch and replica names added and the grounded dummy units left out by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
 		build/extracted/lna_core.spice | \
 		awk '$$2 == "gnd" && $$3 == "gnd" && $$4 == "gnd" && $$5 == "gnd" && $$6 == "npn13g2" { next } \
 			$$2 == "rep_c" && $$3 == "rep_b" && $$4 == "rep_e" && $$6 == "npn13g2" { $$1 = "XQr_" ++units } { print }' > build/layout/lna_core.spice
+	signoff extract signoff/bias_amp.toml bias_amp
+	$(PYTHON) -m zamterm.fingers build/extracted/bias_amp.spice build/layout/bias_amp.spice
+	signoff extract signoff/bypass.toml bypass
+	$(PYTHON) -m zamterm.fingers build/extracted/bypass.spice build/layout/bypass.spice $(BYPASS_STRAPS)
+	signoff extract signoff/bias_mirror.toml bias_mirror
+	$(PYTHON) -m zamterm.fingers build/extracted/bias_mirror.spice build/layout/bias_mirror.spice
 
 pending:
 	@cat signoff/pending

@@ -29,6 +29,10 @@ zamterm iip3
 .param ptone=-35
 .param vtone={sqrt(8*50*1e-3*10**(ptone/10))}
 .param near=1 far=0
+
+* The mismatch samples run the 900 kHz pair alone (spacings=1).
+.param spacings=2
+.csparam spacings={spacings}
 Vdd vcc 0 {vdd}
 Vt1 src n1 dc 0 ac 2 sin(0 {near*vtone} 879.3e6)
 Vt2 n1 n2 dc 0 sin(0 {near*vtone} 880.2e6)
@@ -56,12 +60,14 @@ tran $&tfine 1.42e-6 0 $&tfine
 wrdata iip3_900k_fine.txt v(out)
 
 * 45 MHz spacing: two windows of 400 ns
-alterparam near=0
-alterparam far=1
-reset
-tran $&tstep 1.11e-6 0 $&tstep
-wrdata iip3_45m.txt v(out)
-tran $&tfine 0.71e-6 0 $&tfine
-wrdata iip3_45m_fine.txt v(out)
+if $&spacings = 2
+  alterparam near=0
+  alterparam far=1
+  reset
+  tran $&tstep 1.11e-6 0 $&tstep
+  wrdata iip3_45m.txt v(out)
+  tran $&tfine 0.71e-6 0 $&tfine
+  wrdata iip3_45m_fine.txt v(out)
+end
 .endc
 .end

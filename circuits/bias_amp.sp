@@ -24,25 +24,48 @@ XRbot5 div6 gnd gnd rppd w=1u l=38.5u
 XCdec setp gnd cap_cmim w=36.5u l=36.5u ; 2 pF, holds the set point against supply and gate kick
 
 * input pair, rep_c non-inverting
-XM1 mirror rep_c source1 gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.62u pd=35.04u ; weak inversion for tail headroom at 0.675 V
-XM2 out setp source2 gnd sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.62u pd=35.04u
+* Each pair device is two halves in common centroid (M1 M2 M2 M1).
+XM1a mirror rep_c source1 gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; weak inversion for tail headroom at 0.675 V
+XM1b mirror rep_c source1 gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XM2a out setp source2 gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XM2b out setp source2 gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * Keep Rs near 300 ohm. At exactly 250 ohm the two-tone deck's operating point
 * did not converge at slow_hot, although 263 to 328 ohm all did.
-XRs1 source1 tail gnd rppd w=2u l=2.06u ; 300 ohm, Gm near 1.3 mS, offset near 60 mV at slow_hot
-XRs2 source2 tail gnd rppd w=2u l=2.06u
+* Each source resistor is two 1 um strips in parallel, one under each half of
+* its pair device, in the same common centroid. The split reads 0.5% low.
+XRs1a source1 tail gnd rppd w=1u l=2.06u ; 300 ohm for the two, Gm near 1.3 mS, offset near 60 mV at slow_hot
+XRs1b source1 tail gnd rppd w=1u l=2.06u
+XRs2a source2 tail gnd rppd w=1u l=2.06u
+XRs2b source2 tail gnd rppd w=1u l=2.06u
 XMtail tail ntail gnd gnd sg13_lv_nmos w=60u l=1u ng=30 as=12p ad=12p ps=76u pd=76u ; 30 units of the ntail reference, 300 uA, halves the offset that the base current costs
 
 * mirror load
-XM3 mirror mirror vcc vcc sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.8u pd=129.1u ; low Vsg keeps M1 saturated at slow_hot
-XM4 out mirror vcc vcc sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.8u pd=129.1u ; about 0.2 V left at slow_cold
+* Two halves each, in the pair's common centroid.
+XM3a mirror mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; low Vsg keeps M1 saturated at slow_hot
+XM3b mirror mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XM4a out mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; about 0.2 V left at slow_cold
+XM4b out mirror vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 * dominant pole, also the RF ground of the choke
-XCbig out gnd cap_cmim w=191.5u l=191.5u ; 55 pF, holds the crossover against the loop's Gm and Rx
+* 191.5 um square drawn as eight equal units, because the kit allows at most
+* 5625 um2 in one MIM.
+XCbig1 out gnd cap_cmim w=67.705u l=67.705u ; 55 pF in all, holds the crossover against the loop's Gm and Rx
+XCbig2 out gnd cap_cmim w=67.705u l=67.705u
+XCbig3 out gnd cap_cmim w=67.705u l=67.705u
+XCbig4 out gnd cap_cmim w=67.705u l=67.705u
+XCbig5 out gnd cap_cmim w=67.705u l=67.705u
+XCbig6 out gnd cap_cmim w=67.705u l=67.705u
+XCbig7 out gnd cap_cmim w=67.705u l=67.705u
+XCbig8 out gnd cap_cmim w=67.705u l=67.705u
 
 * lead network on the replica collector
 * Rx carries no DC, so the loop keeps no static error.
 XRx rep_c lead gnd rppd w=2u l=4.36u ; 600 ohm, sets the loop's output resistance above the zero
-XCz lead gnd cap_cmim w=129.1u l=129.1u ; 25 pF, zero near 10 MHz
+* 129.1 um square drawn as four 64.55 um units for the same limit.
+XCz1 lead gnd cap_cmim w=64.55u l=64.55u ; 25 pF in all, zero near 10 MHz
+XCz2 lead gnd cap_cmim w=64.55u l=64.55u
+XCz3 lead gnd cap_cmim w=64.55u l=64.55u
+XCz4 lead gnd cap_cmim w=64.55u l=64.55u
 
 * low-gain switch and damping
 * The switch well is tied to the amplifier output, which is always the high side.
@@ -62,29 +85,4 @@ XMoffrep rep_c pdon gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * base drop.
 XRbrep out rep_b gnd rppd w=2u l=1.80u
 
-* wire
-Cw1 modeb gnd 3f
-Cw2 pdb gnd 2f
-Cw3 pdon gnd 5f
-Cw4 divtop gnd 2f
-Cw5 setp gnd 10f
-Cw6 source1 gnd 2f
-Cw7 source2 gnd 2f
-Cw8 tail gnd 5f
-Cw9 mirror gnd 5f
-Cw10 out gnd 20f
-Cw11 lead gnd 5f
-Cw12 switched gnd 10f
-Cw13 bias gnd 20f
-Cw14 rep_c gnd 20f
-Cw15 rep_b gnd 10f
-Cw16 ntail gnd 10f
-Cw17 mode gnd 5f
-Cw18 pd gnd 5f
-Cw19 div1 gnd 2f
-Cw20 div2 gnd 2f
-Cw21 div3 gnd 2f
-Cw22 div4 gnd 2f
-Cw23 div5 gnd 2f
-Cw24 div6 gnd 2f
 .ends bias_amp

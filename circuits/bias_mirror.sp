@@ -48,17 +48,4 @@ Xoffp pgate pdb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * which keeps power-down current under 4 uA at fast_hot.
 Xoffcas pcas pdb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-Cw1 pdb gnd 1f $ wire
-Cw2 pdon gnd 2f $ wire
-Cw3 iref gnd 3f $ wire
-Cw4 ntail gnd 5f $ wire
-Cw5 nsrc1 gnd 1f $ wire
-Cw6 nsrc2 gnd 1f $ wire
-Cw7 pcas gnd 5f $ wire
-Cw8 pgate gnd 5f $ wire
-Cw9 pbias gnd 2f $ wire
-Cw10 psrc1 gnd 1f $ wire
-Cw11 psrc2 gnd 5f $ wire
-Cw12 rep_c gnd 5f $ wire
 .ends bias_mirror

@@ -25,7 +25,10 @@ Xrdc pad mode gnd rppd w=0.5u l=38u ; 20 kohm
 * output coupling
 * The arm ends on coll, so the tank (about 40 ohm with Q1 off) is its load and
 * out follows coll through Cout as in high gain.
-Xcs coll pad cap_cmim w=81.6u l=81.6u ; 10 pF, -j18 ohm at 880 MHz
+* The kit allows at most 5625 um2 in one MIM (MIM.g), so the 10 pF is two
+* units of half its area.
+Xcs1 coll pad cap_cmim w=57.7u l=57.7u ; 2 x 5 pF, 10 pF in all, -j18 ohm at 880 MHz
+Xcs2 coll pad cap_cmim w=57.7u l=57.7u
 
 * emitter tuning
 * With Q1 off, Lg, Cx and Le are series resonant near 880 MHz and no load on
@@ -38,13 +41,4 @@ Xce4 emit tune cap_cmim w=68u l=68u
 Xswe tune gtune gnd gnd sg13_lv_nmos w=1000u l=0.13u ng=200 as=205p ad=190p ps=1182u pd=1076u ; about 0.5 ohm, its loss is part of the match
 Xrte tune gnd gnd rppd w=0.5u l=38u ; 20 kohm, holds tune at gnd in high gain
 
-* wire loads
-Cw1 lowgain gnd 2f $ wire
-Cw2 gseries gnd 2f $ wire
-Cw3 gtune gnd 5f $ wire
-Cw4 swout gnd 10f $ wire
-Cw5 pad gnd 10f $ wire
-Cw6 tune gnd 20f $ wire
-Cw7 base gnd 10f $ wire
-Cw8 emit gnd 10f $ wire
 .ends bypass

@@ -1,12 +1,6 @@
 # lna_core layout
-import os
-import struct
-import sys
-import zlib
-from pathlib import Path
-
-import klayout.db as db
-import klayout.lay as lay
+from primitives import (M1, M2, M3, M4, M5, METALS, ROOT, TM1, VIAS, Drawing,
+                        kit_npn, new_layout, pcell, write_cell)
 
 # Array and device sizes, in um, as in circuits/lna_core.sp
 Q1_UNITS = 24
@@ -19,17 +13,8 @@ RQ = (10.0, 1.86)          # XRq
 RE = (40.0, 2.04)          # XRe_1 .. XRe_8, replica ballast
 RE_STRIPS = 8
 
-ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/lna_core.gds"
 PNG = ROOT / "doc/lna_core_layout.png"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KLAYOUT = Path(os.environ.get("KLAYOUT_PATH", PDK / "libs.tech/klayout"))
-
-# GDS layers
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
-M1, M2, M3, M4, M5, TM1 = range(6)
-LABEL_TYPE = 25
 
 # Unit cell, in the coordinates of the kit's npn13G2
 PITCH_X = 7.5
@@ -38,80 +23,6 @@ OUTLINE_Y = 0.225          # centre of the cell's outline above its origin
 COLL_TRACK = (1.3, 3.6)
 EMIT_TRACK = (-1.0, 1.0)
 BASE_TRACK = (-3.4, -1.3)
-
-GRID = 0.005
-
-
-def nm(value):
-    return int(round(value / GRID)) * int(GRID * 1000)
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        shapes = self.cell.shapes(self.layout.layer(*layer))
-        shapes.insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-    def metal(self, level, x1, y1, x2, y2):
-        self.box(METALS[level], x1, y1, x2, y2)
-
-    def vias(self, level, x1, y1, x2, y2):
-        """Fill a box with vias from level to level + 1, inside the metal margins."""
-        size, space, margin = (0.42, 0.5, 0.45) if level == M5 else (0.19, 0.29, 0.1)
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        pitch = size + space
-        columns = int((x2 - x1 - 2 * margin + space) / pitch + 1e-9)
-        rows = int((y2 - y1 - 2 * margin + space) / pitch + 1e-9)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for a via at level {level} in ({x1}, {y1}; {x2}, {y2})")
-        left = nm((x1 + x2 - columns * pitch + space) / 2) / 1000
-        bottom = nm((y1 + y2 - rows * pitch + space) / 2) / 1000
-        for column in range(columns):
-            for row in range(rows):
-                x = left + column * pitch
-                y = bottom + row * pitch
-                self.box(VIAS[level], x, y, x + size, y + size)
-
-    def stack(self, low, high, x1, y1, x2, y2):
-        """Metal on every level from low to high over one box, joined by vias."""
-        for level in range(low, high + 1):
-            self.metal(level, x1, y1, x2, y2)
-        for level in range(low, high):
-            self.vias(level, x1, y1, x2, y2)
-
-    def label(self, level, text, x, y):
-        layer = (METALS[level][0], LABEL_TYPE)
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, nm(x), nm(y)))
-
-    def place(self, child, x, y):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
-
-
-def load_pcells():
-    sys.path.append(str(KLAYOUT / "python"))
-    sys.path.append(str(KLAYOUT / "python/pycell4klayout-api/source/python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-
-
-def pcell(layout, name, **params):
-    values = {key: f"{value:g}u" for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {name}")
-    return cell
-
-
-def kit_npn(layout):
-    kit = db.Layout()
-    kit.read(str(PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-    source = kit.cell("npn13G2")
-    target = layout.create_cell("npn13G2")
-    target.copy_tree(source)
-    return target
 
 
 def array_plan(q1_units, replica_units):
@@ -374,46 +285,11 @@ def build(layout):
     return top
 
 
-def write_png(path, gds, width=600):
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(KLAYOUT / "tech/sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("text-visible", "false")
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    box = view.active_cellview().cell.dbbox()
-    height = max(1, int(width * box.height() / box.width()))
-    view.zoom_box(box)
-    pixels = view.get_pixels_with_options(width, height)
-    data = pixels.to_png_data()
-    # Mark the image as generated in a tEXt chunk after IHDR.
-    text = b"Software\0layout/lna_core.py (make layout), drawn from build/layout/lna_core.gds"
-    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
-    end = 8 + 4 + 4 + 13 + 4
-    path.write_bytes(data[:end] + chunk + data[end:])
-
-
 def main():
-    load_pcells()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-
+    layout = new_layout()
     print(f"drawing lna_core: {Q1_UNITS} Q1 units, {REPLICA_UNITS} replica units")
     top = build(layout)
-
-    # Write the top cell and what it places
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    top_index = top.cell_index()
-    for cell in list(layout.top_cells()):
-        if cell.cell_index() != top_index:
-            cell.prune_cell()
-    layout.write(str(GDS))
-    print(f"wrote {GDS.relative_to(ROOT)}")
-
-    write_png(PNG, GDS)
-    print(f"wrote {PNG.relative_to(ROOT)}")
+    write_cell(layout, top, GDS, PNG, "layout/lna_core.py")
 
 
 if __name__ == "__main__":

@@ -432,6 +432,44 @@ def test_iip3_refuses_a_fine_run_at_other_than_half_the_step(tmp_path,
     assert post.main(["iip3"]) == 1
 
 
+def test_iip3_of_the_900k_pair_alone(tmp_path, monkeypatch, capsys):
+    print("mismatch sample: 900 kHz pair alone at +3 dBm, read 0.4 dB high "
+          "at 28.4 ps")
+    from zamterm import post
+    write_iip3_runs(tmp_path, 3.0, 6.0, 0.4)
+    for name in ("iip3_45m.txt", "iip3_45m_fine.txt"):
+        (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SPACINGS", "1")
+    assert post.main(["iip3"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in
+                capsys.readouterr().out.splitlines() if " = " in line)}
+    assert figures["iip3_900k_dbm"] == pytest.approx(3.0, abs=0.005)
+    assert figures["step_error_900k_db"] == pytest.approx(0.4, abs=0.005)
+    assert "iip3_45m_dbm" not in figures and "spread_db" not in figures
+
+
+def test_iip3_of_both_pairs_needs_the_45m_runs(tmp_path, monkeypatch):
+    print("both pairs asked for, 45 MHz runs missing")
+    from zamterm import post
+    write_iip3_runs(tmp_path, 3.0, 6.0, 0.4)
+    (tmp_path / "iip3_45m_fine.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_SPACINGS", raising=False)
+    assert post.main(["iip3"]) == 1
+
+
+@pytest.mark.parametrize("text", ["3", "0", "one", ""])
+def test_iip3_refuses_an_unknown_pair_count(tmp_path, monkeypatch, text):
+    print(f"spacings={text!r}")
+    from zamterm import post
+    write_iip3_runs(tmp_path, 3.0, 6.0, 0.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SPACINGS", text)
+    assert post.main(["iip3"]) == 1
+
+
 def two_tone_signal(time, f1, f2, gain, iip3_dbm):
     """Output of tones of -20 dBm through gain with IM3 for iip3_dbm."""
     tone = gain * measure.source_peak_from_dbm(-20.0) / 2

@@ -201,7 +201,31 @@ def floors(result, tag):
     report(f"floor_margin_{tag}_db", result["floor_margin_db"])
 
 
+def spacings(environ=os.environ):
+    """How many tone pairs the iip3 deck ran: --at spacings=1 runs the
+    900 kHz pair alone, and the deck's default runs both."""
+    text = environ.get("SIGNOFF_SPACINGS", "2")
+    if text.strip() not in ("1", "2"):
+        raise MeasureError(f"SIGNOFF_SPACINGS={text!r} is neither 1 nor 2")
+    return int(text)
+
+
+def near_only(folder, prefix):
+    """The 900 kHz result alone, moved to zero step."""
+    (gains,) = gain_table(folder / f"{prefix}_gain.txt")
+    near = extrapolated(folder, f"{prefix}_900k.txt",
+                        f"{prefix}_900k_fine.txt", gains, NEAR)
+    report("window_change_db", near["window_change_db"])
+    report("step_ps", near["step_s"] * 1e12)
+    report("step_error_900k_db", near["step_error_db"])
+    floors(near, "900k")
+    return near["iip3_dbm"]
+
+
 def iip3(folder):
+    if spacings() == 1:
+        report("iip3_900k_dbm", near_only(folder, "iip3"))
+        return
     near, far = both_spacings(folder, "iip3", extrapolate=True)
     report("iip3_900k_dbm", near)
     report("iip3_45m_dbm", far)
