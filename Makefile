@@ -79,7 +79,7 @@ sweep: deps build/layout/lna_core.spice
 # at half of tstep; lgiip3 runs at its step alone. Every run is recorded even
 # when one fails; the table then shows what is missing and fails.
 # make -j 2 stepcheck runs two of the five sim commands at once.
-STEP_RUNS = 28.4p,14.2p,7.1p
+STEP_RUNS = 35.5p,17.75p,8.875p
 STEP_LG_RUNS = 14.2p,7.1p,3.55p
 STEP_SWEEP_RUNS = 28.4p,14.2p,7.1p
 STEP_WORST = fast_cold

@@ -21,8 +21,10 @@ zamterm iip3
 * as the square of the step, so post extrapolates the first windows of the
 * two runs to zero step and moves the last window's figure by their change;
 * 28.4 ps alone read IIP3 0.5 dB high near the 2w resonance. make stepcheck
-* runs this at half and a quarter of tstep (--at tstep=...).
-.param tstep=28.4p
+* runs this at half and a quarter of tstep (--at tstep=...). 35.5 ps moved
+* the extrapolated figures at typ by at most 0.015 dB from 28.4 ps, for a
+* fifth fewer steps; 42.6 ps moved the spread by 0.105 dB.
+.param tstep=35.5p
 .csparam tstep={tstep}
 
 * two tones of -35 dBm available, one pair at a time

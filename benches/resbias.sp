@@ -22,7 +22,8 @@ zamterm resbias
 * two runs to zero step and moves the last window's figure by their change;
 * 28.4 ps alone read the looped IIP3 0.5 dB high near the 2w resonance.
 * make stepcheck runs this at half and a quarter of tstep (--at tstep=...).
-.param tstep=28.4p
+* It runs at the iip3 bench's step.
+.param tstep=35.5p
 .csparam tstep={tstep}
 
 * looped macro, two tones of -35 dBm at 900 kHz spacing

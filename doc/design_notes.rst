@@ -3197,3 +3197,108 @@ converged at once with 1e13 and with 1e14 ohm, while the slow_hot deck
 failed again with 1e12 ohm. The decks use 1e13 ohm, 0.1 pS, which moves no
 figure at the printed digits.
 
+
+Layout of bias_amp, bypass and bias_mirror
+------------------------------------------
+
+These faults were met while drawing the three MOS blocks:
+
+- The kit allows at most 5625 um2 in one MIM (MIM.g), so neither Cbig
+  (191.5 um square) nor Cz (129.1 um square) nor the bypass's 10 pF Xcs
+  (81.6 um square) can be drawn as one device. Cbig is eight 67.705 um
+  units (0.0015% less area, about 0.1% more capacitance from the edges),
+  Cz four 64.55 um units and Xcs two 57.7 um units, each with the same
+  total area. The schematics repeat the units in the same way.
+- The series switch's source strips on Metal2 coupled 34 fF from base to
+  swout, which the off switch and the arm hang from base to coll in high
+  gain. That cost 0.35 dB of gain at typ. With both strip sets on Metal1
+  the coupling is 12.8 fF and costs about 0.13 dB.
+- An early route of ``bias`` on a long Metal2 run added about 18 ohm to Q1's
+  base feed. The pin now sits on a TopMetal1 pad beside Rd, with via rows on
+  Rd's and Rb_rep's heads.
+- The source resistors Rs1 and Rs2 are each two 1 by 2.06 um strips in
+  parallel, one under each half of their input device, so that they share
+  its common centroid. They read 0.5% low (299.7 against 301.3 ohm).
+- The eight set-point units cannot cancel a linear gradient in a row of
+  eight places with a 3:5 split. The row has nine places and two end
+  dummies, with the upper units in places 1, 6 and 8 and the lower ones in
+  2, 3, 4, 7 and 9, so both groups have their centroid at place 5.
+
+Magic writes every MOS finger as a device of its own, so the extractions
+held 169 (bias_amp), 222 (bypass) and 506 (bias_mirror) MOS devices. With the
+bypass's fingers apart, the job bench at typ took 5 min 58 s on one core,
+against 1 min 48 s with them merged and 1 min 39 s on the schematic.
+``make extract`` now merges every set of fingers that shares gate, bulk,
+source and drain nets, model and length into one device with their widths,
+junction areas and perimeters summed (``python3 -m zamterm.fingers``), which
+leaves 18, 4 and 21 MOS devices. The kit's mismatch scales with the
+device's whole area, so the merged device draws the same spread as its
+fingers in parallel. signoff checks that each of these netlists still
+matches its schematic.
+
+Wiring resistance of the MOS blocks
+-----------------------------------
+
+The extraction is capacitance only. The bypass's straps were estimated from
+its drawn geometry, from the kit's sheet resistances (Metal1 0.110, Metal2 to
+Metal5 0.088, TopMetal1 0.018 ohm/sq), 9 ohm a Via1 to Via4 cut and 2.2 ohm
+a TopVia1, with the cut counts read from the GDS and a strip inside a
+finger taken as a third of its end-to-end value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Estimate (ohm)
+   * - base pin to the series switch's drain strips
+     - 0.26
+   * - switch source to the arm
+     - 0.11
+   * - arm to Xcs
+     - 0.11
+   * - Xcs to coll, TopMetal1 plates
+     - 0.01
+   * - emit pin to the tuning MIMs
+     - 0.01
+   * - MIMs to the tuning switch's drain
+     - 0.06
+   * - tuning switch's source to gnd
+     - 0.025
+
+The series arm (about 40 ohm) thus carries about 0.49 ohm of wiring and the
+emitter branch (about 0.5 ohm of switch) about 0.1 ohm. ``make extract``
+adds both to the bypass's netlist as resistors, the first at the series
+switch's base side and the second at the tuning switch's source, where each
+is in series with the whole of its branch. They cannot stand as a bench part
+between the macro's pins and the coils, as the core's buses do, because the
+bypass shares base, emit and coll with the core inside the macro.
+
+In bias_amp, the drawn wiring adds about 1.6 ohm to Q1's base feed through
+the low-gain switch and Rd (89 ohm) and about 3.6 ohm to Rb_rep (268 ohm).
+At typ this lowers Q1's base by about 13 uV (1.6 ohm at 8.4 uA) and the
+replica's by about 10 uV (3.6 ohm at 2.8 uA), 3 uV apart, which moves Ic1
+by about 0.01%. 1.6 ohm moves the difference-frequency termination
+(about 88 ohm at 900 kHz) by under 2%. Neither is carried in the benches.
+In bias_mirror the vcc strap drops a few tenths of a mV from either end to
+the middle of the PMOS array, where the diode fingers sit, under 0.5% of
+the 110:1 ratio.
+
+Circuit faults on the drawn blocks
+----------------------------------
+
+Once bias_amp and bias_mirror are simulated from their extractions, a fault
+patched into a schematic alone changes nothing that a bench runs, and
+signoff refuses an extraction that no longer matches its schematic. Each
+circuit fault is now a patch of both the schematic and the layout script,
+rebuilt with ``make extract``. ``cz_left_out`` leaves the four Cz units out
+of both. The Irep fault first drew Xp2 and Xpc2 with 108 of their 220
+fingers. The mirror's layout places its trunks, its NMOS rows and the ntail
+drop for 220 fingers, and with 108 (and with 216) its extraction shorted vcc
+to the substrate. Leaving half the Xp2 drains off their plate in the layout
+alone was refused, because signoff compares the extraction with the
+schematic. The fault is now a wiring slip that both views can carry:
+``xn2_pair_on_nsrc1`` drops the drain of Xn2's right pair of fingers onto the
+nsrc1 track, so the PMOS diode gets 10 uA instead of 40 and Irep falls to a
+quarter. The model's IIP3 then reads -11.28 dBm at slow_cold (row
+``model_iip3``, -4 dBm), and ``cz_left_out`` drops the loop's phase margin to
+13.2 degrees at fast_cold with the 8 pF port.

@@ -120,8 +120,8 @@ listed in ``signoff/pending`` and is not in this table.
      - medium
      - The job bench caps its step at 1 ns and lets the truncation-error
        control refine it while the tone is on, and it is listed first. The
-       two-tone benches hold 28.4 ps steps because their tones are on
-       throughout.
+       two-tone benches hold fixed steps (now 35.5 ps for iip3, resbias
+       and the model's two-tone) because their tones are on throughout.
      - The CI log prints each bench's run times (``zamterm.runtimes``).
    * - M1
      - ``out`` follows the coupling MIM and the mixer biases its own input.

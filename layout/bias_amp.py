@@ -1,6 +1,4 @@
 # bias_amp layout
-import klayout.db as db
-
 from primitives import (CONT, GATPOLY, M1, M2, M3, M4, M5, METALS, NWELL, ROOT, TM1, VIAS,
                         Drawing, nm, new_layout, pcell, write_cell)
 
@@ -29,12 +27,6 @@ PNG = ROOT / "doc/bias_amp_layout.png"
 TRACK = 0.6           # Metal2 track height
 PAD = 0.4             # Metal1 landing pad for one via
 GAP = 2.0             # between devices in a row, and between MIM units
-
-
-def place(drawing, child, x, y, flip=False):
-    """Place a cell, mirrored about its own x axis when flip is set."""
-    trans = db.Trans(0, flip, nm(x), nm(y))
-    drawing.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
 
 def via_pad(drawing, level, x, y):
@@ -145,7 +137,7 @@ class Row:
         finger = w / ng
         width, strips, gates = fingers(w, l, ng)
         left = self.x
-        place(self.drawing, pcell(self.layout, kind, w=w, l=l, ng=str(ng)), left, self.y, flip=self.flip)
+        self.drawing.place(pcell(self.layout, kind, w=w, l=l, ng=str(ng)), left, self.y, flip=self.flip)
 
         # Take each strip to its net's track, even strips being sources
         for index, strip in enumerate(strips):
@@ -176,7 +168,7 @@ class Row:
         shorted dummy gets Metal1 over its whole length."""
         w, l = size
         left = self.x
-        place(self.drawing, pcell(self.layout, "rppd", w=w, l=l), left, self.y)
+        self.drawing.place(pcell(self.layout, "rppd", w=w, l=l), left, self.y)
         centre = left + w / 2
         if shorted:
             self.drawing.metal(M1, left + 0.02, self.y - 0.43, left + w - 0.02, self.y + l + 0.43)

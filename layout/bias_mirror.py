@@ -1,8 +1,6 @@
 # bias_mirror layout
-import klayout.db as db
-
 from primitives import (CONT, GATPOLY, M1, M2, M3, M4, M5, METALS, NWELL, ROOT, TM1, VIAS,
-                        Drawing, new_layout, nm, pcell, write_cell)
+                        Drawing, new_layout, pcell, write_cell)
 
 # Device sizes, in um, as in circuits/bias_mirror.sp
 P_L = 0.5                  # Xp1, Xp2, Xpc1, Xpc2, Xpb
@@ -145,11 +143,6 @@ def gate_bar(target, gates, x1, x2, y1, y2):
     for x in gates:
         target.box(CONT, x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
     target.metal(M1, min(gates) - 0.13, middle - 0.2, max(gates) + 0.13, middle + 0.2)
-
-
-def place_turned(drawing, cell, x, y):
-    """Place a cell turned by 90 degrees counter-clockwise."""
-    drawing.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, nm(x), nm(y))))
 
 
 def column_centre(column, pitch=P_PITCH, origin=0.0):
@@ -510,7 +503,7 @@ def draw_left(drawing, kit):
 
     # Xrn beside the input mirror: iref at its left head, ntail at its right
     resistor = pcell(kit.layout, "rppd", w=XRN[0], l=XRN[1])
-    place_turned(drawing, resistor, XRN_X + XRN[1], XRN_Y)
+    drawing.place(resistor, XRN_X + XRN[1], XRN_Y, turn=True)
     drawing.metal(M1, XRN_X - 0.43, IREF_LINE[0], XRN_X - 0.13, IREF_BAR[1] - 0.1)
     drawing.metal(M1, XRN_X + XRN[1] + 0.13, NTAIL_BAR[0] + 0.1, XRN_X + XRN[1] + 0.43, XRN_Y + 0.98)
 

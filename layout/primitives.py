@@ -75,8 +75,11 @@ class Drawing:
         layer = (METALS[level][0], LABEL_TYPE)
         self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, nm(x), nm(y)))
 
-    def place(self, child, x, y):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+    def place(self, child, x, y, flip=False, turn=False):
+        """Place a cell, mirrored about its own x axis if flip, turned by 90
+        degrees counter-clockwise if turn."""
+        trans = db.Trans(1 if turn else 0, flip, nm(x), nm(y))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
 
 def new_layout():

@@ -123,3 +123,43 @@ def test_a_garbled_strap_option_fails(tmp_path, word):
     with pytest.raises(SystemExit):
         fingers.main([str(source), str(tmp_path / "out.spice"),
                       "--series", word])
+
+
+def test_devices_on_one_net_are_left_out():
+    print("a MOS dummy and a resistor strip on gnd, a dummy whose bulk is "
+          "elsewhere, a MIM and an active finger")
+    text = (HEAD + "X0 vss vss vss vss sg13_lv_nmos w=8u l=0.5u ng=2\n"
+            + "X1 vss vss vss rppd l=2u w=1u b=0\n"
+            + "X2 a a a vss sg13_lv_pmos w=8u l=0.5u\n"
+            + "X3 a b cap_cmim w=10u l=10u\n"
+            + "X4 a g b vss sg13_lv_nmos w=5u l=0.13u\n" + TAIL)
+    kept, dropped = fingers.inert(text)
+    assert dropped == 2
+    assert "X0 " not in kept and "X1 " not in kept
+    for name in ("X2 a a a vss", "X3 a b cap_cmim", "X4 a g b vss"):
+        assert name in kept
+    assert kept.splitlines()[:2] == HEAD.splitlines()
+    assert kept.splitlines()[-1] == ".ends"
+
+
+@pytest.mark.parametrize("text", [
+    HEAD + "X0 a sg13_lv_nmos w=5u\n" + TAIL,
+    "X0 vss vss vss vss sg13_lv_nmos w=5u l=0.13u\n",
+])
+def test_garbled_netlists_fail_the_drop(text):
+    print(f"garbled netlist {text!r}")
+    with pytest.raises(MeasureError):
+        fingers.inert(text)
+
+
+def test_command_reports_the_devices_left_out(tmp_path, capsys):
+    print("command on a netlist with one finger and one grounded dummy")
+    source = tmp_path / "cell.spice"
+    source.write_text(HEAD + "X0 a g b vss sg13_lv_nmos w=5u l=0.13u\n"
+                      + "X1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u\n" + TAIL)
+    target = tmp_path / "cell_out.spice"
+    assert fingers.main([str(source), str(target)]) == 0
+    written = target.read_text()
+    assert len(devices(written)) == 1
+    assert "1 devices with every terminal on one net left out" in written.splitlines()[0]
+    assert "1 devices on one net left out" in capsys.readouterr().out

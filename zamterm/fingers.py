@@ -1,4 +1,5 @@
-"""Parallel MOS fingers of an extracted netlist, merged into one device."""
+"""Parallel MOS fingers of an extracted netlist, merged into one device,
+and the devices whose every terminal sits on one net left out."""
 
 import argparse
 import sys
@@ -85,6 +86,39 @@ def merge(text):
     return "\n".join(written) + "\n", len(order)
 
 
+def terminals(words):
+    """The nets of an instance line: the words between its name and its
+    model, which is the last word before the first parameter."""
+    first = next((index for index, word in enumerate(words) if "=" in word),
+                 len(words))
+    return words[1:first - 1]
+
+
+def inert(text):
+    """The netlist without the devices whose every terminal sits on one net,
+    and their count. Such a device (a dummy with its drain, gate, source and
+    bulk on one rail, or a dummy resistor strip with both heads and its body
+    on gnd) has no voltage across any pair of its terminals, so it carries
+    no current and loads no net, yet ngspice evaluates its model at every
+    time step."""
+    lines = text.splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MeasureError("no .subckt in the netlist")
+    kept = []
+    dropped = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "XxMm":
+            nets = terminals(words)
+            if len(nets) < 2:
+                raise MeasureError(f"an instance with fewer than two nets: {line!r}")
+            if len(set(nets)) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
 def series(text, gate, net, ohm):
     """The netlist with a resistor of ohm between net and the source or
     drain of every MOS device gated by gate that sits on net. The
@@ -135,6 +169,7 @@ def main(argv=None):
     try:
         text = args.netlist.read_text()
         merged, devices = merge(text)
+        merged, dropped = inert(merged)
         for gate, net, ohm in args.series:
             merged = series(merged, gate, net, ohm)
     except (OSError, MeasureError) as error:
@@ -143,13 +178,15 @@ def main(argv=None):
     before = sum(1 for line in text.splitlines()
                  if len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
     header = (f"* {args.netlist.name} with its {before} MOS fingers merged into "
-              f"{devices} devices")
+              f"{devices} devices, {dropped} devices with every terminal on one "
+              f"net left out")
     for gate, net, ohm in args.series:
         header += f", {ohm:g} ohm of strap from {net} to the devices gated by {gate}"
     header += " by python3 -m zamterm.fingers\n"
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(header + merged)
-    print(f"{args.output}: {before} MOS fingers merged into {devices} devices"
+    print(f"{args.output}: {before} MOS fingers merged into {devices} devices, "
+          f"{dropped} devices on one net left out"
           + "".join(f", {ohm:g} ohm from {net} to {gate}'s devices"
                     for gate, net, ohm in args.series))
     return 0

@@ -31,13 +31,13 @@ FIT_DEGREE = 7
 TAU_HALF_V = 0.01
 NGSPICE_MINUTES = 20
 
-# The transistor two-tone runs as the iip3 bench does: at a fixed step and
+# The transistor two-tone runs as the iip3 bench does: at its fixed step and
 # again at half of it to the end of the first window, and post.extrapolated
 # takes the figure to zero step (near the 2w resonance 28.4 ps alone read
 # IIP3 0.5 dB high). The header's reltol of 1e-4 leaves a periodic Newton
 # error on the IM3 bins, and trtol is so high that the truncation-error
 # control never cuts a step below the fixed one.
-TWO_TONE_STEP = 28.4e-12
+TWO_TONE_STEP = 35.5e-12
 TWO_TONE_OPTIONS = "method=trap klu reltol=1e-6 trtol=1e5 rshunt=1e13"
 
 
@@ -168,8 +168,8 @@ def port_capacitance(environ=os.environ):
 def two_tone_step(environ=os.environ):
     """The two-tone's fixed step: --at tstep=... if given, else
     TWO_TONE_STEP."""
-    return setting(environ, "tstep", TWO_TONE_STEP, 1e-12, 30e-12,
-                   "a step of 1 to 30 ps")
+    return setting(environ, "tstep", TWO_TONE_STEP, 1e-12, 40e-12,
+                   "a step of 1 to 40 ps")
 
 
 def preamble(title, header, netlist, testbed=True, extra=""):
