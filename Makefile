@@ -127,6 +127,9 @@ $(LAYOUTS): layout-%:
 # draw other values, because the dummies no longer take draws.
 # Merge the MOS blocks' fingers, which Magic writes one a device: with the
 # bypass's 222 fingers apart the job bench ran 3.5 times slower.
+# Leave out the MOS dummies and dummy resistor strips whose every terminal
+# sits on one net: they carry no current, and each costs a model evaluation
+# at every time step. The mismatch samples again draw other values.
 # The bypass's straps are estimates from its drawn geometry, because the
 # extraction is capacitance only: 0.49 ohm on the series arm from the base
 # pin through the switch, the arm's feet and the stack into Xcs, lumped at
