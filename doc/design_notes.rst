@@ -3302,3 +3302,167 @@ nsrc1 track, so the PMOS diode gets 10 uA instead of 40 and Irep falls to a
 quarter. The model's IIP3 then reads -11.28 dBm at slow_cold (row
 ``model_iip3``, -4 dBm), and ``cz_left_out`` drops the loop's phase margin to
 13.2 degrees at fast_cold with the 8 pF port.
+
+Sign-off run time with the drawn blocks
+---------------------------------------
+
+The clean-clone ``.ci/run`` of a02c7c4, the first with all four blocks
+extracted, passed with SIGNOFF PASS on every configuration but took 1989 s
+on this machine, over the 30 minutes that CI is allowed; zamterm.toml took
+1961 s of it. Its bench table (seconds from each run's start to its last
+file, summed over the bench's runs):
+
+::
+
+   bench       runs  longest s   total s
+   iip3          20      440.6    7079.1
+   job            5      135.1     636.9
+   lgiip3         5      339.9    1672.9
+   loop          10        3.3      26.2
+   model          5      545.0    2637.7
+   noise          5        5.6      22.8
+   power         25       24.2     306.1
+   resbias        1      368.4     368.4
+   sparam        25       10.6     159.3
+   startup        5       17.7      68.2
+   stress        10       50.6     409.6
+   sweep          1      401.7     401.7
+   volterra       5       41.8     187.6
+
+The sweep's one run holds ten ngspice runs side by side, so it spends about
+four times its 402 s of CPU. The three two-tone benches hold four fifths
+of the rest.
+
+What a run spends
+'''''''''''''''''
+
+The iip3 deck at typ with the 10 pF port, cut to 0.3 us of transient at
+28.4 ps, was run under ``perf record``: 35% of its samples fell in the
+kit's PSP model (``psp103.osdi``), 20% in libm, most of it the models'
+``pow``, 36% in ngspice itself (the npn13G2's VBIC, the loads and KLU) and
+4% in the resistors' ``r3_cmc.osdi``. ``rusage all`` on a 0.1 us cut gave
+three Newton iterations a time point and 78% of the analysis time in
+loading the matrix, for 718 equations. So a run costs its time points times
+its devices' evaluations, and only fewer time points or fewer devices
+shorten it.
+
+The same 0.4 us cut ran in 16 to 22 s on the extractions and in 15 to 20 s
+with the three MOS blocks as schematics, run three at a time; repeats of one
+deck varied by a quarter on the shared cores, so the extractions' cost per
+step is not told apart from the schematics'.
+
+Attempts
+''''''''
+
+1. The MOS blocks' dummies. After the fingers are merged, bias_amp holds
+   two MOS dummies with all four terminals on one rail and five dummy rppd
+   strips with both heads and the body on gnd, and bias_mirror two such MOS
+   dummies (its dummy on psrc2, whose bulk is on vcc, stays). They carry no
+   current and load no net. With the nine left out, the 0.4 us cut wrote
+   ``v(out)`` identical in every byte, and ``perf`` counted 44 K samples
+   against 45 K. ``make extract`` now leaves them out
+   (``python3 -m zamterm.fingers``), as it leaves out the core's 28 dummy
+   units. Each dummy took its own mismatch draws, so the mismatch samples
+   are a new set.
+2. A longer step for the 35 dB-deep two-tones. The iip3 and resbias decks
+   and the model's transistor two-tone ran at 28.4 ps and again at 14.2 ps
+   and extrapolate to zero step. ``signoff sim ... iip3 --corner typ --at
+   cport=10p --at tstep=...`` read, extrapolated:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step (ps)
+        - IIP3 900 kHz (dBm)
+        - IIP3 45 MHz (dBm)
+        - Spread (dB)
+        - Floor margin, 900 kHz (dB)
+      * - 28.4 (CI run of a02c7c4)
+        - 5.0036
+        - 4.1327
+        - 0.8709
+        - 46.6
+      * - 35.5
+        - 5.0181
+        - 4.1318
+        - 0.8863
+        - 48.9
+      * - 42.6
+        - 5.0885
+        - 4.1129
+        - 0.9756
+        - 43.3
+
+   42.6 ps moved the spread by 0.105 dB. 35.5 ps moved every figure by at
+   most 0.015 dB for a fifth fewer time points (151 K against 189 K at
+   900 kHz, 71 K against 89 K at 45 MHz), so iip3, resbias and the model's
+   two-tone now run at 35.5 ps and again at 17.75 ps. ``make -j 3
+   stepcheck-iip3-typ stepcheck-iip3-worst stepcheck-resbias`` ran them at
+   35.5, 17.75 and 8.875 ps on 2026-12-24, and ``python3 -m zamterm.stepcheck
+   build/stepcheck --decks benches`` with the four iip3 and resbias
+   ``--expect`` arguments tabled:
+
+   ::
+
+      bench    corner     cport figure         h (ps)     at h   at h/2   at h/4     d h   d h/2     zero
+      ---------------------------------------------------------------------------------------------------
+      iip3     fast_cold  8p    iip3_900k_dbm    35.5    0.160    0.169    0.168  -0.008  +0.001    0.168
+      iip3     fast_cold  8p    iip3_45m_dbm     35.5   -0.901   -0.892   -0.892  -0.009  +0.000   -0.892
+      iip3     fast_cold  8p    spread_db        35.5    1.061    1.061    1.060  +0.001  +0.000    1.060
+      iip3     typ        10p   iip3_900k_dbm    35.5    5.018    5.015    5.010  +0.008  +0.005    5.008
+      iip3     typ        10p   iip3_45m_dbm     35.5    4.132    4.134    4.130  +0.002  +0.005    4.128
+      iip3     typ        10p   spread_db        35.5    0.886    0.881    0.880  +0.006  +0.001    0.880
+      iip3     typ        8p    iip3_900k_dbm    35.5    3.879    3.878    3.874  +0.006  +0.004    3.872
+      iip3     typ        8p    iip3_45m_dbm     35.5    3.082    3.085    3.082  +0.001  +0.003    3.081
+      iip3     typ        8p    spread_db        35.5    0.797    0.793    0.792  +0.005  +0.001    0.792
+      resbias  typ        -     advantage_db     35.5    9.156    9.152    9.152  +0.004  +0.001    9.151
+      d: the figure less the same figure at h/4; zero: (4 f(h/4) - f(h/2)) / 3
+      step check: PASS, every figure at its deck's step lies within 0.1 dB of a quarter of that step
+
+   Every figure lies within 0.009 dB of a quarter of the step. The floor
+   margins at 35.5 ps are 48.9 dB (typ, 10 pF), 51.7 dB (typ, 8 pF) and
+   59.4 dB (fast_cold, 8 pF). The sweep keeps 28.4 ps, where its -45 dBm
+   level lies only 21.8 dB above its step floor, and lgiip3 keeps 14.2 ps.
+3. The order of the runs. signoff starts the runs in the order of the rows
+   that read them, and the project's own rows come after the locked ones,
+   so lgiip3 (five runs of about 335 s) and the ten mismatch samples of
+   iip3 started last and made the end of the run. The project's rows now
+   begin with lg_iip3 and iip3_mismatch. Replayed on 8 slots in start order
+   with the run times above, the old order ends at 1843 s and the new one
+   at 1775 s; the longest run first would end at 1749 s.
+
+Not done:
+
+- The model bench's transistor two-tone repeats the iip3 deck's 10 pF run
+  at 900 kHz at every corner (both read +5.0036 dBm at typ), but signoff
+  shares no results between benches, and the locked rows read each from
+  its own bench.
+- lgiip3 already runs its settling time and exactly two windows of one
+  beat each, the least that the window check needs, so a stop once its
+  windows agree would save nothing. At 28.4 ps its IM3 at the fast
+  corners (about -112 dBc) would lie 16 dB above the -128 dBc that ideal
+  tones on 28.4 ps time points read in the IM3 bins (resampling, above).
+- Under ``reltol=1e-6`` lgiip3 ran 2% faster and moved by 0.096 dB, so
+  it keeps 1e-7.
+
+Two drawings at once
+--------------------
+
+The clean-clone ``.ci/run`` of eaeb706 passed every row in 1521 s, but
+ended in SIGNOFF FAIL: the build of the ``xn2_pair_on_nsrc1`` fault failed
+in ``layout/lna_core.py`` with ``FileNotFoundError:
+'/tmp/bondpad_code_pre.py'``. signoff builds both faults side by side, each
+with ``make extract``, and the kit's PCell library writes each module that
+it preprocesses to one fixed name in the temporary folder and deletes it
+after loading it, so one drawing deleted the other's file. signoff sets
+``TMPDIR=/tmp`` for the tools that it runs, so a per-run TMPDIR in the
+Makefile would not reach a fault's build either. ``new_layout`` in
+``layout/primitives.py`` now loads the library with Python's temporary
+folder set to a folder of its own, and removes it after.
+``tests/test_layout.py`` loads the library with a folder standing on that
+fixed name, which failed before the change and passes after it. The four
+drawings are the same as before (``klayout.db.LayoutDiff``). ``signoff run
+signoff/zamterm.toml --only faults`` then built both faults side by side
+and caught both: ``model_iip3`` read -13.52 dBm at fast_cold and
+``loop_phase_margin`` 13.15 degrees at fast_cold with the 8 pF port. That
+command also starts a clean run of every row first, which was stopped.

@@ -1,7 +1,9 @@
 # Drawing primitives
 import os
+import shutil
 import struct
 import sys
+import tempfile
 import zlib
 from pathlib import Path
 
@@ -86,7 +88,17 @@ def new_layout():
     """An empty sg13g2 layout with the kit's PCell library registered."""
     sys.path.append(str(KLAYOUT / "python"))
     sys.path.append(str(KLAYOUT / "python/pycell4klayout-api/source/python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes each preprocessed PCell module to the same
+    # name in the temporary folder and deletes it after loading, so two
+    # drawings started together delete each other's file. Load it from a
+    # folder of this process's own.
+    own = tempfile.mkdtemp(prefix="zamterm-pycell-")
+    tempfile.tempdir = own
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(own, ignore_errors=True)
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
