@@ -20,7 +20,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Run every bench that a row reads, at typ, in one call on every core.
-TYP_BENCHES = job sparam noise iip3 lgiip3 resbias stress loop startup power model volterra
+TYP_BENCHES = job sparam noise iip3 lgiip3 resbias stress loop startup power model
 typ: deps extract
 	signoff sim $(CONFIG) $(TYP_BENCHES) --corner typ -j $(shell nproc) --out build/signoff/typ
 
@@ -51,7 +51,7 @@ model: deps build/layout/lna_core.spice
 		--run "'$(MODEL_RUNS)', '$(POINT_RUNS)', '$(SECOND_TYP)', '$(SECOND_WORST)' and '$(SECOND_BAND)'"; sweeps=$$?; \
 	test $$model -eq 0 -a $$points -eq 0 -a $$second -eq 0 -a $$sweeps -eq 0
 
-build/layout/lna_core.spice: layout/lna_core.py circuits/lna_core.sp
+build/layout/lna_core.spice: $(foreach block,$(BLOCKS),layout/$(block).py circuits/$(block).sp) layout/primitives.py zamterm/fingers.py
 	$(MAKE) extract
 
 # Give every bench and corner its own run folder, because zamterm.curves
@@ -80,7 +80,7 @@ sweep: deps build/layout/lna_core.spice
 # when one fails; the table then shows what is missing and fails.
 # make -j 2 stepcheck runs two of the five sim commands at once.
 STEP_RUNS = 35.5p,17.75p,8.875p
-STEP_LG_RUNS = 14.2p,7.1p,3.55p
+STEP_LG_RUNS = 17.75p,8.875p,4.4375p
 STEP_SWEEP_RUNS = 28.4p,14.2p,7.1p
 STEP_WORST = fast_cold
 STEP_LG_WORST = slow_hot

@@ -7,10 +7,10 @@ zamterm low-gain iip3
 * KLU solves these long transients about a sixth faster than Sparse 1.3.
 * reltol=1e-7 replaces the header's 1e-4, whose Newton error is periodic
 * and lands on the IM3 bins. Low-gain IM3 lies about 20 dB deeper than the
-* iip3 bench's, so the deck keeps the sweep's tolerance. trtol rises by the
-* same factor, so that the truncation-error control keeps every step at
-* tstep.
-.options method=trap klu reltol=1e-7 trtol=7000
+* iip3 bench's, so the deck keeps the sweep's tolerance. trtol=1e6 makes
+* its product with reltol 0.1, as in the iip3 bench and the sweep, so that
+* the truncation-error control keeps every step at tstep.
+.options method=trap klu reltol=1e-7 trtol=1e6
 * At this reltol the operating point of some mismatch samples and of
 * slow_cold failed to converge. A 0.1 pS shunt on every node lets it converge; 1e12 ohm failed at slow_hot.
 .options rshunt=1e13
@@ -18,8 +18,9 @@ zamterm low-gain iip3
 * Fixed transient step, run alone: in low gain a smaller step moves IIP3 by
 * hundredths of a dB, so the deck needs no run at half the step as iip3
 * and resbias do. make stepcheck runs it at a half and a quarter of tstep
-* (--at tstep=...).
-.param tstep=14.2p
+* (--at tstep=...). 17.75 ps, the iip3 bench's half step, replaced 14.2 ps
+* for a fifth fewer steps.
+.param tstep=17.75p
 .csparam tstep={tstep}
 
 * two tones of -20 dBm available, one pair at a time, low gain

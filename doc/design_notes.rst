@@ -3431,6 +3431,87 @@ Attempts
    with the run times above, the old order ends at 1843 s and the new one
    at 1775 s; the longest run first would end at 1749 s.
 
+The clean-clone ``.ci/run`` of 1e2d15d, with the first three changes and
+the fix of the next section, passed with SIGNOFF PASS on every
+configuration in 1596 s, zamterm.toml in 1574 s:
+
+::
+
+   bench       runs  longest s   total s
+   iip3          20      338.1    4865.7
+   job            5      130.7     619.2
+   lgiip3         5      494.0    1866.7
+   loop          10        3.5      29.3
+   model          5      435.3    2113.7
+   noise          5        5.1      20.2
+   power         25       12.3     231.1
+   resbias        1      311.4     311.4
+   sparam        25        6.2     123.2
+   startup        5       15.9      66.6
+   stress        10       43.3     391.3
+   sweep          1      349.9     349.9
+   volterra       5       36.3     154.9
+
+Its rows ended at 1470 s, 75 s after a perfect packing of the same runs on
+8 slots, and the two faults took 86 s after them: 17 s to draw and extract
+the patched blocks, then 68 s for the ``xn2_pair_on_nsrc1`` fault's
+``model_iip3`` row on the volterra bench.
+
+4. The Irep fault's row. ``xn2_pair_on_nsrc1`` quarters Ic1, so it also
+   takes the gain below 13 dB. The patched copy's sparam bench read 9.52
+   to 10.77 dB at the five corners (and NF up to 3.36 dB at slow_hot), in
+   about 6 s a corner. The fault now fails the ``gain`` row. The model
+   bench prints the same model IIP3 as the volterra bench (+4.9594 dBm at
+   typ in both), so the ``model_iip3`` row now reads the model bench, and
+   no row reads the volterra bench, which stays for runs by hand.
+5. lgiip3's step. lgiip3 ran at 14.2 ps alone, 256 K time points a run.
+   At 17.75 ps, the iip3 bench's half step, it runs 205 K. Its trtol rises
+   from 7000 to 1e6, so that trtol times reltol is 0.1 as in the iip3 and
+   sweep decks and the truncation-error control keeps every step fixed.
+   ``signoff sim signoff/zamterm.toml lgiip3 --corner typ,slow_hot --at
+   tstep=17.75p,8.875p,4.4375p -j 6 --samples 0 --out
+   build/stepcheck/lgiip3`` and the same at 17.75 ps at the other three
+   corners read, against 14.2 ps in the run of 1e2d15d:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 14.2 ps (dBm)
+        - 17.75 ps (dBm)
+        - Floor margin at 17.75 ps (dB)
+      * - typ
+        - 31.225
+        - 31.218
+        - 47.2
+      * - slow_cold
+        - 26.602
+        - 26.600
+        - 56.4
+      * - slow_hot
+        - 25.336
+        - 25.334
+        - 59.0
+      * - fast_cold
+        - 36.139
+        - 36.121
+        - 37.4
+      * - fast_hot
+        - 32.954
+        - 32.943
+        - 43.8
+
+   ``python3 -m zamterm.stepcheck build/stepcheck --decks benches`` with
+   the six iip3, resbias and lgiip3 ``--expect`` arguments then added
+   these lines to the table above and passed:
+
+   ::
+
+      lgiip3   slow_hot   -     lg_iip3_dbm     17.75   25.334   25.329   25.328  +0.006  +0.001   25.328
+      lgiip3   typ        -     lg_iip3_dbm     17.75   31.218   31.220   31.221  -0.003  -0.001   31.221
+
+   lgiip3 now runs at 17.75 ps.
+
 Not done:
 
 - The model bench's transistor two-tone repeats the iip3 deck's 10 pF run

@@ -7,7 +7,9 @@ circuit was reviewed again block by block from its runs (cases C1 to C4).
 The drawn core, the model and the datasheet were then rerun and read, with
 an ideal test branch at the base that moves only its termination at 2w
 (cases D1 to D8). The landed network was rerun once more with the base as it
-sits on a chip (cases E1 to E3). Each finding below was fixed, and the last
+sits on a chip (cases E1 to E3). Before the MOS blocks were drawn, the
+sign-off's run time and the first command were measured on clean clones
+(cases F1 and F4). Each finding below was fixed, and the last
 column names the bench, test or run that now shows the case. Run A is the
 whole sign-off run before the pads, and run B the one that the README's
 results table comes from. A finding whose part is not built yet (D9) is
@@ -293,7 +295,7 @@ listed in ``signoff/pending`` and is not in this table.
        second benches, run each pair again at half the step to the end of
        the first window and extrapolate to zero step. They run at fixed
        steps under reltol=1e-6, and post refuses a run whose steps are not
-       fixed. lgiip3 runs at 14.2 ps under reltol=1e-7. The level sweep
+       fixed. lgiip3 runs at 17.75 ps under reltol=1e-7. The level sweep
        runs every level at 28.4 ps and again at 14.2 ps to the end of the
        first window under reltol=1e-7 vntol=1e-10, and fits
        the levels moved to zero step. Every such
@@ -324,3 +326,29 @@ listed in ``signoff/pending`` and is not in this table.
      - ``stress`` (ib_tones_ua, ib_idle_ua, ic1_tones_ma, ic1_idle_ma) at
        fast_cold and fast_hot in run B, and its decks run by hand with
        avalanche off (design notes, collector peak against its budget).
+   * - F1
+     - The clean-clone ``.ci/run`` took 26.3 minutes on 8 cores before any
+       MOS block was drawn (182 CPU-minutes, of which iip3 5934, model 1754
+       and lgiip3 1372 CPU-seconds), and 1989 s with the four blocks
+       extracted, over the 30 minutes that CI is allowed. On 2 cores its
+       14 000 bench-seconds alone would take about two hours, the hard
+       limit.
+     - high
+     - The project's IIP3 mismatch row runs the 900 kHz pair alone. iip3,
+       resbias and the model's two-tone run at 35.5 ps and again at
+       17.75 ps, and lgiip3 at 17.75 ps, each shown by ``make stepcheck``
+       to move no figure by 0.1 dB at a quarter of the step. The
+       extraction's dummies with every terminal on one net are left out,
+       the long project rows start first, and the Irep fault fails the
+       gain row, so no row reads the volterra bench.
+     - The clean-clone ``.ci/run`` time of run F in the README, with the
+       bench table that ``.ci/run`` prints (design notes, sign-off run
+       time with the drawn blocks).
+   * - F4
+     - ``make typ`` called ``signoff sim`` once a bench, twelve times in a
+       row, and took 28.8 minutes on a fresh clone.
+     - medium
+     - ``make typ`` runs every bench that a row reads in one ``signoff
+       sim`` call on all of the machine's cores.
+     - The README's time for ``make typ`` on a clean clone with an empty
+       HOME.

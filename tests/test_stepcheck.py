@@ -114,12 +114,12 @@ def test_main_prints_the_table_and_exits_with_the_verdict(tmp_path, capsys):
 
 def test_the_decks_and_the_model_bench_steps():
     print("benches/*.sp and modelbench: iip3 and resbias 35.5 ps, "
-          "lgiip3 14.2 ps; the sweep bench 28.4 ps")
+          "lgiip3 17.75 ps; the sweep bench 28.4 ps")
     from zamterm import modelbench
     steps = stepcheck.deck_steps(ROOT / "benches")
     assert steps == {"iip3": pytest.approx(35.5e-12),
                      "resbias": pytest.approx(35.5e-12),
-                     "lgiip3": pytest.approx(14.2e-12),
+                     "lgiip3": pytest.approx(17.75e-12),
                      "sweep": pytest.approx(28.4e-12)}
     assert modelbench.TWO_TONE_STEP == pytest.approx(steps["iip3"])
 
