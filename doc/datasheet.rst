@@ -260,21 +260,23 @@ the replica's current within the ``bias_tracking`` row at every corner.
 Electrical characteristics
 ==========================
 
-Every row of the specification is met at every corner, with the extracted
-lna_core and the other blocks as schematics, the pads, the drawn buses'
-resistance and a base pin capacitance of 80 fF in every bench, in the whole
-sign-off run of 2026-12-23 (run B of the README). The binding figures are
-gain of 15.09 dB (slow_hot), NF of 2.42 dB (slow_hot), S11 of -24.7 dB over
-the typical mismatch samples and -16.5 dB worst corner, IIP3 at 900 kHz of
-+0.06 dBm (fast_cold, 8 pF), a spread of 1.07 dB against 45 MHz, an
-advantage of 9.23 dB over a 10 kohm bias, and 11.03 mW at typical. The
-stretch rows are met: +3.80 dBm (8 pF) and +4.91 dBm (10 pF) at typical
-against +2 dBm, and +5.00 dBm from the level sweep (``make sweep`` of
-2026-12-24). The IIP3 figures are extrapolated to zero step, and a quarter
-of the benches' step moves none of them by 0.1 dB or more. At both ends of the base capacitance range (20 and
-140 fF) every row still holds: the lowest IIP3 is -0.42 dBm (fast_cold,
-8 pF, 20 fF) and the largest spread 1.33 dB (typ, 10 pF, 140 fF). The table
-below gives every row at every corner.
+Every row of the specification is met at every corner in run F of the
+README, the clean-clone ``.ci/run`` of commit 5396843 on 2026-12-24, which
+ended with SIGNOFF PASS. In its benches the four blocks are simulated from
+their extractions, with the pads, the drawn buses' and the bypass straps'
+estimated resistance and a base pin capacitance of 80 fF. The binding
+figures are gain of 14.88 dB (slow_hot), NF of 2.43 dB (slow_hot), S11 of
+-24.4 dB over the typical mismatch samples and -16.9 dB worst corner, IIP3
+at 900 kHz of +0.16 dBm (fast_cold, 8 pF), a spread of 1.06 dB against
+45 MHz, an advantage of 9.16 dB over a 10 kohm bias, and 11.03 mW at
+typical. The stretch rows are met: +3.88 dBm (8 pF) and +5.02 dBm (10 pF)
+at typical against +2 dBm, and +5.10 dBm from the level sweep. The IIP3
+figures are extrapolated to zero step, and a quarter of the benches' step
+moves none of them by 0.1 dB or more. On the circuit before bias_amp,
+bypass and bias_mirror were drawn, both ends of the base capacitance range
+(20 and 140 fF) held every row: the lowest IIP3 was -0.42 dBm (fast_cold,
+8 pF, 20 fF) and the largest spread 1.33 dB (typ, 10 pF, 140 fF), in run E
+of the README. The table below gives every row of run F at every corner.
 
 .. include:: characteristics.rst
 
@@ -282,8 +284,8 @@ Typical curves
 ==============
 
 The curves come from ``signoff sim`` runs of the curves, loop and startup
-benches at the five corners, with the extracted lna_core and the other
-blocks as schematics. The shaded band is 860 to 900 MHz. The data of each
+benches at the five corners on 2026-12-24, with the four blocks simulated
+from their extractions. The shaded band is 860 to 900 MHz. The data of each
 figure are in a CSV file of the same name beside it, whose first line names
 the runs.
 
@@ -291,26 +293,26 @@ the runs.
 
    Gain into the mixer input, v(out) / (Vs / 2), and S11 against frequency
    at the five corners in high gain and at typical in low gain (dashed),
-   drawn by ``make datasheet`` from the curves bench runs of 2026-12-23.
+   drawn by ``make datasheet`` from the curves bench runs of 2026-12-24.
 
 .. figure:: noise_figure.png
 
    Noise figure from .noise with the source at 290 K, as in the noise bench,
    at the five corners in high gain, drawn by ``make datasheet`` from the
-   curves bench runs of 2026-12-23.
+   curves bench runs of 2026-12-24.
 
 .. figure:: loop_gain.png
 
    Bias loop gain by Tian's method at the replica base in high gain, at
    typical and at fast_cold (the lowest high-gain phase margin) with 10 pF
    (solid) and 8 pF (dashed) ports, crossovers and phase margins marked,
-   drawn by ``make datasheet`` from the loop bench runs of 2026-12-23.
+   drawn by ``make datasheet`` from the loop bench runs of 2026-12-24.
 
 .. figure:: startup.png
 
    Ic1 (top), rep_c (solid) and the set point (dotted) after the supply rises
    and after pd is released, at the five corners, drawn by
-   ``make datasheet`` from the startup bench runs of 2026-12-23.
+   ``make datasheet`` from the startup bench runs of 2026-12-24.
 
 .. figure:: sweep.png
 
@@ -334,8 +336,31 @@ lna_core is drawn from the kit's cap_cmim and rppd PCells and its fixed
 npn13G2 cell. Q1's 24 units and the replica's eight sit in one array of four
 rows of eight, with the replica in the middle two by four and a ring of
 dummy units around it. Cx lies under the array, the tank MIMs and Cout to its
-right, and the replica ballast above it. bias_amp, bypass and bias_mirror
-are not drawn yet.
+right, and the replica ballast above it.
+
+.. figure:: bias_amp_layout.png
+
+   bias_amp as drawn by ``make layout``, 278.0 by 259.4 um.
+
+.. figure:: bypass_layout.png
+
+   bypass as drawn by ``make layout``, 214.9 by 157.8 um.
+
+.. figure:: bias_mirror_layout.png
+
+   bias_mirror as drawn by ``make layout``, 159.8 by 59.2 um.
+
+bias_amp, bypass and bias_mirror are drawn from the kit's sg13_lv_nmos,
+sg13_lv_pmos, rppd and cap_cmim PCells. bias_amp's input pair with its
+source resistors and its mirror load are each in common centroid with end
+dummies, and its eight set-point units sit in one row placed so that a
+linear gradient cancels in their 3:5 ratio. bias_mirror's Irep source (220
+fingers) and its diode (4 fingers) share one common centroid, as do their
+cascodes, and its NMOS input mirror is one interdigitated row. The bypass's
+series and tuning switches have wide straps, whose estimated 0.49 and
+0.1 ohm every bench carries. lna_core occupies 40 562 um2, bias_amp
+72 104 um2, bypass 33 911 um2 and bias_mirror 9 462 um2. The top level,
+which places the four blocks and wires them to the pins, is not drawn yet.
 
 .. include:: touchstone.rst
 
@@ -381,8 +406,8 @@ because the current in Cx does not cross rB and rE, and Cmu sees the
 collector swing. Each tone and product is evaluated at its own frequency,
 which matters at 45 MHz spacing.
 
-Run B of the README gives, from the model bench with the 10 pF port (Ic1
-from its power bench):
+Run F of the README gives, from the model bench with the 10 pF port (Ic1
+at the model bench's operating point):
 
 .. list-table::
    :header-rows: 1
@@ -397,44 +422,44 @@ from its power bench):
      - .noise NF
    * - typ
      - 6.54 mA
-     - +4.85 dBm
-     - +4.91 dBm
+     - +4.96 dBm
+     - +5.02 dBm
      - 0.06 dB
-     - +1.18 dBm
-     - 1.40 dB
-     - 1.50 dB
+     - +1.26 dBm
+     - 1.41 dB
+     - 1.51 dB
    * - slow_cold
      - 5.06 mA
-     - +2.21 dBm
-     - +2.41 dBm
-     - 0.20 dB
-     - +0.76 dBm
-     - 1.25 dB
-     - 1.44 dB
+     - +2.38 dBm
+     - +2.62 dBm
+     - 0.24 dB
+     - +0.93 dBm
+     - 1.26 dB
+     - 1.45 dB
    * - slow_hot
      - 8.60 mA
-     - +7.34 dBm
-     - +5.69 dBm
-     - 1.65 dB
-     - +6.05 dBm
-     - 2.26 dB
-     - 2.42 dB
+     - +7.51 dBm
+     - +5.89 dBm
+     - 1.62 dB
+     - +6.20 dBm
+     - 2.27 dB
+     - 2.43 dB
    * - fast_cold
      - 5.09 mA
-     - +0.63 dBm
-     - +0.78 dBm
-     - 0.15 dB
-     - -2.65 dBm
+     - +0.72 dBm
+     - +0.91 dBm
+     - 0.19 dB
+     - -2.58 dBm
      - 0.94 dB
      - 0.99 dB
    * - fast_hot
-     - 8.76 mA
-     - +5.55 dBm
-     - +5.86 dBm
-     - 0.31 dB
-     - +2.71 dBm
-     - 1.63 dB
-     - 1.67 dB
+     - 8.77 mA
+     - +5.65 dBm
+     - +5.95 dBm
+     - 0.29 dB
+     - +2.77 dBm
+     - 1.64 dB
+     - 1.68 dB
 
 The model meets its 2 dB agreement at every corner, and its own IIP3 meets
 -4 dBm at every corner (rows ``model_agreement`` and ``model_iip3``). At
@@ -507,16 +532,21 @@ noise of base and collector, but not the bias amplifier's MOS noise.
 Limitations
 ===========
 
-- The extraction of lna_core is capacitance only. The base and emitter
+- The extractions are capacitance only. lna_core's base and emitter
   buses add about 0.33 and 0.37 ohm from the pins to the 24 units,
   estimated by hand from the drawn geometry. With such resistors added to
   the schematic, NF rose by about 0.1 dB and the worst IIP3 fell by about
   0.5 dB (design notes, section Bus resistance outside the extraction).
+  The wiring of bias_amp adds about 1.6 ohm to Q1's base feed and 3.6 ohm
+  to the replica's, which no bench carries; they move Ic1 by about 0.01%
+  (design notes, wiring resistance of the MOS blocks).
 - The coils are lumped models with a constant Q of 15 and no
   self-resonance. A real coil's loss and parasitic capacitance move the
   match, the gain and NF.
-- bias_amp, bypass and bias_mirror are not drawn yet. They are simulated as
-  schematics with junction areas and estimated wire loads.
+- The top level is not drawn yet. The four blocks are simulated from their
+  extractions, but the wiring between them and to the pins is in no
+  extraction. The bypass's strap resistance is estimated from its drawn
+  geometry, as are the core's buses.
 - The pad capacitance is estimated from the pad cell, because the PDK's
   bondpad model is empty. The top level's base wiring is not extracted yet,
   and it must stay within the base capacitance range of the application

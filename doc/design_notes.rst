@@ -3512,6 +3512,32 @@ the patched blocks, then 68 s for the ``xn2_pair_on_nsrc1`` fault's
 
    lgiip3 now runs at 17.75 ps.
 
+The clean-clone ``.ci/run`` of 5396843 (run F of the README), with all
+five changes, passed with SIGNOFF PASS on every configuration and every
+test in 1639 s, zamterm.toml in 1617 s. Its rows ended at 1559 s and the
+two faults took 35 s. Every figure equals the run of 1e2d15d but lgiip3's
+(+25.33 dBm worst, at slow_hot, as before) and the faults'. Yet the same
+iip3 runs summed to 5691 s against 4866 s, and the tests took 193 s against
+136 s: the shared cores ran about a sixth slower than half an hour before.
+The run lies inside the 30 minutes that CI allows and over the 25 minutes
+that the project aims at. Its bench table:
+
+::
+
+   bench       runs  longest s   total s
+   iip3          20      386.6    5691.2
+   job            5      140.1     659.6
+   lgiip3         5      446.1    1655.9
+   loop          10        3.7      27.5
+   model          5      463.1    2238.8
+   noise          5        4.8      20.2
+   power         25       10.9     229.1
+   resbias        1      308.7     308.7
+   sparam        25        7.4     143.3
+   startup        5       13.0      61.9
+   stress        10       41.9     390.7
+   sweep          1      377.9     377.9
+
 Not done:
 
 - The model bench's transistor two-tone repeats the iip3 deck's 10 pF run

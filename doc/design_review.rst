@@ -12,7 +12,9 @@ sign-off's run time and the first command were measured on clean clones
 (cases F1 and F4). Each finding below was fixed, and the last
 column names the bench, test or run that now shows the case. Run A is the
 whole sign-off run before the pads, and run B the one that the README's
-results table comes from. A finding whose part is not built yet (D9) is
+results table came from before the MOS blocks were drawn; run F, the
+clean-clone ``.ci/run`` of 5396843 with all four blocks extracted, is the
+one that it comes from now. A finding whose part is not built yet (D9) is
 listed in ``signoff/pending`` and is not in this table.
 
 .. list-table::
@@ -113,9 +115,10 @@ listed in ``signoff/pending`` and is not in this table.
        so such a planted fault proves nothing.
      - medium
      - Planted faults must cross a limit.
-     - ``cz_left_out`` (loop phase margin) and ``irep_half_units`` (the
-       model's IIP3, row ``model_iip3``) in ``signoff/zamterm.toml``, and
-       ``rq_half_length`` in ``signoff/lna_core.toml`` (core gain).
+     - ``cz_left_out`` (loop phase margin) and ``xn2_pair_on_nsrc1``
+       (gain) in ``signoff/zamterm.toml``, ``rq_half_length`` in
+       ``signoff/lna_core.toml`` (core gain) and ``xra_double_length`` in
+       ``signoff/bypass.toml`` (the arm's resistance).
    * - R12
      - Fine steps throughout made the job bench the longest run, not the
        two-tone.

@@ -173,3 +173,23 @@ def test_cells_of_the_run_are_named(tmp_path):
                     "--out", str(out)])
     text = " ".join(out.read_text().split())
     assert "simulated lna_core extracted and bias_amp as schematics" in text
+
+
+def test_samples_of_a_row_with_settings(tmp_path):
+    print("iip3_mismatch: ten samples written 'typ spacings=1 sample K'")
+    lines = ["row,where,value,unit,netlist"] + [
+        f"iip3_mismatch,typ spacings=1 sample {k},{4.9 + k / 100:g},dBm,configured"
+        for k in range(1, 11)]
+    rows = render(tmp_path, "\n".join(lines) + "\n")
+    cells = rows["iip3_mismatch"]
+    assert cells[column(rows, "Status")] == "met"
+    assert cells[column(rows, "Samples: worst, mean, sigma (count)")].endswith("(10)")
+
+
+def test_a_sample_short_of_its_settings_misses(tmp_path):
+    print("iip3_mismatch: nine samples with spacings=1 and one without")
+    lines = ["row,where,value,unit,netlist"] + [
+        f"iip3_mismatch,typ spacings=1 sample {k},5,dBm,configured"
+        for k in range(1, 10)] + ["iip3_mismatch,typ sample 10,5,dBm,configured"]
+    rows = render(tmp_path, "\n".join(lines) + "\n")
+    assert rows["iip3_mismatch"][column(rows, "Status")].startswith("missed")

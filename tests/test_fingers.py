@@ -63,17 +63,19 @@ def test_other_devices_pass_unchanged():
     assert params(device)["w"] == "8u" and params(device)["ng"] == "3"
 
 
-@pytest.mark.parametrize("text", [
-    HEAD + "X0 a g b vss sg13_lv_nmos l=0.13u\n" + TAIL,
-    HEAD + "X0 a g b vss sg13_lv_nmos w=5u l=0.13u as\n" + TAIL,
-    HEAD + "X0 a g b vss sg13_lv_nmos w=5x l=0.13u\n" + TAIL,
-    HEAD + "X0 a g b vss sg13_lv_nmos w=5u\n+ l=0.13u\n" + TAIL,
-    "X0 a g b vss sg13_lv_nmos w=5u l=0.13u\n",
+@pytest.mark.parametrize("step,text", [
+    ("merge", HEAD + "X0 a g b vss sg13_lv_nmos l=0.13u\n" + TAIL),
+    ("merge", HEAD + "X0 a g b vss sg13_lv_nmos w=5u l=0.13u as\n" + TAIL),
+    ("merge", HEAD + "X0 a g b vss sg13_lv_nmos w=5x l=0.13u\n" + TAIL),
+    ("merge", HEAD + "X0 a g b vss sg13_lv_nmos w=5u\n+ l=0.13u\n" + TAIL),
+    ("merge", "X0 a g b vss sg13_lv_nmos w=5u l=0.13u\n"),
+    ("inert", HEAD + "X0 a sg13_lv_nmos w=5u\n" + TAIL),
+    ("inert", "X0 vss vss vss vss sg13_lv_nmos w=5u l=0.13u\n"),
 ])
-def test_garbled_netlists_fail(text):
-    print(f"garbled netlist {text!r}")
+def test_garbled_netlists_fail(step, text):
+    print(f"garbled netlist {text!r} through {step}")
     with pytest.raises(MeasureError):
-        fingers.merge(text)
+        getattr(fingers, step)(text)
 
 
 def test_command_writes_the_merged_netlist(tmp_path, capsys):
@@ -140,16 +142,6 @@ def test_devices_on_one_net_are_left_out():
         assert name in kept
     assert kept.splitlines()[:2] == HEAD.splitlines()
     assert kept.splitlines()[-1] == ".ends"
-
-
-@pytest.mark.parametrize("text", [
-    HEAD + "X0 a sg13_lv_nmos w=5u\n" + TAIL,
-    "X0 vss vss vss vss sg13_lv_nmos w=5u l=0.13u\n",
-])
-def test_garbled_netlists_fail_the_drop(text):
-    print(f"garbled netlist {text!r}")
-    with pytest.raises(MeasureError):
-        fingers.inert(text)
 
 
 def test_command_reports_the_devices_left_out(tmp_path, capsys):

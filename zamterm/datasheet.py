@@ -18,8 +18,9 @@ CONFIG = Path("signoff/zamterm.toml")
 OUTPUT = Path("doc/characteristics.rst")
 GENERATOR = "python3 -m zamterm.datasheet"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?: sample (?P<sample>\d+))?"
-                   r"(?P<at>(?: [A-Za-z_]\w*=\S+)*)")
+# signoff writes a row's settings before the sample: "typ spacings=1 sample 3"
+WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?P<at>(?: [A-Za-z_]\w*=\S+)*)"
+                   r"(?: sample (?P<sample>\d+))?")
 CELL = re.compile(r"^\* (\w+)(, extracted\b.*)?$", re.M)
 NOT_COVERED = "-"
 TYPICAL = "typ"
@@ -189,11 +190,12 @@ def read_values(path, config):
 
 def expected(row, config):
     """The (corner, sample, at) of every figure that the row is judged on."""
-    if row.samples:
-        return {(TYPICAL, k, ()) for k in range(1, row.samples + 1)}
     names = sorted(row.at)
     combinations = [tuple(zip(names, chosen)) for chosen
                     in itertools.product(*(row.at[n] for n in names))]
+    if row.samples:
+        return {(TYPICAL, k, at) for k in range(1, row.samples + 1)
+                for at in combinations}
     return {(corner, None, at) for corner in (row.corners or config.corners)
             for at in combinations}
 

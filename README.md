@@ -38,128 +38,122 @@ The coils (U) are lumped models with Q 15 outside the drawn circuit.
 
 ## Results
 
-The figures below come from these runs on 2026-12-23 (B to E) and
-2026-12-24 (S and X), on the circuits, layout, benches and model committed
-with this table:
+The tables below come from run F, the clean-clone `.ci/run` of commit
+5396843 on 2026-12-24, with an empty HOME, on 8 cores. It ended with
+SIGNOFF PASS on all five configurations and passed every test, in 1639 s (27.3 minutes).
+In every bench of `signoff/zamterm.toml` the four blocks are simulated from
+their extractions, with the pads, the drawn buses' and straps' estimated
+resistance and a base pin capacitance of 80 fF; the wiring of the top level,
+which is not drawn yet, is in none of them. The figures are in the run's
+`build/signoff/zamterm/spec/table.md` and `values.csv`.
 
-- B: the whole `signoff run signoff/zamterm.toml` of commit d92e3fa, in
-  which every bench simulates the extracted lna_core and the other blocks as
-  schematics with junction areas and estimated wire loads, and carries the
-  pads, the drawn buses' resistance and a base pin capacitance of 80 fF
-  (spec/table.md and values.csv of that run). Two of its runs failed to
-  find an operating point at the two-tone benches' tight tolerance (iip3
-  typical mismatch sample 6 and lgiip3 at slow_cold), so it ended in
-  SIGNOFF FAIL. A 0.1 pS shunt on every node of those decks fixed both, and
-  the two rows that they feed are given from run D (design notes, operating
-  point at the two-tone tolerance).
-- C: `signoff run signoff/lna_core.toml` in the `.ci/run` of run D, the
-  drawn core alone with its pads, which ends in SIGNOFF PASS with no DRC
-  error and an LVS match.
-- D: the `.ci/run` of the commit that adds the shunt, on a clean clone with
-  an empty HOME.
-- E: `signoff sim signoff/zamterm.toml iip3 --corner
-  typ,slow_cold,slow_hot,fast_cold,fast_hot --at cport=8p,10p --at
-  cbase=20f,140f --samples 0`, both ends of the base pin's capacitance range.
-- S: the runs of `make stepcheck-sweep`, the sweep bench at typical at
-  28.4, 14.2 and 7.1 ps; its 28.4 ps point is the sweep as sign-off runs it,
-  on the circuits of run D (design notes, step error of the two-tone
-  benches).
-- X: the crossings of the corner ranges, run once outside CI on the
-  circuits of run D, with the pads and the 0.65 pF Csh (run X2 of the
-  design notes, crossings of the corner ranges).
+The typical column is the nominal typical run with a 10 pF port. The worst
+columns cover the five corners, both port capacitances and, for the rows
+with samples, the typical mismatch samples. signoff judges a row that has
+samples on the typical samples alone, so the project adds an S11 row
+without samples that holds every corner. The model column gives the
+Volterra model's figure at typical and, after the slash, at its worst
+corner, from the model bench (10 pF port).
 
-signoff marks every row of run B as met on the schematic, because only
-lna_core is extracted. The typical column is the nominal typical run with a
-10 pF port. The worst columns cover the five corners, both port
-capacitances and, for the rows with samples, the typical mismatch samples.
-signoff judges a row that has samples on the typical samples alone, so the
-project adds an S11 row without samples that holds every corner. The model
-column gives the Volterra model's figure at typical and, after the slash,
-at its worst corner, from the model bench of run B (10 pF port).
-
-The iip3 and resbias benches run each tone pair at fixed 28.4 ps steps and
-again at 14.2 ps to the end of the first window, and extrapolate the figure
-to zero step, and so does the level sweep. `make
+The iip3 and resbias benches and the model's transistor two-tone run each
+tone pair at fixed 35.5 ps steps and again at 17.75 ps to the end of the
+first window, and extrapolate the figure to zero step; the level sweep does
+the same from 28.4 and 14.2 ps, and lgiip3 runs at 17.75 ps alone. `make
 stepcheck` showed that a quarter of the step moves no figure by 0.1 dB or
-more: iip3 at typical and fast_cold, resbias at typical, lgiip3 (14.2 ps
-alone) at typical and slow_hot and the sweep at typical (design notes, step
-error of the two-tone benches). Every two-tone figure of run B lies at
-least 30 dB above the floor that its bench prints beside it (lgiip3 at
-fast_cold), and every high-gain one at least 45 dB.
+more (design notes, step error of the two-tone benches, and sign-off run
+time with the drawn blocks). Every two-tone figure of run F lies at least
+37 dB above the half-bin floor that its bench prints beside it
+(lgiip3 at fast_cold), and every high-gain one at least 47 dB; the sweep's
+-45 dBm level lies 26.9 dB above its half-bin floor and 21.5 dB above its
+step floor.
 
-| Row | Limit | Typical (B) | Worst (B) | Where (B) | Model | Status |
+| Row | Limit | Typical | Worst | Where | Model | Status |
 |---|---|---|---|---|---|---|
-| Gain at 880 MHz | >= 13 dB | 15.90 dB | 15.09 dB | slow_hot | | met, extracted core |
-| NF at 880 MHz | <= 3.0 dB | 1.50 dB | 2.42 dB | slow_hot | | met, extracted core |
-| S11, 860 to 900 MHz | <= -9 dB | -26.7 dB | -24.7 dB | typ sample 9 | | met, extracted core |
-| IIP3, 900 kHz spacing | >= -4 dBm | +4.91 dBm | +0.06 dBm | fast_cold, 8 pF | +4.85 / +0.63 dBm | met, extracted core |
-| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.87 dB | 1.07 dB | fast_cold, 8 pF | | met, extracted core |
-| Advantage over 10 kohm bias | >= 4 dB | 9.23 dB | | typ only | | met, extracted core |
-| Power | <= 12.5 mW | 11.03 mW | 11.50 mW | typ sample 9 | | met |
-| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.41 V | 1.55 V | fast_cold, 8 pF | | met, extracted core |
-| Loop phase margin | >= 45 deg | 65.2 deg | 62.9 deg | fast_cold | | met, extracted core |
-| Start-up | <= 5 us | 0.63 us | 0.74 us | slow_cold | | met, extracted core |
-| Function, transient gain | >= 13 dB | 15.83 dB | 14.97 dB | slow_hot | | met, extracted core |
-| Model agreement, 900 kHz, 10 pF | <= 2 dB | 0.06 dB | 1.65 dB | slow_hot | | met, extracted core |
-| IIP3 at typical (stretch) | >= +2 dBm | +4.91 dBm | +3.80 dBm | typ, 8 pF | +4.85 dBm | met, extracted core |
-| IIP3 from the level sweep (stretch) | >= -4 dBm | +5.00 dBm (run S) | | typ only | | met, extracted core |
+| Gain at 880 MHz | >= 13 dB | 15.71 dB | 14.88 dB | slow_hot | | met |
+| NF at 880 MHz | <= 3.0 dB | 1.51 dB | 2.43 dB | slow_hot | | met |
+| S11, 860 to 900 MHz | <= -9 dB | -26.1 dB | -24.4 dB | typ sample 20 | | met |
+| IIP3, 900 kHz spacing | >= -4 dBm | +5.02 dBm | +0.16 dBm | fast_cold, 8 pF | +4.96 / +0.72 dBm | met |
+| IIP3 spread, 900 kHz against 45 MHz | <= 2 dB | 0.89 dB | 1.06 dB | fast_cold, 8 pF | | met |
+| Advantage over 10 kohm bias | >= 4 dB | 9.16 dB | | typ only | | met |
+| Power | <= 12.5 mW | 11.03 mW | 11.47 mW | typ sample 20 | | met |
+| Collector peak, two tones of -25 dBm | <= 1.6 V | 1.41 V | 1.55 V | fast_cold, 8 pF | | met |
+| Loop phase margin | >= 45 deg | 64.3 deg | 62.0 deg | fast_cold, 10 pF | | met |
+| Start-up | <= 5 us | 0.60 us | 0.72 us | slow_cold | | met |
+| Function, transient gain | >= 13 dB | 15.65 dB | 14.76 dB | slow_hot | | met |
+| Model agreement, 900 kHz, 10 pF | <= 2 dB | 0.06 dB | 1.62 dB | slow_hot | | met |
+| IIP3 at typical (stretch) | >= +2 dBm | +5.02 dBm | +3.88 dBm | typ, 8 pF | +4.96 dBm | met |
+| IIP3 from the level sweep (stretch) | >= -4 dBm | +5.10 dBm | | typ only | | met |
 
-IIP3 at 900 kHz by corner and port (run B), with the spread against 45 MHz:
+IIP3 at 900 kHz by corner and port (run F), with the spread against 45 MHz:
 
 | Corner | 8 pF | 10 pF | Spread, 8 / 10 pF |
 |---|---|---|---|
-| typ | +3.80 dBm | +4.91 dBm | 0.79 / 0.87 dB |
-| slow_cold | +1.84 dBm | +2.41 dBm | 0.61 / 0.86 dB |
-| slow_hot | +5.26 dBm | +5.69 dBm | 0.13 / 0.03 dB |
-| fast_cold | +0.06 dBm | +0.78 dBm | 1.07 / 0.98 dB |
-| fast_hot | +5.03 dBm | +5.86 dBm | 0.64 / 0.53 dB |
+| typ | +3.88 dBm | +5.02 dBm | 0.80 / 0.89 dB |
+| slow_cold | +2.01 dBm | +2.62 dBm | 0.63 / 0.91 dB |
+| slow_hot | +5.44 dBm | +5.89 dBm | 0.14 / 0.00 dB |
+| fast_cold | +0.16 dBm | +0.91 dBm | 1.06 / 0.99 dB |
+| fast_hot | +5.10 dBm | +5.95 dBm | 0.62 / 0.54 dB |
 
-At both ends of the base pin's capacitance range (run E) every row still
-holds. The lowest IIP3 at 900 kHz is -0.42 dBm (fast_cold, 8 pF, 20 fF),
-the largest spread 1.33 dB (typ, 10 pF, 140 fF), and the lowest typical
-figure +3.10 dBm (8 pF, 20 fF). The datasheet gives the whole table.
-
-Over the typical mismatch samples of run B that ran, IIP3 at 900 kHz spans
-+4.77 to +4.99 dBm. Sample 6 gave no figure in run B, so the row is judged
-in run D. The crossings of run X held every row: the lowest IIP3 at 900 kHz
-is -0.34 dBm (slow HBT with fast passives, cold, 1.08 V, 8 pF port) and the
-largest spread 1.22 dB.
-
-The level sweep of run S fits IM3 over -45 to -25 dBm a tone, each level
-moved to zero step from 28.4 and 14.2 ps, and reads +5.00 dBm. Its IM3
-follows the 3:1 line within 2.85 to 3.03 dB/dB between neighbouring levels.
-At a quarter of the step the fit reads +5.02 dBm, 0.023 dB higher, and no
-level moves by more than 0.062 dB. The stretch row holds by 9 dB.
+Over the ten typical mismatch samples, IIP3 at 900 kHz spans +4.93 to
++5.11 dBm. The level sweep fits IM3 over -45 to -25 dBm a tone, each level
+moved to zero step, and reads +5.10 dBm, with IM3 on the 3:1 line within
+2.85 to 3.04 dB/dB between neighbouring levels. The stretch row holds by
+9 dB.
 
 The project's aims print how far the macro is from them and gate nothing:
-IIP3 at typical reads +3.80 dBm (8 pF) and +4.91 dBm (10 pF) against
-+8 dBm. IIP3 at every corner is above 0 dBm in run B, and at the lower end
-of the base capacitance range it misses 0 dBm at fast_cold with the 8 pF
-port (-0.42 dBm, run E).
+IIP3 at typical reads +3.88 dBm (8 pF) and +5.02 dBm (10 pF) against
++8 dBm, and IIP3 at every corner is above 0 dBm.
 
-Rows that the project adds:
+Rows that the project adds, and each drawn block's own row from its
+configuration in run F:
 
-| Row | Limit | Typical (B) | Worst (B) | Where (B) | Status |
+| Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| S11 at every corner | <= -9 dB | -26.7 dB | -16.5 dB | fast_cold | met |
+| S11 at every corner | <= -9 dB | -26.1 dB | -16.9 dB | fast_cold | met |
 | Ic1 over 24/8 times the replica's current | 0.95 to 1.05 | 0.994 | 0.990 | fast_cold | met |
-| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.967 to 1.043 | typ samples | met |
-| IIP3 over 10 typical mismatch samples, 10 pF | >= -4 dBm | | +4.77 to +4.99 dBm over 9 samples | typ samples | run D |
-| Loop gain margin | >= 10 dB | 24.5 dB | 23.2 dB | fast_hot | met |
-| Low-gain gain, transient | -8 to -2 dB | -6.40 dB | -7.02 dB | fast_hot | met |
-| Low-gain S11 | <= -6 dB | -8.8 dB | -7.2 dB | slow_hot | met |
-| Low-gain IIP3, two tones of -20 dBm | >= +10 dBm | +32.1 dBm | +25.9 dBm | slow_hot, slow_cold in run D | run D |
+| The same over 20 typical mismatch samples | 0.9 to 1.1 | | 0.968 to 1.043 | typ samples | met |
+| IIP3 over 10 typical mismatch samples, 10 pF, 900 kHz pair alone | >= -4 dBm | | +4.93 to +5.11 dBm | typ samples | met |
+| Loop gain margin | >= 10 dB | 23.7 dB | 22.5 dB | fast_hot, 10 pF | met |
+| Low-gain gain, transient | -8 to -2 dB | -6.50 dB | -7.06 dB | slow_hot | met |
+| Low-gain S11 | <= -6 dB | -8.6 dB | -7.1 dB | slow_hot | met |
+| Low-gain IIP3, two tones of -20 dBm | >= +10 dBm | +31.2 dBm | +25.3 dBm | slow_hot | met |
 | Mode switch time | <= 1 us | 0.05 us | 0.09 us | slow_cold | met |
 | Power-down current, reference on | <= 5 uA | 0.02 uA | 3.11 uA | fast_hot | met |
 | DC at out, mixer biased at 0.6 V | 0.58 to 0.62 V | 0.600 V | 0.600 V | both modes | met |
-| Gain of the drawn core alone (run C) | >= 13 dB | 16.26 dB | 14.76 dB | slow_hot | met |
-| Model IIP3, 900 kHz, 10 pF, every corner | >= -4 dBm | +4.85 dBm | +0.63 dBm | fast_cold | met, model |
+| Model IIP3, 900 kHz, 10 pF, every corner | >= -4 dBm | +4.96 dBm | +0.72 dBm | fast_cold | met, model |
+| lna_core alone: gain (`lna_core.toml`) | >= 13 dB | 16.26 dB | 14.76 dB | slow_hot | met |
+| bias_amp alone: open-loop DC gain, rep_c to rep_b (`bias_amp.toml`) | >= 20 dB | 22.59 dB | 20.25 dB | slow_cold | met |
+| bypass alone: series arm at 880 MHz, low gain (`bypass.toml`) | 22 to 53 ohm | 39.4 ohm | 45.9 ohm | slow_hot | met |
+| bias_mirror alone: Irep over iref (`bias_mirror.toml`) | 106.7 to 113.3 | 110.3 | 109.7 to 111.6 | slow_hot, fast_hot | met |
 
-The planted faults are caught in run B: leaving out Cz, which sets Rx's
-zero, drops the loop phase margin below 45 degrees, and drawing the Irep
-source with half its fingers halves Ic1 and drops the model's IIP3 below
-its -4 dBm row. In run C, Rq drawn at half its length drops the core's gain
-below 13 dB.
+Each configuration of a drawn block has its DRC clean and its LVS matched
+in run F. The planted faults are caught in run F: leaving out Cz (schematic
+and layout), which sets Rx's zero, drops the loop phase margin to
+13.2 degrees (fast_cold, 8 pF); dropping the drain of Xn2's right pair of
+fingers onto the nsrc1 track (schematic and layout) quarters Irep and drops
+the gain to 9.52 dB (slow_hot); Rq drawn at half its length drops the
+core's gain to 11.18 dB (slow_hot); and the bypass arm's rppd drawn at twice
+its length raises the arm to 62.0 to 79.8 ohm.
+
+Earlier runs, on the circuit before bias_amp, bypass and bias_mirror were
+drawn (they were simulated as schematics with estimated wire loads), give
+what run F does not repeat:
+
+- E: `signoff sim signoff/zamterm.toml iip3 --corner
+  typ,slow_cold,slow_hot,fast_cold,fast_hot --at cport=8p,10p --at
+  cbase=20f,140f --samples 0` on 2026-12-23, both ends of the base pin's
+  capacitance range. Every row still held. The lowest IIP3 at 900 kHz was
+  -0.42 dBm (fast_cold, 8 pF, 20 fF), the largest spread 1.33 dB (typ,
+  10 pF, 140 fF), and the lowest typical figure +3.10 dBm (8 pF, 20 fF).
+  The datasheet gives the whole table.
+- S: the runs of `make stepcheck-sweep` on 2026-12-24, the sweep bench at
+  typical at 28.4, 14.2 and 7.1 ps. At a quarter of the step the fit read
+  0.023 dB higher, and no level moved by more than 0.062 dB.
+- X: the crossings of the corner ranges, run once outside CI on 2026-12-24
+  with the pads and the 0.65 pF Csh (run X2 of the design notes, crossings
+  of the corner ranges). Every row held: the lowest IIP3 at 900 kHz was
+  -0.34 dBm (slow HBT with fast passives, cold, 1.08 V, 8 pF port) and the
+  largest spread 1.22 dB.
 
 Every row that is not met, and every part that is not built, is listed with
 its reason in `signoff/pending`, which CI prints.
@@ -207,6 +201,10 @@ make typ     # installs the Python packages, draws and extracts every block, run
 make test    # installs the Python packages and runs the tests
 ```
 
+`make typ` runs those benches in one `signoff sim` call on every core. On a
+clean clone of eaeb706 with an empty HOME it took 539 s on 8 cores (the
+volterra bench, which no row reads now, was still in it).
+
 `make touchstone` writes the macro's S-parameters at every corner in both
 modes to `build/touchstone/`, in about a minute.
 
@@ -224,7 +222,34 @@ configuration, and `make pending` prints what is still open. CI runs
 `.ci/run`, which installs what it uses, draws and extracts every block, runs
 `signoff run` on every configuration in `signoff/` side by side with `make
 test`, prints each configuration's log, time and bench run times, then the
-tests' output and `signoff/pending`.
+tests' output and `signoff/pending`. The clean-clone `.ci/run` of run F took
+1639 s (27.3 minutes) on 8 cores, and printed this table for `signoff/zamterm.toml`
+(seconds from each run's start to its last file, summed over the bench's
+runs; the sweep's one run holds ten ngspice runs side by side):
+
+```
+bench       runs  longest s   total s
+iip3          20      386.6    5691.2
+job            5      140.1     659.6
+lgiip3         5      446.1    1655.9
+loop          10        3.7      27.5
+model          5      463.1    2238.8
+noise          5        4.8      20.2
+power         25       10.9     229.1
+resbias        1      308.7     308.7
+sparam        25        7.4     143.3
+startup        5       13.0      61.9
+stress        10       41.9     390.7
+sweep          1      377.9     377.9
+```
+
+That is inside the 30 minutes that CI allows, but over the 25 minutes that
+the project keeps it under. The machine's speed varies: the run of 1e2d15d
+half an hour earlier, which held more work (lgiip3 at 14.2 ps, the volterra
+bench and a slower fault), took 1596 s, and the same iip3 runs summed to
+4866 s there against 5691 s here. Its runs sum to 11 805 s, with the
+sweep's counted once, so a machine with 2 cores would need roughly 100
+minutes (design notes, sign-off run time with the drawn blocks).
 
 `make model` runs the model bench at the five corners, the iip3 and
 resbias benches at typical and the `second` bench at 28 points, in about 45
@@ -249,7 +274,7 @@ it (`--at tstep=...`), in about an hour and a half on eight cores. It tables eve
 into `build/stepcheck/stepcheck.txt` and fails if a figure at the deck's
 step lies 0.1 dB or more from the figure at a quarter of it.
 
-`make sweep` runs the sweep bench at typical on the extracted core (about
+`make sweep` runs the sweep bench at typical on the four extracted blocks (about
 4 minutes on eight cores) and writes `doc/sweep.csv` and
 `doc/sweep.png` from that run. Every level runs at fixed 28.4 ps steps over
 both windows and again at 14.2 ps to the end of the first, under
@@ -383,7 +408,7 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `sparam` | gain, S11, collector impedance, low-gain gain and S11, DC at out | .ac in both modes |
 | `noise` | NF | .noise at 880 MHz |
 | `iip3` | IIP3 at 900 kHz and 45 MHz spacing, spread, step error | two tones of -35 dBm, fixed trapezoidal steps of 35.5 ps and again at 17.75 ps to the end of the first window, extrapolated to zero step, DFT over two whole beats |
-| `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 14.2 ps steps |
+| `lgiip3` | low-gain IIP3 at both spacings | the iip3 bench in low gain with two tones of -20 dBm and 17.75 ps steps |
 | `sweep` | IIP3 from a fitted level sweep, IM3 slopes, step check | the iip3 bench's 900 kHz pair at -45 to -25 dBm in 5 dB steps at 28.4 ps and again at 14.2 ps over the first window, moved to zero step, typical only; 3:1 and 1:1 lines fitted to both IM3 sides, the lower intercept |
 | `resbias` | advantage over a 10 kohm bias | the same extrapolated two-tone on the macro and on the core biased through 10 kohm and the choke |
 | `stress` | collector peak, Q1's DC base current and Ic1 with and without tones | two tones of -25 dBm at 857.5 and 902.5 MHz |
@@ -393,7 +418,7 @@ source with a 5 Mohm shunt. Tone power is the available power of the source.
 | `power` | power, power-down current, Ic1 tracking | transient, no RF |
 | `core` | gain of lna_core alone | .ac on the drawn core with its coils, port and mixer, biased through the choke for Ic1 of 6.6 mA |
 | `model` | the model's IIP3 and NF, the transistors' IIP3 and NF, their difference, the model's parameters | command bench (`zamterm/modelbench.py`): the operating point, a DC sweep of lna_core for g1 to g3, .ac runs of the macro with the gain units left out for the terminations, .noise, and its own two-tone at 900 kHz |
-| `volterra` | the model's IIP3 and NF | the model bench without the transistors' .noise and two-tone, for the model's fault |
+| `volterra` | the model's IIP3 and NF | the model bench without the transistors' .noise and two-tone; no row reads it |
 | `touchstone` | S21 and S11 at 880 MHz in both modes | .ac from 100 MHz to 3 GHz, 50 ohm at rfin and at out in place of the port model and mixer, each port driven in turn; no row reads it |
 | `curves` | gain at 880 MHz in both modes | .ac from 600 MHz to 1.2 GHz in both modes and .noise from 700 MHz to 1.05 GHz in high gain, for the datasheet's curves; no row reads it |
 
