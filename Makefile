@@ -121,8 +121,8 @@ $(LAYOUTS): layout-%:
 # Add the self-heating switch to Magic's extraction, so that the loop bench
 # can run the extracted core with selft=0. Name the replica units as in the
 # schematic, because Magic numbers them and the power bench probes each
-# XQr_k by name. Drop the 28 dummy units, whose four terminals all sit on
-# gnd: they carry no current and load no net, and they cost a third of each
+# XQr_k by name. zamterm.fingers drops the 28 dummy units, whose four
+# terminals all sit on gnd: they carry no current and load no net, and they cost a third of each
 # transient's run time. Nominal runs are unchanged, but the mismatch samples
 # draw other values, because the dummies no longer take draws.
 # Merge the MOS blocks' fingers, which Magic writes one a device: with the
@@ -140,10 +140,10 @@ $(LAYOUTS): layout-%:
 BYPASS_STRAPS = --series gseries:base:0.49 --series gtune:gnd:0.1
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) -m zamterm.fingers build/extracted/lna_core.spice build/layout/lna_core.one.spice
 	sed -e '1s/.*/* lna_core, Magic extraction with the selft switch and replica names added and the grounded dummy units left out by make extract/' -e '/^\.subckt lna_core /s/$$/ selft=1/' -e '/ npn13g2 /s/$$/ selft={selft}/' \
-		build/extracted/lna_core.spice | \
-		awk '$$2 == "gnd" && $$3 == "gnd" && $$4 == "gnd" && $$5 == "gnd" && $$6 == "npn13g2" { next } \
-			$$2 == "rep_c" && $$3 == "rep_b" && $$4 == "rep_e" && $$6 == "npn13g2" { $$1 = "XQr_" ++units } { print }' > build/layout/lna_core.spice
+		build/layout/lna_core.one.spice | \
+		awk '$$2 == "rep_c" && $$3 == "rep_b" && $$4 == "rep_e" && $$6 == "npn13g2" { $$1 = "XQr_" ++units } { print }' > build/layout/lna_core.spice
 	signoff extract signoff/bias_amp.toml bias_amp
 	$(PYTHON) -m zamterm.fingers build/extracted/bias_amp.spice build/layout/bias_amp.spice
 	signoff extract signoff/bypass.toml bypass

@@ -93,11 +93,11 @@ def new_layout():
     # drawings started together delete each other's file. Load it from a
     # folder of this process's own.
     own = tempfile.mkdtemp(prefix="zamterm-pycell-")
-    tempfile.tempdir = own
+    before, tempfile.tempdir = tempfile.tempdir, own
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     finally:
-        tempfile.tempdir = None
+        tempfile.tempdir = before
         shutil.rmtree(own, ignore_errors=True)
     layout = db.Layout()
     layout.dbu = 0.001
