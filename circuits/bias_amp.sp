@@ -58,14 +58,14 @@ XCbig6 out gnd cap_cmim w=67.705u l=67.705u
 XCbig7 out gnd cap_cmim w=67.705u l=67.705u
 XCbig8 out gnd cap_cmim w=67.705u l=67.705u
 
-* lead network on the replica collector
+* Rx-Cz zero network on the replica collector
 * Rx carries no DC, so the loop keeps no static error.
-XRx rep_c lead gnd rppd w=2u l=4.36u ; 600 ohm, sets the loop's output resistance above the zero
+XRx rep_c rxcz gnd rppd w=2u l=4.36u ; 600 ohm, sets the loop's output resistance above the zero
 * 129.1 um square drawn as four 64.55 um units for the same limit.
-XCz1 lead gnd cap_cmim w=64.55u l=64.55u ; 25 pF in all, zero near 10 MHz
-XCz2 lead gnd cap_cmim w=64.55u l=64.55u
-XCz3 lead gnd cap_cmim w=64.55u l=64.55u
-XCz4 lead gnd cap_cmim w=64.55u l=64.55u
+XCz1 rxcz gnd cap_cmim w=64.55u l=64.55u ; 25 pF in all, zero near 10 MHz
+XCz2 rxcz gnd cap_cmim w=64.55u l=64.55u
+XCz3 rxcz gnd cap_cmim w=64.55u l=64.55u
+XCz4 rxcz gnd cap_cmim w=64.55u l=64.55u
 
 * low-gain switch and damping
 * The switch well is tied to the amplifier output, which is always the high side.

@@ -484,12 +484,12 @@ def build(layout):
     drawing.place(pcell(layout, "cmim", w=CDEC, l=CDEC), cdec_x, cdec_y)
     drawing.metal(M5, cdec_x - 0.6, cdec_y - 0.6, cdec_x + CDEC + 0.6, rail_high[0])
 
-    # Place Rx left of the output stage, from the rep_c track up to the lead landing
+    # Place Rx left of the output stage, from the rep_c track up to the rxcz landing
     rx_x = switch[0] - 18.0
     rx_y = outputs["rep_c"] + 1.3
-    lead_y = rx_y + RX[1] + 1.3
-    row = Row(drawing, layout, rx_x, rx_y, {"rep_c": outputs["rep_c"], "lead": lead_y})
-    row.resistor(RX, "rep_c", "lead")
+    rxcz_y = rx_y + RX[1] + 1.3
+    row = Row(drawing, layout, rx_x, rx_y, {"rep_c": outputs["rep_c"], "rxcz": rxcz_y})
+    row.resistor(RX, "rep_c", "rxcz")
     row.draw_tracks()
 
     # Join the rails through Metal5 and take every ground track to one of them
@@ -588,8 +588,8 @@ def build(layout):
     hwire(drawing, M4, rep_c_y, rep_c_x, right - 0.6)
     drawing.label(M4, "rep_c", right - 0.6, rep_c_y)
 
-    # Take lead up to Cz
-    landing = (rx_x - 1.5, lead_y - 0.5, rx_x + 1.5, lead_y + 2.5)
+    # Take rxcz up to Cz
+    landing = (rx_x - 1.5, rxcz_y - 0.5, rx_x + 1.5, rxcz_y + 2.5)
     top_plate_landing(drawing, *landing)
     drawing.metal(TM1, landing[0], landing[1], landing[2], cz[1] + cz_inset + 1.0)
 
