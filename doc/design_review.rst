@@ -9,13 +9,14 @@ an ideal test branch at the base that moves only its termination at 2w
 (cases D1 to D8). The landed network was rerun once more with the base as it
 sits on a chip (cases E1 to E3). Before the MOS blocks were drawn, the
 sign-off's run time and the first command were measured on clean clones
-(cases F1 and F4). Each finding below was fixed, and the last
+(cases F1, F3 and F4). Each finding below was fixed, and the last
 column names the bench, test or run that now shows the case. Run A is the
 whole sign-off run before the pads, and run B the one that the README's
 results table came from before the MOS blocks were drawn; run F, the
 clean-clone ``.ci/run`` of 5396843 with all four blocks extracted, is the
 one that it comes from now. A finding whose part is not built yet (D9) is
-listed in ``signoff/pending`` and is not in this table.
+listed in ``signoff/pending`` and is not in this table, nor is F2, the
+model's missing term at slow_hot, which is listed there too.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +356,11 @@ listed in ``signoff/pending`` and is not in this table.
        sim`` call on all of the machine's cores.
      - The README's time for ``make typ`` on a clean clone with an empty
        HOME.
+   * - F3
+     - The README's results table came from run B, which ended in SIGNOFF
+       FAIL, with two rows taken from another run.
+     - low
+     - The README's and the datasheet's tables come from run F, one
+       clean-clone ``.ci/run`` that ended in SIGNOFF PASS, which they name.
+     - The README's run list and ``doc/characteristics.rst``, generated
+       from run F's values.
