@@ -68,7 +68,11 @@ Pins
      - RF output after the on-chip coupling MIM, to the mixer input
    * - iref
      - in
-     - reference current, 20 uA at 27 C, PTAT, sourced into the pin
+     - reference current, 20 uA at 27 C, PTAT, sourced into the pin. The
+       pin sits at 0.48 to 0.74 V in operation, so the reference must hold
+       its current with vcc - 0.74 V across it, 0.34 V at the lowest
+       supply (startup deck at the five corners with v(iref) recorded,
+       2026-12-25).
    * - mode
      - in
      - 1 = high gain, 0 = low gain, CMOS level to vcc
@@ -115,6 +119,10 @@ as an ideal inductor in series with a constant resistor of 2 pi 880 MHz L / 15
      - 36.9 ohm
      - feeds the loop's output to the base, 553 ohm at 880 MHz against the
        50 ohm port
+
+Every figure assumes that the macro's vcc and the supply end of Ld are one
+node at 880 MHz. Ct and Rq return to the macro's vcc, so inductance between
+the two, such as a vcc bond wire, lowers the gain below its row.
 
 Each coil value is the whole inductance from the board to the pad, the bond
 wire included. Lg is part of the second-harmonic network, so count every
@@ -194,6 +202,10 @@ upper end of the range the resonance moves toward 2w, which raises the
 falls. This is why Lg is 10 nH and why you must keep the base pin's
 capacitance within its range.
 
+In high gain, keep each tone at or below -25 dBm of available power at the
+port. Above that level, the collector's peak passes 1.6 V, so switch to low
+gain.
+
 Low gain
 --------
 
@@ -223,8 +235,9 @@ Supply of 1.2 V
 The published design ran from 3 V in a 0.5 um SiGe BiCMOS process (Aparin
 and Larson, section 5 and Table II). zamterm runs from 1.2 V because the
 npn13G2 breaks down near 1.6 V, and the peak of v(coll) - v(emit) must stay
-below that at 1.32 V with the largest test signal, two tones of -25 dBm
-(row ``collector_peak``). The lower supply shaped three parts of the design.
+below that at 1.32 V with the largest input in high gain, two tones of
+-25 dBm (row ``collector_peak``). The lower supply shaped three parts of the
+design.
 
 The load is de-Q'd. Ld of 3 nH with Q 15 alone is about 250 ohm at
 resonance, or 200 ohm with the mixer's 1 kohm (from the coil model above),

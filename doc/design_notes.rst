@@ -3573,3 +3573,35 @@ signoff/zamterm.toml --only faults`` then built both faults side by side
 and caught both: ``model_iip3`` read -13.52 dBm at fast_cold and
 ``loop_phase_margin`` 13.15 degrees at fast_cold with the 8 pF port. That
 command also starts a clean run of every row first, which was stopped.
+
+Datasheet surroundings
+----------------------
+
+Three conditions that keep the rows on a chip were missing from the
+datasheet, and an ordinary guess for each misses a row or passes its
+rating. The runs below are copies of bench decks that ``signoff sim`` wrote
+on 2026-12-25 for the circuit of d216e51, each changed in one place and run
+with ngspice.
+
+The tank's Ct and Rq return to the macro's vcc, while Ld runs from coll to
+the board's supply, so the tank current at 880 MHz flows through the vcc
+tie, which every bench makes ideal. A copy of the sparam deck at typ with an
+inductor between the supply and the macro's vcc and pads read a gain of
+15.71 dB with none, 12.86 dB with 0.5 nH and 9.40 dB with 1 nH, and the
+collector impedance fell from 38.6 to 27.8 and 18.6 ohm. The inductance is
+in series with Ct, so the branch's parallel resistance falls below Rq's
+55 ohm. The application circuit now requires the two to be one node at
+880 MHz.
+
+The pin table gave no voltage for iref. Copies of the startup deck at the
+five corners that also record v(iref) read the settled pin at 0.479 V
+(fast_cold), 0.574 V (slow_cold), 0.581 V (typ), 0.624 V (fast_hot) and
+0.738 V (slow_hot), which leaves the reference 0.34 V at 1.08 V. For a few
+hundred nanoseconds of the start-up overshoot it rises to 0.80 V at
+slow_hot. The iref row now gives the range and the headroom.
+
+The section on the 1.2 V supply called two tones of -25 dBm the largest
+test signal without limiting the input to it. Copies of the stress deck
+with the 8 pF port at two tones of -20 dBm read a collector peak of 1.57 V
+at typ and 1.73 V at fast_cold, against 1.41 and 1.55 V at -25 dBm in the
+same runs. The high-gain operation now limits each tone to -25 dBm.

@@ -9,7 +9,9 @@ an ideal test branch at the base that moves only its termination at 2w
 (cases D1 to D8). The landed network was rerun once more with the base as it
 sits on a chip (cases E1 to E3). Before the MOS blocks were drawn, the
 sign-off's run time and the first command were measured on clean clones
-(cases F1, F3 and F4). Each finding below was fixed, and the last
+(cases F1, F3 and F4). The datasheet was then read against the
+surroundings that a user gives the macro on a chip, with copies of three
+bench decks (case G1). Each finding below was fixed, and the last
 column names the bench, test or run that now shows the case. Run A is the
 whole sign-off run before the pads, and run B the one that the README's
 results table came from before the MOS blocks were drawn; run F, the
@@ -364,3 +366,10 @@ model's missing term at slow_hot, which is listed there too.
        clean-clone ``.ci/run`` that ended in SIGNOFF PASS, which they name.
      - The README's run list and ``doc/characteristics.rst``, generated
        from run F's values.
+   * - G1
+     - The datasheet omitted the vcc tie to Ld (0.5 nH costs 2.9 dB), the
+       iref pin's voltage and the largest high-gain tone (-20 dBm peaks at
+       1.73 V).
+     - medium
+     - Stated in the datasheet and README.
+     - Design notes, datasheet surroundings.

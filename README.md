@@ -299,7 +299,7 @@ also runs the sweep, at typical only, for the stretch row.
 | emit | in/out | Q1 emitter, to Le |
 | coll | in/out | Q1 collector, to Ld |
 | out | out | RF output after the on-chip coupling MIM, to the mixer input |
-| iref | in | reference current, 20 uA at 27 C, PTAT, sourced into the pin |
+| iref | in | reference current, 20 uA at 27 C, PTAT, sourced into the pin. The pin sits at 0.48 to 0.74 V in operation, so the reference must hold its current with vcc - 0.74 V across it, 0.34 V at the lowest supply (startup deck at the five corners with v(iref) recorded, 2026-12-25). |
 | mode | in | 1 = high gain, 0 = low gain; CMOS level to vcc |
 | pd | in | 1 = power-down; CMOS level to vcc |
 
@@ -315,6 +315,10 @@ bypass ends on the collector through a series MIM.
 | Le | 1.3 nH | sets Re(Zin) near 50 ohm with the shunt MIM at the base; the low-gain emitter MIM is tuned to it |
 | Ld | 3 nH | largest in range, so the tuning MIM Ct stays near 10 pF |
 | Lch | 100 nH | 553 ohm at 880 MHz against the 50 ohm port |
+
+Every figure assumes that the macro's vcc and the supply end of Ld are one
+node at 880 MHz. Ct and Rq return to the macro's vcc, so inductance between
+the two, such as a vcc bond wire, lowers the gain below its row.
 
 Each coil is modelled as an ideal inductor in series with 2 pi 880 MHz L / 15
 (`circuits/application.sp`), and its value is the whole inductance from the
