@@ -203,8 +203,8 @@ falls. This is why Lg is 10 nH and why you must keep the base pin's
 capacitance within its range.
 
 In high gain, keep each tone at or below -25 dBm of available power at the
-port. Above that level, the collector's peak passes 1.6 V, so switch to low
-gain.
+port. Above that level, the collector's peak can pass 1.6 V, so switch to
+low gain.
 
 Low gain
 --------

@@ -3589,16 +3589,16 @@ tie, which every bench makes ideal. A copy of the sparam deck at typ with an
 inductor between the supply and the macro's vcc and pads read a gain of
 15.71 dB with none, 12.86 dB with 0.5 nH and 9.40 dB with 1 nH, and the
 collector impedance fell from 38.6 to 27.8 and 18.6 ohm. The inductance is
-in series with Ct, so the branch's parallel resistance falls below Rq's
-55 ohm. The application circuit now requires the two to be one node at
+in series with the Ct and Rq branch, so the branch's equivalent parallel
+resistance falls below Rq's 55 ohm. The application circuit now requires the two to be one node at
 880 MHz.
 
 The pin table gave no voltage for iref. Copies of the startup deck at the
 five corners that also record v(iref) read the settled pin at 0.479 V
 (fast_cold), 0.574 V (slow_cold), 0.581 V (typ), 0.624 V (fast_hot) and
-0.738 V (slow_hot), which leaves the reference 0.34 V at 1.08 V. For a few
-hundred nanoseconds of the start-up overshoot it rises to 0.80 V at
-slow_hot. The iref row now gives the range and the headroom.
+0.738 V (slow_hot), which leaves the reference 0.34 V at 1.08 V. During the
+start-up overshoot, after power-up and after pd is released, it lies above
+0.75 V for about 0.2 us at slow_hot and peaks at 0.80 V. The iref row now gives the range and the headroom.
 
 The section on the 1.2 V supply called two tones of -25 dBm the largest
 test signal without limiting the input to it. Copies of the stress deck

@@ -367,9 +367,9 @@ model's missing term at slow_hot, which is listed there too.
      - The README's run list and ``doc/characteristics.rst``, generated
        from run F's values.
    * - G1
-     - The datasheet omitted the vcc tie to Ld (0.5 nH costs 2.9 dB), the
-       iref pin's voltage and the largest high-gain tone (-20 dBm peaks at
-       1.73 V).
+     - The datasheet omitted the vcc tie to Ld (0.5 nH costs 2.9 dB at
+       typ), iref's voltage and the high-gain tone limit (-20 dBm peaks
+       1.73 V at fast_cold).
      - medium
      - Stated in the datasheet and README.
      - Design notes, datasheet surroundings.
